@@ -1,0 +1,85 @@
+* whippet-rx chain bench
+.param vdd=1.2 f_rf=2.46e9 f_lo=4.88e9 rf_amp=2m lo_amp=0.2
+.param state=1 latch_split=0.2 start=10n stop=60n
+.csparam f_rf={f_rf}
+.csparam f_lo={f_lo}
+.csparam state={state}
+.csparam start={start}
+.csparam stop={stop}
+.include circuits/whippet_rx.sp
+.include benches/if_stage.sp
+
+* Feed supply, enable and reference current
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+iref vdd iref 20u
+
+* Drive RF through 50 ohm, 20 MHz above the divided LO
+vrf rf_source 0 sin(0 {rf_amp} {f_rf})
+rrf rf_source rf_in 50
+
+* Drive the LO differentially through 50 ohm each
+vlo_p lo_source_p 0 sin(0 {lo_amp} {f_lo} 0 0 0)
+vlo_n lo_source_n 0 sin(0 {lo_amp} {f_lo} 0 0 180)
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd 0 whippet_rx
+xif_i if_ip if_in 0 if_stage
+xif_q if_qp if_qn 0 if_stage
+
+* Force a latch state about the balanced operating point
+.param latch_i=0.6 latch_q=0.6 sign_i=1 sign_q=1
+.ic v(xdut.div_ip)={latch_i+sign_i*latch_split/2} v(xdut.div_in)={latch_i-sign_i*latch_split/2}
+.ic v(xdut.div_qp)={latch_q+sign_q*latch_split/2} v(xdut.div_qn)={latch_q-sign_q*latch_split/2}
+
+.control
+set num_threads=1
+
+* Find the balanced latch levels
+op
+let balanced_i = (v(xdut.div_ip) + v(xdut.div_in)) / 2
+let balanced_q = (v(xdut.div_qp) + v(xdut.div_qn)) / 2
+alterparam latch_i = $&balanced_i
+alterparam latch_q = $&balanced_q
+if state = 2
+  alterparam sign_q = -1
+end
+if state = 3
+  alterparam sign_i = -1
+end
+if state = 4
+  alterparam sign_i = -1
+  alterparam sign_q = -1
+end
+reset
+
+* Run from the forced state
+save v(rf_in) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vsupply)
++ v(xdut.div_ip) v(xdut.div_in) v(xdut.div_qp) v(xdut.div_qn)
++ v(xdut.xcore.xmix_i.drain_p) v(xdut.xcore.xmix_q.drain_p)
++ @n.xdut.xcore.xbuf_ip.xm2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xm2.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_qp.xm2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xm2.nsg13_lv_pmos[ids]
+tran 4p $&stop
+
+* Write the record for the post script
+let pin = v(rf_in)
+let if_i = v(if_ip) - v(if_in)
+let if_q = v(if_qp) - v(if_qn)
+let supply = i(vsupply)
+let buffer = abs(@n.xdut.xcore.xbuf_ip.xm2.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xbuf_in.xm2.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xbuf_qp.xm2.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xbuf_qn.xm2.nsg13_lv_pmos[ids])
+let rf_drain_i = v(xdut.xcore.xmix_i.drain_p)
+let rf_drain_q = v(xdut.xcore.xmix_q.drain_p)
+let latch_i = v(xdut.div_ip) - v(xdut.div_in)
+let latch_q = v(xdut.div_qp) - v(xdut.div_qn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata chain.dat pin if_i if_q supply buffer rf_drain_i rf_drain_q latch_i latch_q
+echo "f_rf $&f_rf" > chain.params
+echo "f_lo $&f_lo" >> chain.params
+echo "start $&start" >> chain.params
+echo "stop $&stop" >> chain.params
+echo "state $&state" >> chain.params
+.endc
+.end

@@ -1,0 +1,60 @@
+* whippet-rx divider bench
+.param vdd=1.2 f_lo=4.88e9 lo_amp=0.2
+.param state=1 latch_split=0.2 start=4n stop=12n
+.csparam state={state}
+.csparam start={start}
+.csparam stop={stop}
+.include circuits/whippet_rx.sp
+.include benches/if_stage.sp
+
+* Feed supply, enable and reference current
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+iref vdd iref 20u
+
+* Terminate the RF input
+rrf rf_in 0 50
+
+* Drive the LO differentially through 50 ohm each
+vlo_p lo_source_p 0 sin(0 {lo_amp} {f_lo} 0 0 0)
+vlo_n lo_source_n 0 sin(0 {lo_amp} {f_lo} 0 0 180)
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd 0 whippet_rx
+xif_i if_ip if_in 0 if_stage
+xif_q if_qp if_qn 0 if_stage
+
+* Force a latch state about the balanced operating point
+.param latch_i=0.6 latch_q=0.6 sign_i=1 sign_q=1
+.ic v(xdut.div_ip)={latch_i+sign_i*latch_split/2} v(xdut.div_in)={latch_i-sign_i*latch_split/2}
+.ic v(xdut.div_qp)={latch_q+sign_q*latch_split/2} v(xdut.div_qn)={latch_q-sign_q*latch_split/2}
+
+.control
+set num_threads=1
+
+* Find the balanced latch levels
+op
+let balanced_i = (v(xdut.div_ip) + v(xdut.div_in)) / 2
+let balanced_q = (v(xdut.div_qp) + v(xdut.div_qn)) / 2
+alterparam latch_i = $&balanced_i
+alterparam latch_q = $&balanced_q
+reset
+
+* Run from the forced state
+save v(lo_p) v(lo_n) v(xdut.div_ip) v(xdut.div_in) v(xdut.div_qp) v(xdut.div_qn)
+tran 2p $&stop
+
+* Write the record for the post script
+let clock = v(lo_p) - v(lo_n)
+let latch_i = v(xdut.div_ip) - v(xdut.div_in)
+let latch_q = v(xdut.div_qp) - v(xdut.div_qn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata divider.dat clock latch_i latch_q
+echo "start $&start" > divider.params
+echo "stop $&stop" >> divider.params
+echo "state $&state" >> divider.params
+.endc
+.end

@@ -1,0 +1,96 @@
+* whippet-rx start-up bench
+.param vdd=1.2 f_lo=4.88e9 lo_amp=0.2
+.param state=0 latch_split=0.2
+.csparam state={state}
+.csparam f_lo={f_lo}
+.include circuits/whippet_rx.sp
+.include benches/if_stage.sp
+
+* Ramp supply and enable for a power-up
+.param supply_start={vdd} enable_start={vdd}
+vsupply vdd 0 pwl(0 {supply_start} 5n {vdd})
+ven en 0 pwl(0 {enable_start} 15n {enable_start} 15.1n {vdd})
+iref vdd iref 20u
+
+* Terminate the RF input
+rrf rf_in 0 50
+
+* Drive the LO differentially through 50 ohm each
+vlo_p lo_source_p 0 sin(0 {lo_amp} {f_lo} 0 0 0)
+vlo_n lo_source_n 0 sin(0 {lo_amp} {f_lo} 0 0 180)
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd 0 whippet_rx
+xif_i if_ip if_in 0 if_stage
+xif_q if_qp if_qn 0 if_stage
+
+* Set the initial latch state, split_i and split_q being the forced differential voltages
+.param latch_i=0.6 latch_q=0.6 split_i=0.2 split_q=0.2
+.ic v(xdut.div_ip)={latch_i+split_i/2} v(xdut.div_in)={latch_i-split_i/2}
+.ic v(xdut.div_qp)={latch_q+split_q/2} v(xdut.div_qn)={latch_q-split_q/2}
+
+.control
+set num_threads=1
+
+* Find the balanced latch levels
+op
+let balanced_i = (v(xdut.div_ip) + v(xdut.div_in)) / 2
+let balanced_q = (v(xdut.div_qp) + v(xdut.div_qn)) / 2
+alterparam latch_i = $&balanced_i
+alterparam latch_q = $&balanced_q
+
+* Power up from 0 V in state 0, with en low until 15 ns
+let stop = 25e-9
+if state = 0
+  alterparam supply_start = 0
+  alterparam enable_start = 0
+  alterparam latch_i = 0
+  alterparam latch_q = 0
+  alterparam split_i = 0
+  alterparam split_q = 0
+  let stop = 110e-9
+end
+if state = 2
+  alterparam split_q = -0.2
+end
+if state = 3
+  alterparam split_i = -0.2
+end
+if state = 4
+  alterparam split_i = -0.2
+  alterparam split_q = -0.2
+end
+if state = 5
+  alterparam split_i = 1m
+  alterparam split_q = 0
+end
+if state = 6
+  alterparam split_i = -1m
+  alterparam split_q = 0
+end
+reset
+
+* Run from the stated start
+save v(lo_p) v(lo_n) v(xdut.div_ip) v(xdut.div_in) v(xdut.div_qp) v(xdut.div_qn)
++ v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vcm)
+tran 4p $&stop
+
+* Write the record for the post script
+let clock = v(lo_p) - v(lo_n)
+let latch_i = v(xdut.div_ip) - v(xdut.div_in)
+let latch_q = v(xdut.div_qp) - v(xdut.div_qn)
+let if_ip = v(if_ip)
+let if_in = v(if_in)
+let if_qp = v(if_qp)
+let if_qn = v(if_qn)
+let vcm = v(xdut.vcm)
+let span = 10 / f_lo
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata startup.dat clock latch_i latch_q if_ip if_in if_qp if_qn vcm
+echo "state $&state" > startup.params
+echo "span $&span" >> startup.params
+.endc
+.end

@@ -1,0 +1,42 @@
+* Receiver core
+.subckt rx_core lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn
++ en vcm ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn vdd vss
+
+* quadrature LO
+xdivider lo_p lo_n div_ip div_in div_qp div_qn en ib_div vdd vss divider
+
+* LO buffers, each fed from the opposite phase because the stage inverts
+xbuf_ip div_in lo_ip ib_buf_ip vdd vss lo_buffer
+xbuf_in div_ip lo_in ib_buf_in vdd vss lo_buffer
+xbuf_qp div_qn lo_qp ib_buf_qp vdd vss lo_buffer
+xbuf_qn div_qp lo_qn ib_buf_qn vdd vss lo_buffer
+
+* Bias both RF pairs from one replica
+* Two 1 um fingers at 40 uA match the RF devices' current density. One replica for both
+* mixers keeps its threshold error out of the I/Q gain imbalance.
+XMrf_replica1 ib_mix ib_mix vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrf_replica2 ib_mix ib_mix vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* I and Q mixers
+xmix_i lna_out lo_ip lo_in if_ip if_in vcm ib_mix vdd vss mixer
+xmix_q lna_out lo_qp lo_qn if_qp if_qn vcm ib_mix vdd vss mixer
+
+* estimated wire loads, dropped once the core is drawn
+* divider to buffers, about 40 um each
+xwire_div_ip div_ip vss cparasitic c=10f
+xwire_div_in div_in vss cparasitic c=10f
+xwire_div_qp div_qp vss cparasitic c=10f
+xwire_div_qn div_qn vss cparasitic c=10f
+* buffers to the switch quads, about 60 um each
+xwire_lo_ip lo_ip vss cparasitic c=15f
+xwire_lo_in lo_in vss cparasitic c=15f
+xwire_lo_qp lo_qp vss cparasitic c=15f
+xwire_lo_qn lo_qn vss cparasitic c=15f
+* RF feed to both mixers
+xwire_rf lna_out vss cparasitic c=20f
+* IF outputs to the core edge
+xwire_if_ip if_ip vss cparasitic c=10f
+xwire_if_in if_in vss cparasitic c=10f
+xwire_if_qp if_qp vss cparasitic c=10f
+xwire_if_qn if_qn vss cparasitic c=10f
+.ends rx_core

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan of whippet-rx was reviewed by reading only, against the specification and its locked limits, before any
+circuit was drawn. Each finding below was fixed in the plan and is covered by a bench or a recorded run. A second
+reading of the plan found three more cases, listed after the first table. The figures are from the schematic, in
+the whole ``signoff run signoff/whippet_rx.toml`` of this commit unless a recorded run is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure at tt
+   * - R1
+     - With the switch gates one PMOS diode below vdd, the RF drain of the mixer sits near 0 V at ss_cold, the RF
+       pair runs in triode and the conversion gain collapses.
+     - blocks conversion_gain
+     - PMOS common-source LO buffers with diode-connected NMOS loads, so the switch-gate DC is an NMOS Vgs that
+       tracks the switch threshold. A tailless RF pair at L of 0.26 um.
+     - ``chain`` prints ``rf_drain_min_v``, 0.308 V at tt in the whole run and 0.239 V at ss_cold in the
+       recorded ``make chain-ss-cold`` run, ``doc/records/chain_ss_cold.txt``.
+   * - R2
+     - The CMFB loop has two high-impedance poles and 45 to 70 dB of loop gain, so it crosses over near 1 to 3 GHz
+       with 5 to 10 degrees of margin.
+     - blocks cmfb_stability
+     - Long-channel NMOS input pair and cap_cmim compensation in each mixer.
+     - ``cmfb_step`` at every corner. Overshoot 0.41 % at tt, at most 0.59 % over the four corners.
+   * - R3
+     - The symmetric divider loop solves to its balanced state, and round-off needs 7 to 29 ns to leave it, longer
+       than the divider run and the chain's settling.
+     - risks divide_by_two, i_leads_q, function
+     - The divider and chain benches start from a forced latch state. While ``en`` is low one latch is preset by a
+       small switch with a matched dummy. The start-up bench keeps power-up, the four latch states and two
+       near-balanced states.
+     - ``startup`` states 0 to 6. All seven states settle at every corner, the slowest in 23.2 ns at tt (power-up) and 32.5 ns at ss_hot.
+   * - R4
+     - A common-mode current step settles to 1/(1 + T0) of its open-loop size, so overshoot against that final
+       change reads hundreds of percent whatever the margin.
+     - blocks cmfb_stability
+     - ``cmfb_step`` steps the common-mode reference by 10 mV through a series source at rx_core's port and
+       measures against the output common mode's own final change.
+     - ``cmfb_step``. Overshoot 0.41 % at tt against its own final change.
+   * - R5
+     - A class-A buffer driven by the divider draws 1.5 to 2.7 times its idle current on average, so the supply
+       budget built on idle current is low by up to 3 mA.
+     - risks supply_current
+     - The buffers are budgeted at their driven average, and the chain bench prints their current on its own.
+     - ``chain`` prints ``buffer_current_ma``. 1.81 mA for the four buffers at tt, in a supply current of 11.21 mA.
+   * - R6
+     - I against Q is the difference of two mixers, and the gm error of a short RF device does not fall with width
+       at fixed current.
+     - risks iq_gain_imbalance
+     - RF devices at L of 0.26 um, each built from four separate instances. 8 mismatch draws, each at four corners.
+     - ``chain`` with 8 samples at each corner. Phase error -1.71 to 1.90 degrees and gain imbalance -0.24 to
+       0.10 dB over the 8 draws at tt, kept also as the recorded ``make chain`` run in ``doc/records/chain_tt.txt``.
+   * - R7
+     - A 50 ohm port on lna_out shunts the tank, so one two-port run cannot give S11 and noise figure with the
+       mixers as load.
+     - risks s11, noise_figure
+     - ``lna_ac`` takes S11 and noise with port 2 removed, and K from a two-port run with port 2 AC-coupled.
+     - ``lna_ac``. S11 -26.9 dB, noise figure 2.08 dB and K 75.0 at tt.
+   * - R8
+     - The LNA gain ends at lna_out and the mixer gain starts at the RF gate, so the coupling divider is in
+       neither block figure and the model misses by up to 1.8 dB.
+     - risks model_agreement
+     - The model takes the mixer gain from lna_out, coupling capacitor included.
+     - The model bench, not built yet. It stands in ``signoff/pending``.
+   * - R9
+     - The CPU budget implied 6 minutes for a 120 ns start-up run and about 330 CPU minutes for CI.
+     - minor
+     - Forced-state start-up runs last 25 ns and only power-up runs 110 ns.
+     - CPU times in the README. The whole run took 61 CPU minutes, 8 minutes on 8 cores, and one chain run 45 CPU s.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``cm_error_mv`` and ``gain_error_db`` have a maximum and no minimum. A CMFB stuck 440 mV below its
+       reference, or a model 4 dB under the transistors, would read as a negative figure and pass.
+     - risks cmfb_startup, model_agreement
+     - ``cm_error_mv`` is the larger magnitude of the I and Q mixers' output common-mode errors. The model's
+       ``gain_error_db`` is to be a magnitude too.
+     - ``tests/test_measurements.py`` feeds errors of either sign with the worse mixer in either position. The
+       model is not built yet.
+   * - S2
+     - Benches force latch nodes and measure LO phases inside rx_core. Once the core is extracted those names can
+       vanish, ngspice only warns about an ``.ic`` on a missing node, and every start-up state would run from the
+       same unforced point.
+     - risks divider_startup, divide_by_two
+     - The four latch outputs (``div_ip``, ``div_in``, ``div_qp``, ``div_qn``) and the four LO phases are pins of
+       rx_core, and the benches force and probe those pins. Each post fails unless the first time point shows
+       the requested latch state.
+     - ``chain``, ``divider`` and ``startup`` posts, and the state tests in ``tests/test_measurements.py``.
+   * - S3
+     - ngspice simulates the 50 ohm source at the circuit temperature, so a noise figure taken as total over
+       source noise reads 4.5 dB at 85 C where the true figure is 5.1 dB.
+     - risks noise_figure
+     - The bench source resistor is noiseless, and the noise figure is 1 plus the added input noise over
+       4kT0R with T0 = 290 K.
+     - A shunt 50 ohm run by ngspice at 85 C in ``tests/test_measurements.py`` must read 3.53 dB, and
+       ``lna_ac`` at ss_hot.

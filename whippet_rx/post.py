@@ -1,0 +1,171 @@
+"""Bench post-processing
+
+Run as `python3 -m whippet_rx.post BENCH` after a deck has written its files in
+$SIGNOFF_DIR (or --dir). Prints each figure as `name = value`.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError
+from .crossings import divider_figures
+from .noise import noise_figure_db, s11_db
+from .quadrature import chain_figures, window_mean, window_min
+from .stability import k_min
+from .startup import check_initial_state, cm_error, settle_time
+from .step import overshoot_pct
+from .waveform import read_columns
+from .worst import largest, least
+
+
+def read_params(folder, bench, names):
+    """Read the name-value lines a deck wrote in BENCH.params."""
+    path = Path(folder) / f"{bench}.params"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such parameter file")
+    params = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasurementError(f"{path}: unparsed line '{line}'")
+        try:
+            params[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise MeasurementError(f"{path}: unparsed line '{line}'") from error
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise MeasurementError(f"{path}: parameters {', '.join(missing)} are missing")
+    return params
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+def first_state(folder, bench, data, state):
+    check_initial_state(int(state), data["latch_i"][0], data["latch_q"][0])
+    print(f"# {bench}: first point shows latch state {int(state)}")
+
+
+def chain(folder):
+    params = read_params(folder, "chain", ["f_rf", "f_lo", "start", "stop", "state"])
+    data = read_columns(Path(folder) / "chain.dat",
+                        ["pin", "if_i", "if_q", "supply", "buffer", "rf_drain_i", "rf_drain_q",
+                         "latch_i", "latch_q"])
+    first_state(folder, "chain", data, params["state"])
+    time, start, stop = data["time"], params["start"], params["stop"]
+
+    print(f"# chain: fitting {start * 1e9:g} to {stop * 1e9:g} ns")
+    # The mixers see the divided LO
+    figures = chain_figures(time, data["pin"], data["if_i"], data["if_q"],
+                            params["f_rf"], params["f_lo"] / 2, start, stop)
+    report("conversion_gain_db", figures.conversion_gain_db)
+    report("q_lead_deg", figures.q_lead_deg)
+    report("phase_error_deg", figures.phase_error_deg)
+    report("gain_imbalance_db", figures.gain_imbalance_db)
+
+    # Currents are averaged over the fit window; the supply source reads negative
+    report("supply_current_ma", -1e3 * window_mean(time, data["supply"], start, stop))
+    report("buffer_current_ma", 1e3 * window_mean(time, data["buffer"], start, stop))
+    report("rf_drain_min_v", least([window_min(time, data[name], start, stop)
+                                    for name in ("rf_drain_i", "rf_drain_q")]))
+
+
+def divider(folder):
+    params = read_params(folder, "divider", ["start", "stop", "state"])
+    data = read_columns(Path(folder) / "divider.dat", ["clock", "latch_i", "latch_q"])
+    first_state(folder, "divider", data, params["state"])
+    print(f"# divider: crossings from {params['start'] * 1e9:g} to {params['stop'] * 1e9:g} ns")
+    ratio, i_lead = divider_figures(data["time"], data["clock"], data["latch_i"], data["latch_q"],
+                                    params["start"], params["stop"])
+    report("ratio", ratio)
+    report("i_lead_deg", i_lead)
+
+
+def startup(folder):
+    params = read_params(folder, "startup", ["state", "span"])
+    data = read_columns(Path(folder) / "startup.dat",
+                        ["clock", "latch_i", "latch_q", "if_ip", "if_in", "if_qp", "if_qn", "vcm"])
+    first_state(folder, "startup", data, params["state"])
+    time = data["time"]
+
+    # Common-mode error first, so it is printed even if the divider hangs
+    error = cm_error(time, [(data["if_ip"], data["if_in"]), (data["if_qp"], data["if_qn"])],
+                     data["vcm"], params["span"])
+    report("cm_error_mv", 1e3 * error)
+
+    settled = settle_time(time, data["clock"], data["latch_i"], data["latch_q"])
+    if settled is None:
+        raise MeasurementError(f"the divider did not settle to I leading Q within "
+                               f"{time[-1] * 1e9:.1f} ns")
+    report("settle_ns", 1e9 * settled)
+
+
+def lna_ac(folder):
+    params = read_params(folder, "lna_ac", ["band_start", "band_stop", "f_noise", "k_start", "k_stop"])
+    match = read_columns(Path(folder) / "s11.dat", ["pin_re", "pin_im", "source"], scale="frequency")
+    band = (match["frequency"] >= params["band_start"]) & (match["frequency"] <= params["band_stop"])
+    if np.count_nonzero(band) < 2:
+        raise MeasurementError("the S11 sweep does not cover the band")
+    pin = match["pin_re"][band] + 1j * match["pin_im"][band]
+    report("s11_max_db", largest([s11_db(value, source)
+                                  for value, source in zip(pin, match["source"][band])]))
+
+    noise = read_columns(Path(folder) / "noise.dat", ["input_noise"], scale="frequency")
+    spot = params["f_noise"]
+    if not noise["frequency"][0] <= spot <= noise["frequency"][-1]:
+        raise MeasurementError(f"the noise sweep does not reach {spot:g} Hz")
+    density = float(np.interp(spot, noise["frequency"], noise["input_noise"]))
+    report("nf_db", noise_figure_db(density ** 2))
+
+    ports = read_columns(Path(folder) / "sparam.dat",
+                         [f"s{row}{column}_{part}" for row in (1, 2) for column in (1, 2)
+                          for part in ("re", "im")], scale="frequency")
+    s_matrix = np.empty((ports["frequency"].size, 2, 2), dtype=complex)
+    for row in (1, 2):
+        for column in (1, 2):
+            s_matrix[:, row - 1, column - 1] = (ports[f"s{row}{column}_re"]
+                                                + 1j * ports[f"s{row}{column}_im"])
+    report("k_min", k_min(ports["frequency"], s_matrix, params["k_start"], params["k_stop"]))
+
+
+def cmfb_step(folder):
+    params = read_params(folder, "cmfb_step", ["step_time", "settle_span", "average_span",
+                                               "least_change"])
+    data = read_columns(Path(folder) / "cmfb_step.dat", ["cm_i", "cm_q"])
+    overshoots = [overshoot_pct(data["time"], data[name], params["step_time"],
+                                params["settle_span"], params["average_span"],
+                                params["least_change"]) for name in ("cm_i", "cm_q")]
+    print(f"# cmfb_step: I {overshoots[0]:.2f} %, Q {overshoots[1]:.2f} %")
+    report("overshoot_pct", largest(overshoots))
+
+
+BENCHES = {"chain": chain, "divider": divider, "startup": startup, "lna_ac": lna_ac,
+           "cmfb_step": cmfb_step}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Figures from a whippet-rx bench run")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    options = parser.parse_args(arguments)
+    if not options.dir:
+        print(f"error: no run folder, set SIGNOFF_DIR or give --dir", file=sys.stderr)
+        return 2
+    print(f"# {options.bench}: reading {options.dir}")
+    try:
+        BENCHES[options.bench](options.dir)
+    except MeasurementError as error:
+        print(f"error: {options.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+"""Start-up and initial state"""
+import numpy as np
+
+from . import MeasurementError
+from .crossings import mean_period, rising_crossings
+from .tone import wrap_deg
+
+# Latch states: sign of the I (master) and Q (slave) differential outputs
+FORCED_STATES = {1: (1, 1), 2: (1, -1), 3: (-1, 1), 4: (-1, -1)}
+# Near-balanced states: I differential in volts, Q balanced
+BALANCED_STATES = {5: 1e-3, 6: -1e-3}
+FORCED_LEAST_V = 0.05
+BALANCED_TOLERANCE_V = 0.5e-3
+# Power-up starts with every node at 0 V
+POWER_UP_MOST_V = 1e-3
+
+
+def check_initial_state(state, i_first, q_first):
+    """Fail unless the first time point shows the requested latch state."""
+    if state == 0:
+        if abs(i_first) > POWER_UP_MOST_V or abs(q_first) > POWER_UP_MOST_V:
+            raise MeasurementError(
+                f"state 0 is a power-up from 0 V, the first point shows "
+                f"I {i_first * 1e3:+.1f} mV and Q {q_first * 1e3:+.1f} mV")
+        return
+    if state in FORCED_STATES:
+        i_sign, q_sign = FORCED_STATES[state]
+        if i_first * i_sign < FORCED_LEAST_V or q_first * q_sign < FORCED_LEAST_V:
+            raise MeasurementError(
+                f"state {state} asks for I {i_sign:+d} and Q {q_sign:+d}, the first point shows "
+                f"I {i_first * 1e3:+.1f} mV and Q {q_first * 1e3:+.1f} mV")
+        return
+    if state in BALANCED_STATES:
+        target = BALANCED_STATES[state]
+        if abs(i_first - target) > BALANCED_TOLERANCE_V or abs(q_first) > BALANCED_TOLERANCE_V:
+            raise MeasurementError(
+                f"state {state} asks for I {target * 1e3:+.1f} mV and Q balanced, the first point "
+                f"shows I {i_first * 1e3:+.3f} mV and Q {q_first * 1e3:+.3f} mV")
+        return
+    raise MeasurementError(f"unknown start-up state {state}")
+
+
+def settle_time(time, clock, i_out, q_out, least_periods=4, period_tolerance=0.02,
+                lead_tolerance_deg=30.0):
+    """First I edge from which every output period divides by two with I leading Q.
+
+    Returns None if the outputs never settle with at least least_periods good periods
+    before the end of the record.
+    """
+    clock_period = mean_period(rising_crossings(time, clock), "clock")
+    target = 2.0 * clock_period
+    i_edges = rising_crossings(time, i_out)
+    q_edges = rising_crossings(time, q_out)
+
+    # Judge each I period
+    good = []
+    for start, stop in zip(i_edges[:-1], i_edges[1:]):
+        period = stop - start
+        inside = q_edges[(q_edges >= start) & (q_edges < stop)]
+        ok = abs(period - target) <= period_tolerance * target and inside.size == 1
+        if ok:
+            lead = wrap_deg(360.0 * (inside[0] - start) / period)
+            ok = abs(lead - 90.0) <= lead_tolerance_deg
+        good.append(ok)
+
+    # Find the last bad period
+    good = np.array(good, dtype=bool)
+    if good.size == 0:
+        return None
+    bad = np.nonzero(~good)[0]
+    first_good = 0 if bad.size == 0 else bad[-1] + 1
+    if good.size - first_good < least_periods:
+        return None
+    return float(i_edges[first_good])
+
+
+def cm_error(time, outputs, reference, span):
+    """Largest magnitude of the output common mode minus the reference over the last span."""
+    time = np.asarray(time, dtype=float)
+    if time[-1] - time[0] < span:
+        raise MeasurementError("record is shorter than the averaging span")
+    tail = time >= time[-1] - span
+    reference_mean = float(np.mean(np.asarray(reference)[tail]))
+    errors = []
+    for positive, negative in outputs:
+        common = 0.5 * (np.asarray(positive) + np.asarray(negative))
+        errors.append(abs(float(np.mean(common[tail])) - reference_mean))
+    return max(errors)

@@ -1,0 +1,58 @@
+# Design notes
+
+Each design failure met while building whippet-rx, with its cause and its fix. Figures are from schematic runs
+at the corner named.
+
+## Bias network
+
+| What failed | Cause | Fix |
+|---|---|---|
+| NMOS mirror outputs read 16 to 17 % high at ff_cold. | The lv NMOS has strong DIBL, and the plain 4u/1u feed and sink devices sat up to 0.4 V above their diode. The error compounded through the PMOS mirror. | Self-cascode NMOS mirrors, 16u/4u under 64u/1u on one gate line. Every output is now within 2.7 % of 20 uA at the four corners. |
+| The LO buffer sinks read 9 % low at ss_cold. | The buffer's PMOS diode leaves only 0.25 V on the sink's drain, with the same DIBL. | The same self-cascode, which holds its current within 5 % down to 0.2 V. |
+| vcm sat 10 to 12 mV below vdd/2. | The 2u PMOS enable switch added its on-resistance to the top resistor only. | A 20u PMOS switch at the top and an 8u NMOS switch at the bottom, whose on-resistances nearly cancel. vcm is now within 0.7 mV. |
+| vcm floated between 0.27 and 0.67 V while disabled. | With both divider switches open, nothing held the node. | An NMOS clear on vcm, driven from the inverted enable. |
+| vcm took 31 ns to settle after power-up. | 2 pF on the 15 kohm divider. | 0.5 pF, which settles in about 8 ns. |
+
+## LNA
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The gain peaked at 2.416 GHz at tt. | The tank capacitor was slightly large for the mixers' input load. | Ctank from 2.05 to 2.0 pF. |
+| The LNA took 4.07 mA at tt once the mirror was exact. | Replica ratio. | Replica from 0.53 to 0.54 um. |
+
+## Divider and LO buffers
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The first divider toggled near 0.8 GHz from a 4.88 GHz clock. | The PMOS loads were weak current sources (160 uA each) against 320 uA tails, so the outputs collapsed and the latches free-ran slowly. | The load gates are biased to vss through rsil and carry the clock, so the loads act as clocked triode resistors. |
+| Loads biased from a PMOS diode missed 4.96 GHz at ss_hot (ratio 2.6 to 3.1). | The loads ran out of current at the slow hot corner. | Load gates at vss, as above. |
+| Sense and cross pairs at L = 0.13 um failed at ss_cold (ratio about 3). | Their gate-source voltage of 0.75 to 0.8 V left the tails under 0.1 V. | L = 0.2 um, which needs less gate voltage for the same current in this kit. |
+| With 6 um loads the divider sat balanced at ff_cold. | The hold loop gain fell below one. | 5 um loads and a 5 um cross pair. |
+| A plain diode-loaded buffer had a gain of only 0.55. | A narrower NMOS load pushed the PMOS into triode, and a wider PMOS loaded the divider until it failed at ss_cold. | A 3.5 kohm rsil and 150 fF in the NMOS load's gate make the load inductive near 2.44 GHz. The DC is still one NMOS Vgs. |
+| Power-up stayed balanced in the block bench. | 20 uA needs 25 to 30 ns to charge the clock coupling, and a preset released on `en` alone decayed before the tails had current. | A bias detector holds the preset until the tail line has nearly settled, a kick current charges the line until the detector trips, and the preset works on both master outputs with a matched dummy on each. |
+| In the whole top at tt, the divider divided from 20 to 35 ns after power-up, stalled balanced from 40 to 100 ns and settled only at 102 ns. | The bias network needed about 100 ns to charge its 6 pF NMOS gate line from the 20 uA reference. The divider's own kick lifted its tail line, and when the kick ended the line sagged to 0.46 V, where the latches have too little gain to divide. | A one-shot kick in the bias network charges both mirror gate lines for about 8 ns after `en` rises. Power-up now settles in 23 ns at tt. |
+
+## Mixers
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A 10 mV step on vcm overshot by 73 to 90 % with 400 MHz ringing. | The 0.15 pF Miller caps put the crossover near 400 MHz, and the sense resistors with the CMFB input gate added a pole near 500 MHz. | 0.6 pF Miller caps, 0.2 pF across each sense resistor, and a 24 um input pair. The block bench gives 61 to 68 degrees of margin. |
+| The RF drain fell to 0.037 V at the LO crossing at ss_cold with a 0.55 V LO DC. | 24 um switches sit too close to threshold when both carry half the current. | 48 um switches, and LO buffers whose DC is near 0.8 V. |
+| The I and Q mixers' gains differed with a sigma near 0.38 dB over mismatch draws. | Each mixer had its own 1u/0.26u replica at 20 uA, whose threshold error of about 7.6 mV sigma set that mixer's RF current. | One replica in rx_core biases both mixers, so its error moves the I and Q gains together. |
+
+## Benches
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The CMFB loop gain read above 0 dB at GHz in a block AC run. | A series voltage injected into the sense node is not valid once the amplifier's input capacitance is comparable to the sense resistors. | The loop was broken with an inductor and capacitor, with a dummy amplifier loading the sense node. |
+| The post of `cmfb_step` rejected its record. | ngspice writes the final time point twice. | The reader drops repeated time points and keeps the last, and still fails on a falling time axis. |
+
+## Divider over corners and mismatch
+
+| What failed | Cause | Fix |
+|---|---|---|
+| In the first whole run, three of the eight mismatch draws at ff_cold sat balanced with 20 to 30 mV of latch output, and the chain gave -41 dB. | The triode loads are strongest at ff_cold, so the hold loop gain of a 5 um cross pair with 16 um tails fell below one for those draws. | A 6 um cross pair held them, but see the next row. |
+| With the 6 um cross pair, draws 1 and 6 at ss_hot lost lock at 4.96 GHz, and the stretch range at ss_hot ended near 5 GHz. | The wider pair and its capacitance lowered the latches' own speed at the slow hot corner. | A sweep over the failing draws of both corners chose a 4.5 um cross pair with 24 um tails, but see the next row. |
+| With the 4.5 um cross pair, the start-up bench sat balanced from the 1 mV states at tt and from states 0, 2, 3, 5 and 6 at ff_cold, with no mismatch. | The balanced state was stable: its small-signal hold gain was below one, and only the large-signal dividing state had gain. | A second sweep, over the failing draws and the failing start-up states, chose a 5 um cross pair with 20 um tails, which passes all of them. The window between hold gain at ff_cold and speed at ss_hot is narrow with loads whose gates sit at vss, and a load bias that tracks the corner is the way to widen it. |
+
+In a tt divider run from the forced state, the master's PMOS load on the low output is in triode while its gate is low (sensing) and in saturation while its gate is high (latching), as the specification asks. This was read from one LO period at 8 ns with a threshold of 0.45 V. It was not checked at the other corners.
