@@ -4,7 +4,8 @@ Design review
 The plan of whippet-rx was reviewed by reading only, against the specification and its locked limits, before any
 circuit was drawn. Each finding below was fixed in the plan and is covered by a bench or a recorded run. A second
 reading of the plan found three more cases, listed after the first table. The figures are from the schematic, in
-the whole ``signoff run signoff/whippet_rx.toml`` of this commit unless a recorded run is named.
+the whole ``signoff run signoff/whippet_rx.toml`` of the CI run on a clean clone of this commit, unless a recorded
+run is named.
 
 First review
 ------------
@@ -76,7 +77,8 @@ First review
      - The CPU budget implied 6 minutes for a 120 ns start-up run and about 330 CPU minutes for CI.
      - minor
      - Forced-state start-up runs last 25 ns and only power-up runs 110 ns.
-     - CPU times in the README. The whole run took 61 CPU minutes, 8 minutes on 8 cores, and one chain run 45 CPU s.
+     - CPU times in the README. The whole CI run took 57 CPU minutes, 7.7 minutes on 8 cores, and
+       one chain run 45 CPU s.
 
 Second review
 -------------

@@ -19,39 +19,44 @@ RUNS = Path("build/signoff/whippet_rx/spec")
 OUT = Path("doc")
 
 
-def chain_plot():
-    """IF outputs of the whole chain at tt"""
-    data = read_columns(RUNS / "chain/tt/chain.dat", ["if_i", "if_q"])
-    time = data["time"] * 1e9
-    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    axis.plot(time, data["if_i"] * 1e3, label="I (if_ip - if_in)", linewidth=0.8)
-    axis.plot(time, data["if_q"] * 1e3, label="Q (if_qp - if_qn)", linewidth=0.8)
-    axis.axvspan(10, 60, color="0.92", zorder=0)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("differential IF (mV)")
-    axis.set_title("Whole chain at tt, RF 2.46 GHz at 2 mV, LO 4.88 GHz (schematic)", fontsize=9)
+def save(figure, axis, xlabel, ylabel, title, name):
+    """Label a figure and write it to doc/"""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=8, loc="upper right")
     figure.tight_layout()
-    figure.savefig(OUT / "chain_tt.png")
-    print("plots: wrote doc/chain_tt.png")
+    figure.savefig(OUT / name)
+    print(f"plots: wrote doc/{name}")
+
+
+def pair_plot(record, traces, scale, width):
+    """Two waveforms of one record against time in ns"""
+    data = read_columns(RUNS / record, [name for name, _ in traces])
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    for name, label in traces:
+        axis.plot(data["time"] * 1e9, data[name] * scale, label=label, linewidth=width)
+    return figure, axis
+
+
+def chain_plot():
+    """IF outputs of the whole chain at tt"""
+    figure, axis = pair_plot("chain/tt/chain.dat", [("if_i", "I (if_ip - if_in)"),
+                                                    ("if_q", "Q (if_qp - if_qn)")], 1e3, 0.8)
+    axis.axvspan(10, 60, color="0.92", zorder=0)
+    save(figure, axis, "time (ns)", "differential IF (mV)",
+         "Whole chain at tt, RF 2.46 GHz at 2 mV, LO 4.88 GHz (schematic)", "chain_tt.png")
 
 
 def startup_plot():
     """Divider power-up at tt"""
-    data = read_columns(RUNS / "startup/tt_state_0/startup.dat", ["latch_i", "latch_q"])
-    time = data["time"] * 1e9
-    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    axis.plot(time, data["latch_i"], label="I latch (div_ip - div_in)", linewidth=0.6)
-    axis.plot(time, data["latch_q"], label="Q latch (div_qp - div_qn)", linewidth=0.6)
+    figure, axis = pair_plot("startup/tt_state_0/startup.dat",
+                             [("latch_i", "I latch (div_ip - div_in)"),
+                              ("latch_q", "Q latch (div_qp - div_qn)")], 1.0, 0.6)
     axis.axvline(15, color="0.5", linestyle="--", linewidth=0.8)
     axis.text(15.5, -0.75, "en rises", fontsize=8)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("latch output (V)")
-    axis.set_title("Divider power-up at tt, supply ramp 0 to 5 ns (schematic)", fontsize=9)
-    axis.legend(fontsize=8, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(OUT / "startup_tt.png")
-    print("plots: wrote doc/startup_tt.png")
+    save(figure, axis, "time (ns)", "latch output (V)",
+         "Divider power-up at tt, supply ramp 0 to 5 ns (schematic)", "startup_tt.png")
 
 
 def match_plot():
@@ -64,13 +69,8 @@ def match_plot():
         s11 = [s11_db(value, source) for value, source in zip(pin, data["source"])]
         axis.plot(data["frequency"] / 1e9, s11, label=corner)
     axis.axhline(-10, color="0.5", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("S11 (dB)")
-    axis.set_title("LNA input match with the mixers as load (schematic)", fontsize=9)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "s11_corners.png")
-    print("plots: wrote doc/s11_corners.png")
+    save(figure, axis, "frequency (GHz)", "S11 (dB)",
+         "LNA input match with the mixers as load (schematic)", "s11_corners.png")
 
 
 if __name__ == "__main__":

@@ -26,9 +26,9 @@ current and gated by `en`, biases every block.
 ## Results
 
 Every figure below is from the schematic (the core is not drawn yet), simulated by
-`signoff run signoff/whippet_rx.toml` on the files of this commit. The I/Q rows take 8 fixed-seed mismatch
-draws at each corner, and the table gives the worst draw. The start-up rows give the worst of the seven start
-states.
+`signoff run signoff/whippet_rx.toml` in `.ci/run` on a clean clone of this commit. The I/Q rows take 8
+fixed-seed mismatch draws at each corner, and the table gives the worst draw. The start-up rows give the worst of
+the seven start states.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -61,8 +61,9 @@ current row is held at tt; the other corners are printed for information.
 The noise figure is the LNA's alone, referred to a 290 K source. The mixers' noise is not in it, and a noise
 figure of the clocked chain would be an estimate from .noise, because ngspice has no periodic noise analysis.
 
-The I/Q phase error reaches 2.5 degrees in the worst draw against a 3 degree limit, and the divider lies in a
-narrow window between hold gain at ff_cold and speed at ss_hot. Both are described in `doc/design_notes.md`.
+The I/Q phase error reaches 2.5 degrees in the worst draw against a 3 degree limit, so the matching of the LO
+path has the least margin of any row. The divider also works in a narrow window between its hold gain at ff_cold
+and its speed at ss_hot, as `doc/design_notes.md` describes.
 
 ## Ports
 
@@ -118,7 +119,7 @@ runs outside CI are `make chain-ss-cold` and `make chain-mismatch`.
 ## CPU time
 
 Measured on this machine (8 cores, one ngspice thread a run) with `signoff sim ... --corner tt` for each bench
-and with the whole `signoff run`, on the schematic.
+and with the whole CI run, on the schematic.
 
 | Run | Simulated time | CPU time of one run |
 |---|---|---|
@@ -128,6 +129,6 @@ and with the whole `signoff run`, on the schematic.
 | `startup`, states 1 to 6 | 25 ns | about 17 s |
 | `lna_ac` | AC, noise and S-parameters | 3.5 s |
 | `cmfb_step` | 40 ns | 27 s |
-| Whole `signoff run` (36 chain, 28 divider, 28 start-up and 8 short runs) | | 61 CPU minutes, 8 minutes on 8 cores |
+| Whole `.ci/run` on a clean clone (pytest, then 36 chain, 28 divider, 28 start-up and 8 short runs) | | 57 CPU minutes, 7.7 minutes on 8 cores |
 
 The whole top runs at about 0.75 CPU s per simulated ns, well under the 3 s of the plan.
