@@ -2,47 +2,47 @@
 
 .subckt divider clk_p clk_n ip in qp qn en ibias vdd vss
 
-* tail mirror diode
+* Mirror the tail current
 * same L as the clocked tails, which it biases through the clock bias resistors
 XM1 ibias ibias vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* clock coupling
+* Couple the clock in
 * 384 fF against about 80 fF of gate load on each node
 XC1 clk_p tail_p cap_cmim w=16u l=16u
 XC2 clk_n tail_n cap_cmim w=16u l=16u
 XC3 clk_p load_p cap_cmim w=16u l=16u
 XC4 clk_n load_n cap_cmim w=16u l=16u
 
-* clock bias
+* Bias the clocked gates
 * the load gates sit at vss while enabled and at vdd while disabled, so a disabled divider draws no current
 XR1 tail_p ibias vss rsil w=0.5u l=72u b=0
 XR2 tail_n ibias vss rsil w=0.5u l=72u b=0
 XR3 load_p enable_bar vss rsil w=0.5u l=72u b=0
 XR4 load_n enable_bar vss rsil w=0.5u l=72u b=0
 
-* master and slave
+* Loop master and slave
 Xmaster qn qp ip in tail_p tail_n load_n vdd vss latch
 Xslave ip in qp qn tail_n tail_p load_p vdd vss latch
 
-* enable inverter
+* Invert enable
 XM4 enable_bar en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM5 enable_bar en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* bias detector
+* Detect the tail bias
 * preset stays high until the tail bias line is nearly settled, then falls slowly on XC5.
 * Releasing the preset on en alone let the split decay before the tails had current.
 XM10 preset ibias vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM11 preset ibias vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC5 preset vss cap_cmim w=8u l=8u
 
-* start-up kick
+* Kick the tail line at start-up
 * the 20 uA alone needs about 25 ns to charge the clock coupling caps, so a kick helps until the detector trips
 XM12 ready_bar preset vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM13 ready_bar preset vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XM14 kick enable_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM15 ibias ready_bar kick vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* preset switches and dummies on the master
+* Preset the master, with matched dummies
 XM6 in preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM7 ip vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM8 ip en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -2,25 +2,25 @@
 
 .subckt latch in_p in_n out_p out_n sense hold load vdd vss
 
-* sense pair
+* Sense
 * L of 0.2 um gives a lower Vgs than 0.13 um in this kit, which keeps the tails out of deep triode at ss_cold
 XM1 out_n in_p sense_source vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XM2 out_p in_n sense_source vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
-* cross-coupled pair
+* Hold with the cross-coupled pair
 * hold loop gain just above one with the strong loads of ff_cold
 * A narrower pair leaves the balanced state stable at tt and ff_cold, a wider one loses
 * lock at 4.96 GHz at ss_hot.
 XM3 out_n out_p hold_source vss sg13_lv_nmos w=5u l=0.2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XM4 out_p out_n hold_source vss sg13_lv_nmos w=5u l=0.2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 
-* clocked tails
+* Clock the tails
 * 40 times the mirror diode; 32 times lost the hold gain of mismatch draws at ff_cold, and
 * 48 times lost lock at 5.4 GHz at ss_hot
 XM5 sense_source sense vss vss sg13_lv_nmos w=20u l=0.2u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 XM6 hold_source hold vss vss sg13_lv_nmos w=20u l=0.2u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 
-* clocked loads
+* Clock the loads
 * triode while sensing; narrower loads miss 4.96 GHz at ss_hot, wider ones lose the hold gain at ff_cold
 XM7 out_p load vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XM8 out_n load vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u

@@ -2,16 +2,16 @@
 
 .subckt lo_buffer in out ibias vdd vss
 
-* input coupling and bias
+* Couple and bias the input
 * the diode sets the idle current at 25 times the 20 uA
 XC1 in gate cap_cmim w=14u l=14u
 XR1 gate ibias vss rsil w=0.5u l=143u b=0
 XM1 ibias ibias vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* common-source stage
+* Amplify
 XM2 out gate vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 
-* diode-connected load with a gate resistor
+* Load with a diode behind a gate resistor
 * 3.5 um puts the switch-gate DC near 0.82 V at ss_cold, so the RF pair keeps 0.1 V.
 * The 3.5 kohm gate resistor and 150 fF make the load inductive near 2.44 GHz and raise the swing; the DC is still one Vgs.
 XM3 out load_gate vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u

@@ -2,10 +2,10 @@
 .subckt rx_core lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn
 + en vcm ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn vdd vss
 
-* quadrature LO
+* Make the quadrature LO
 xdivider lo_p lo_n div_ip div_in div_qp div_qn en ib_div vdd vss divider
 
-* LO buffers, each fed from the opposite phase because the stage inverts
+* Buffer the LO, each buffer fed from the opposite phase because the stage inverts
 xbuf_ip div_in lo_ip ib_buf_ip vdd vss lo_buffer
 xbuf_in div_ip lo_in ib_buf_in vdd vss lo_buffer
 xbuf_qp div_qn lo_qp ib_buf_qp vdd vss lo_buffer
@@ -17,11 +17,11 @@ xbuf_qn div_qp lo_qn ib_buf_qn vdd vss lo_buffer
 XMrf_replica1 ib_mix ib_mix vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrf_replica2 ib_mix ib_mix vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* I and Q mixers
+* Mix to I and Q
 xmix_i lna_out lo_ip lo_in if_ip if_in vcm ib_mix vdd vss mixer
 xmix_q lna_out lo_qp lo_qn if_qp if_qn vcm ib_mix vdd vss mixer
 
-* estimated wire loads, dropped once the core is drawn
+* Add estimated wire loads, dropped once the core is drawn
 * divider to buffers, about 40 um each
 xwire_div_ip div_ip vss cparasitic c=10f
 xwire_div_in div_in vss cparasitic c=10f

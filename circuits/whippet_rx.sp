@@ -1,11 +1,11 @@
 * whippet-rx top
 .subckt whippet_rx rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd vss
 
-* front end and bias, outside the drawn core
+* Place front end and bias outside the drawn core
 xlna rf_in lna_out ib_lna vdd vss lna
 xbias iref en vcm ib_lna ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn vdd vss bias
 
-* drawn core
+* Place the drawn core
 xcore lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn
 + en vcm ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn vdd vss rx_core
 
