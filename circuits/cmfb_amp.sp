@@ -12,7 +12,7 @@ XMMD mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=2
 XMMO out mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * Bias the tail
-* 9 to 1 from the mixer's 20 uA replica, 0.15 mA at tt
+* 9 um at the current density of the shared RF replica in rx_core, 0.15 mA at tt
 XMTAIL tail bias vss vss sg13_lv_nmos w=9u l=0.26u ng=5 as=1.98p ad=1.98p ps=13u pd=13u
 
 .ends cmfb_amp

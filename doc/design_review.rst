@@ -77,8 +77,8 @@ First review
      - The CPU budget implied 6 minutes for a 120 ns start-up run and about 330 CPU minutes for CI.
      - minor
      - Forced-state start-up runs last 25 ns and only power-up runs 110 ns.
-     - CPU times in the README. The whole CI run took 57 CPU minutes, 7.7 minutes on 8 cores, and
-       one chain run 45 CPU s.
+     - CPU times in the README. The whole CI run took 53 to 57 CPU minutes, 7.1 to 7.7 minutes on
+       8 cores, over two clean-clone runs, and one chain run 45 CPU s.
 
 Second review
 -------------

@@ -129,6 +129,6 @@ and with the whole CI run, on the schematic.
 | `startup`, states 1 to 6 | 25 ns | about 17 s |
 | `lna_ac` | AC, noise and S-parameters | 3.5 s |
 | `cmfb_step` | 40 ns | 27 s |
-| Whole `.ci/run` on a clean clone (pytest, then 36 chain, 28 divider, 28 start-up and 8 short runs) | | 57 CPU minutes, 7.7 minutes on 8 cores |
+| Whole `.ci/run` on a clean clone (pytest, then 36 chain, 28 divider, 28 start-up and 8 short runs) | | 53 to 57 CPU minutes, 7.1 to 7.7 minutes on 8 cores, over two clean-clone runs |
 
 The whole top runs at about 0.75 CPU s per simulated ns, well under the 3 s of the plan.
