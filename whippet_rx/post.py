@@ -76,15 +76,19 @@ def chain(folder):
                                     for name in ("rf_drain_i", "rf_drain_q")]))
 
 
-def divider(folder):
-    params = read_params(folder, "divider", ["start", "stop", "state"])
-    data = read_columns(Path(folder) / "divider.dat", ["clock", "latch_i", "latch_q"])
-    first_state(folder, "divider", data, params["state"])
-    print(f"# divider: crossings from {params['start'] * 1e9:g} to {params['stop'] * 1e9:g} ns")
+def divider(folder, bench="divider"):
+    params = read_params(folder, bench, ["start", "stop", "state"])
+    data = read_columns(Path(folder) / f"{bench}.dat", ["clock", "latch_i", "latch_q"])
+    first_state(folder, bench, data, params["state"])
+    print(f"# {bench}: crossings from {params['start'] * 1e9:g} to {params['stop'] * 1e9:g} ns")
     ratio, i_lead = divider_figures(data["time"], data["clock"], data["latch_i"], data["latch_q"],
                                     params["start"], params["stop"])
     report("ratio", ratio)
     report("i_lead_deg", i_lead)
+
+
+def core(folder):
+    divider(folder, "core")
 
 
 def startup(folder):
@@ -145,7 +149,7 @@ def cmfb_step(folder):
     report("overshoot_pct", largest(overshoots))
 
 
-BENCHES = {"chain": chain, "divider": divider, "startup": startup, "lna_ac": lna_ac,
+BENCHES = {"chain": chain, "divider": divider, "core": core, "startup": startup, "lna_ac": lna_ac,
            "cmfb_step": cmfb_step}
 
 
