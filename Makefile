@@ -3,7 +3,7 @@
 CONFIG := signoff/whippet_rx.toml
 PYTHON ?= python3
 
-.PHONY: chain divider startup lna_ac cmfb_step chain-ss-cold chain-mismatch pytest test
+.PHONY: chain divider startup lna_ac cmfb_step chain-ss-cold chain-mismatch pytest test layout layout-png
 
 # Main job: the whole chain at the typical corner
 chain:
@@ -18,6 +18,15 @@ chain-ss-cold:
 
 chain-mismatch:
 	signoff sim $(CONFIG) chain --corner tt --samples 8
+
+# Drawn core: the GDS, and the picture for the datasheet
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/rx_core.py
+
+layout-png: layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/render_png.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

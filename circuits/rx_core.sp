@@ -21,22 +21,4 @@ XMrf_replica2 ib_mix ib_mix vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0
 xmix_i lna_out lo_ip lo_in if_ip if_in vcm ib_mix vdd vss mixer
 xmix_q lna_out lo_qp lo_qn if_qp if_qn vcm ib_mix vdd vss mixer
 
-* Add estimated wire loads, dropped once the core is drawn
-* divider to buffers, about 40 um each
-xwire_div_ip div_ip vss cparasitic c=10f
-xwire_div_in div_in vss cparasitic c=10f
-xwire_div_qp div_qp vss cparasitic c=10f
-xwire_div_qn div_qn vss cparasitic c=10f
-* buffers to the switch quads, about 60 um each
-xwire_lo_ip lo_ip vss cparasitic c=15f
-xwire_lo_in lo_in vss cparasitic c=15f
-xwire_lo_qp lo_qp vss cparasitic c=15f
-xwire_lo_qn lo_qn vss cparasitic c=15f
-* RF feed to both mixers
-xwire_rf lna_out vss cparasitic c=20f
-* IF outputs to the core edge
-xwire_if_ip if_ip vss cparasitic c=10f
-xwire_if_in if_in vss cparasitic c=10f
-xwire_if_qp if_qp vss cparasitic c=10f
-xwire_if_qn if_qn vss cparasitic c=10f
 .ends rx_core
