@@ -119,8 +119,9 @@ def mos(name, model, w, l, ng, drain, gate, source):
         raise RuntimeError("%s: %d strips for ng=%d" % (name, len(strips), ng))
     for index, (left, right, strip_top) in enumerate(strips):
         x = snap((left + right) / 2)
-        y = snap(strip_top - 0.145)
-        item.add_box("Metal1", pad_box(x, y, 0.105, 0.145))
+        y = snap(strip_top - 0.16)
+        # 0.3 by 0.32 keeps the Metal1 area rule on the narrow strips
+        item.add_box("Metal1", pad_box(x, y, 0.15, 0.16))
         item.add_box("Via1", via_box(x, y))
         item.pins.append((source if index % 2 == 0 else drain, x, y, "up"))
     # Gate bar below the active area, one contact per finger
@@ -208,6 +209,8 @@ def ntap(name="ntap"):
     item = Item(name)
     item.kind = "p"
     item.add_cell(pcell("ntap1", w="1u", l="1u"))
+    # NWell 1.3 um around the tap keeps its nBuLay inside the one the deck derives from the well
+    item.add_box("NWell", pya.DBox(-1.3, -1.3, 2.3, 2.3))
     item.add_box("Via1", via_box(0.5, 0.5))
     item.pins.append(("vdd", 0.5, 0.5, "up"))
     return item
@@ -538,7 +541,12 @@ def draw(rows):
             xs = list(xs)
             if net in trunks:
                 xs.append(trunks[net])
-            spans.append((snap(min(xs) - 0.2), snap(max(xs) + 0.2), net))
+            x_low, x_high = min(xs) - 0.2, max(xs) + 0.2
+            if x_high - x_low < 0.8:
+                # Metal3 area rule
+                middle = (x_low + x_high) / 2
+                x_low, x_high = middle - 0.4, middle + 0.4
+            spans.append((snap(x_low), snap(x_high), net))
         spans.sort()
         ends = []
         placed = []
@@ -586,7 +594,7 @@ def draw(rows):
             for item, trans in row.placed:
                 if item.kind == "p":
                     outline += item.box.transformed(trans)
-            box("NWell", pya.DBox(outline.left, row.base - 0.31, outline.right, row.base + outline.top))
+            box("NWell", pya.DBox(outline.left, row.base + outline.bottom, outline.right, row.base + outline.top))
 
     # Tracks and stubs
     track_y = {}
