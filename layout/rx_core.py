@@ -216,6 +216,14 @@ def ntap(name="ntap"):
     return item
 
 
+def halves(name, model, w, l, ng, drain, gate, source):
+    """A device split in two equal instances, for a common-centroid order."""
+    if ng % 2:
+        raise RuntimeError("%s: ng=%d does not split in two" % (name, ng))
+    return (mos(name + "a", model, w / 2, l, ng // 2, drain, gate, source),
+            mos(name + "b", model, w / 2, l, ng // 2, drain, gate, source))
+
+
 def mirrored(items):
     """The items in reverse order, each one flipped left to right."""
     out = []
@@ -236,19 +244,21 @@ def latch_items(prefix, in_p, in_n, out_p, out_n, sense, hold, load):
     LOAD_W, LOAD_L, LOAD_NG = 5, 0.13, 2        # XM7 XM8 w=5u l=0.13u ng=2
     sense_source = prefix + "sense_source"
     hold_source = prefix + "hold_source"
+    # Sense and cross-coupled pairs as halves in A B B A order
+    m1a, m1b = halves(prefix + "M1", "nmos", SENSE_W, SENSE_L, SENSE_NG, out_n, in_p, sense_source)
+    m2a, m2b = halves(prefix + "M2", "nmos", SENSE_W, SENSE_L, SENSE_NG, out_p, in_n, sense_source)
+    m3a, m3b = halves(prefix + "M3", "nmos", HOLD_W, HOLD_L, HOLD_NG, out_n, out_p, hold_source)
+    m4a, m4b = halves(prefix + "M4", "nmos", HOLD_W, HOLD_L, HOLD_NG, out_p, out_n, hold_source)
+    m7a, m7b = halves(prefix + "M7", "pmos", LOAD_W, LOAD_L, LOAD_NG, out_p, load, "vdd")
+    m8a, m8b = halves(prefix + "M8", "pmos", LOAD_W, LOAD_L, LOAD_NG, out_n, load, "vdd")
     nmos_items = [
         ptap(),
         mos(prefix + "M5", "nmos", TAIL_W, TAIL_L, TAIL_NG, sense_source, sense, "vss"),
-        mos(prefix + "M1", "nmos", SENSE_W, SENSE_L, SENSE_NG, out_n, in_p, sense_source),
-        mos(prefix + "M2", "nmos", SENSE_W, SENSE_L, SENSE_NG, out_p, in_n, sense_source),
-        mos(prefix + "M3", "nmos", HOLD_W, HOLD_L, HOLD_NG, out_n, out_p, hold_source),
-        mos(prefix + "M4", "nmos", HOLD_W, HOLD_L, HOLD_NG, out_p, out_n, hold_source),
+        m1a, m2a, m2b, m1b,
+        m3a, m4a, m4b, m3b,
         mos(prefix + "M6", "nmos", TAIL_W, TAIL_L, TAIL_NG, hold_source, hold, "vss"),
     ]
-    pmos_items = [
-        mos(prefix + "M7", "pmos", LOAD_W, LOAD_L, LOAD_NG, out_p, load, "vdd"),
-        mos(prefix + "M8", "pmos", LOAD_W, LOAD_L, LOAD_NG, out_n, load, "vdd"),
-    ]
+    pmos_items = [m7a, m8a, m8b, m7b]
     return nmos_items, pmos_items
 
 
@@ -270,7 +280,8 @@ def divider_items():
     enable_bar, preset, ready_bar, kick = p + "enable_bar", p + "preset", p + "ready_bar", p + "kick"
     master_n, master_p = latch_items(p + "master_", qn, qp, ip, in_, tail_p, tail_n, load_n)
     slave_n, slave_p = latch_items(p + "slave_", ip, in_, qp, qn, tail_n, tail_p, load_p)
-    latch_row = master_n + [ptap()] + slave_n + [ptap()]
+    # Master at the left by the I side, slave mirrored at the right by the Q side
+    latch_row = master_n + [ptap()] + mirrored(slave_n + [ptap()])
     small_nmos = [
         ptap(),
         mos(p + "M1", "nmos", MIRROR_W, MIRROR_L, 1, ibias, ibias, "vss"),
@@ -281,7 +292,7 @@ def divider_items():
         mos(p + "M7", "nmos", PRESET_W, PRESET_L, 1, ip, "vss", "vss"),
         ptap(),
     ]
-    pmos_row = [ntap()] + master_p + slave_p + [
+    pmos_row = [ntap()] + master_p + [
         mos(p + "M4", "pmos", INV_P_W, INV_L, 1, enable_bar, en, "vdd"),
         mos(p + "M10", "pmos", DETECT_P_W, DETECT_P_L, 1, preset, ibias, "vdd"),
         mos(p + "M12", "pmos", INV_P_W, INV_L, 1, ready_bar, preset, "vdd"),
@@ -289,8 +300,7 @@ def divider_items():
         mos(p + "M15", "pmos", KICK_W, KICK_L, 1, ibias, ready_bar, kick),
         mos(p + "M8", "pmos", PRESET_W, PRESET_L, 1, ip, en, "vdd"),
         mos(p + "M9", "pmos", PRESET_W, PRESET_L, 1, in_, "vdd", "vdd"),
-        ntap(),
-    ]
+    ] + mirrored([ntap()] + slave_p)
     resistors = [
         ptap(),
         resistor(p + "R1", BIAS_R_L, BIAS_R_SEGMENTS, tail_p, ibias),
@@ -360,15 +370,12 @@ def mixer_items(name, lo_p, lo_n, out_p, out_n):
     # RF pair interleaved P N N P P N N P
     rf_row = [ptap(), rf_device("P", 1), rf_device("N", 1), rf_device("N", 2), rf_device("P", 2),
               ptap(), rf_device("P", 3), rf_device("N", 3), rf_device("N", 4), rf_device("P", 4), ptap()]
-    quad_row = [
-        ptap(),
-        mos(p + "MSW1", "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, out_n, lo_p, drain_p),
-        mos(p + "MSW2", "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, out_p, lo_n, drain_p),
-        ptap(),
-        mos(p + "MSW3", "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, out_p, lo_p, drain_n),
-        mos(p + "MSW4", "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, out_n, lo_n, drain_n),
-        ptap(),
-    ]
+    # Quad as halves in A B C D D C B A order
+    sw1a, sw1b = halves(p + "MSW1", "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, out_n, lo_p, drain_p)
+    sw2a, sw2b = halves(p + "MSW2", "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, out_p, lo_n, drain_p)
+    sw3a, sw3b = halves(p + "MSW3", "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, out_p, lo_p, drain_n)
+    sw4a, sw4b = halves(p + "MSW4", "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, out_n, lo_n, drain_n)
+    quad_row = [ptap(), sw1a, sw2a, sw3a, sw4a, ptap(), sw4b, sw3b, sw2b, sw1b, ptap()]
     pmos_row = [
         ntap(),
         mos(p + "MLDP", "pmos", LOAD_W, LOAD_L, LOAD_NG, out_p, load_gate, "vdd"),
@@ -398,6 +405,33 @@ def mixer_items(name, lo_p, lo_n, out_p, out_n):
               capacitor(p + "CFN", SENSE_CAP, SENSE_CAP, out_n, cm_sense)]
     return dict(rf=rf_row, quad=quad_row, pmos=pmos_row, res=res_row,
                 caps_a=caps_a, caps_b=caps_b, caps_c=caps_c)
+
+
+# Mirror partners: the I side at the left, the Q side mirrored at the right
+
+PARTNER_NETS = {"lo_ip": "lo_qp", "lo_in": "lo_qn", "if_ip": "if_qp", "if_in": "if_qn",
+                "div_ip": "div_qp", "div_in": "div_qn", "ib_buf_ip": "ib_buf_qp", "ib_buf_in": "ib_buf_qn",
+                "lo_p": "lo_n", "div_tail_p": "div_tail_n", "div_load_n": "div_load_p"}
+PARTNER_PREFIXES = {"mix_i_": "mix_q_", "buf_ip_": "buf_qp_", "buf_in_": "buf_qn_",
+                    "div_master_": "div_slave_"}
+
+
+def partner(net):
+    for a, b in list(PARTNER_NETS.items()):
+        if net == a:
+            return b
+        if net == b:
+            return a
+    for a, b in PARTNER_PREFIXES.items():
+        if net.startswith(a):
+            return b + net[len(a):]
+        if net.startswith(b):
+            return a + net[len(b):]
+    return net
+
+
+def is_lo_net(net):
+    return net in ("lo_ip", "lo_in", "lo_qp", "lo_qn", "div_ip", "div_in", "div_qp", "div_qn", "lo_p", "lo_n")
 
 
 # Placement
@@ -444,18 +478,28 @@ def build():
     replicas = [mos("rf_replica1", "nmos", REPLICA_W, REPLICA_L, 1, "ib_mix", "ib_mix", "vss"),
                 mos("rf_replica2", "nmos", REPLICA_W, REPLICA_L, 1, "ib_mix", "ib_mix", "vss")]
 
-    buffer_nmos = [ptap()] + [i for b in buffers for i in b["nmos"]] + replicas + [ptap()]
+    # Centre: I buffers at the left, Q buffers mirrored at the right, so that
+    # each LO path is the mirror image of its partner
+    buf_ip, buf_in, buf_qp, buf_qn = buffers
+
+    def centre(key, middle, tap):
+        left = [i for b in (buf_ip, buf_in) for i in b[key]]
+        right = [i for b in (buf_qp, buf_qn) for i in b[key]]
+        return [tap()] + left + middle + mirrored(right + [tap()])
+
     rows = [
         Row("rf", "n", mixer_i["rf"], divider["latch"], mirrored(mixer_q["rf"])),
-        Row("quad", "n", mixer_i["quad"], divider["small"] + buffer_nmos, mirrored(mixer_q["quad"])),
-        Row("pmos", "p", mixer_i["pmos"], divider["pmos"] + [i for b in buffers for i in b["pmos"]] + [ntap()],
-            mirrored(mixer_q["pmos"])),
-        Row("res", "n", mixer_i["res"], divider["res"] + [i for b in buffers for i in b["res"]] + [ptap()],
-            mirrored(mixer_q["res"])),
+        Row("quad", "n", mixer_i["quad"], centre("nmos", divider["small"] + replicas, ptap),
+            mirrored(mixer_q["quad"])),
+        Row("pmos", "p", mixer_i["pmos"], centre("pmos", divider["pmos"], ntap), mirrored(mixer_q["pmos"])),
+        Row("res", "n", mixer_i["res"], centre("res", divider["res"], ptap), mirrored(mixer_q["res"])),
         Row("caps_a", "c", mixer_i["caps_a"], divider["caps"], mirrored(mixer_q["caps_a"])),
-        Row("caps_b", "c", mixer_i["caps_b"], [divider["detect_cap"]] + [b["caps"][0] for b in buffers],
+        Row("caps_b", "c", mixer_i["caps_b"],
+            [buf_ip["caps"][0], buf_in["caps"][0], divider["detect_cap"]] + mirrored([buf_qp["caps"][0], buf_qn["caps"][0]]),
             mirrored(mixer_q["caps_b"])),
-        Row("caps_c", "c", mixer_i["caps_c"], [b["caps"][1] for b in buffers], mirrored(mixer_q["caps_c"])),
+        Row("caps_c", "c", mixer_i["caps_c"],
+            [buf_ip["caps"][1], buf_in["caps"][1]] + mirrored([buf_qp["caps"][1], buf_qn["caps"][1]]),
+            mirrored(mixer_q["caps_c"])),
     ]
     return rows
 
@@ -509,29 +553,60 @@ def draw(rows):
                 b = box.transformed(trans)
                 occupied.append((b.left - 0.35, b.right + 0.35, 3 * r + 1, 3 * r + 1))
     trunks = {}
-    for net in sorted(nets_channels, key=lambda n: -len(nets_channels[n])):
+    axis = width / 2
+
+    def trunk_span(net):
         channels = sorted(nets_channels[net])
-        if len(channels) < 2:
-            continue
-        low, high = channel_level(channels[0]), channel_level(channels[-1])
         xs = sorted(x for c in channels for x in channel_pins[c][net])
-        centre = xs[len(xs) // 2]
-        chosen = None
-        for step in range(0, 2000):
-            for sign in (1, -1):
-                x = snap(round((centre + sign * step * TRUNK_PITCH) / TRUNK_PITCH) * TRUNK_PITCH)
-                if x < 0.5 or x > width - 0.5:
-                    continue
-                clash = any(l0 <= high and low <= l1 and x0 <= x <= x1 for x0, x1, l0, l1 in occupied)
-                if not clash:
-                    chosen = x
-                    break
-            if chosen is not None:
+        return channel_level(channels[0]), channel_level(channels[-1]), xs[len(xs) // 2]
+
+    def free(x, low, high):
+        if x < 0.5 or x > width - 0.5:
+            return False
+        return not any(l0 <= high and low <= l1 and x0 <= x <= x1 for x0, x1, l0, l1 in occupied)
+
+    def reserve(net, x, low, high):
+        occupied.append((x - TRUNK_PITCH + 0.01, x + TRUNK_PITCH - 0.01, low, high))
+        trunks[net] = x
+
+    # Mirror pairs first, LO paths before the rest, then the nets with no partner
+    needing = [n for n in nets_channels if len(nets_channels[n]) > 1]
+    pairs, singles = [], []
+    for net in sorted(needing):
+        other = partner(net)
+        if other != net and other in needing:
+            if net < other:
+                pairs.append((net, other))
+        else:
+            singles.append(net)
+    pairs.sort(key=lambda pair: (0 if is_lo_net(pair[0]) else 1, pair[0]))
+    for net, other in pairs:
+        low, high, centre = trunk_span(net)
+        low2, high2, _ = trunk_span(other)
+        start = round((centre - axis) / TRUNK_PITCH)
+        for step in range(0, 4000):
+            k = start + (step + 1) // 2 * (1 if step % 2 else -1)
+            if k == 0:
+                continue
+            x, x2 = snap(axis + k * TRUNK_PITCH), snap(axis - k * TRUNK_PITCH)
+            if free(x, low, high) and free(x2, low2, high2):
+                reserve(net, x, low, high)
+                reserve(other, x2, low2, high2)
                 break
-        if chosen is None:
+        else:
+            raise RuntimeError("no trunk pair for " + net)
+    singles.sort(key=lambda n: -len(nets_channels[n]))
+    for net in singles:
+        low, high, centre = trunk_span(net)
+        start = round((centre - axis) / TRUNK_PITCH)
+        for step in range(0, 4000):
+            k = start + (step + 1) // 2 * (1 if step % 2 else -1)
+            x = snap(axis + k * TRUNK_PITCH)
+            if free(x, low, high):
+                reserve(net, x, low, high)
+                break
+        else:
             raise RuntimeError("no trunk for " + net)
-        occupied.append((chosen - TRUNK_PITCH + 0.01, chosen + TRUNK_PITCH - 0.01, low, high))
-        trunks[net] = chosen
 
     # Tracks: interval packing in each channel
     tracks = {}   # channel -> list of (net, x_low, x_high, index)
