@@ -33,7 +33,7 @@ LAYER = {name: layout.layer(number, datatype) for name, (number, datatype) in {
 VIA = 0.19            # Via1 to Via4 side
 VIA_END = 0.05        # metal endcap over a via
 WIRE = 0.2            # Metal2 to Metal4 wire width
-TRACK_PITCH = 0.5     # Metal3 tracks, 0.2 wide with 0.3 space
+TRACK_PITCH = 0.7     # Metal3 tracks, 0.2 wide with 0.5 space to cut the coupling of neighbours
 TRUNK_PITCH = 0.45    # Metal4 trunks
 TRACK_GAP = 0.4       # end-to-end space of two tracks on one line
 ITEM_GAP = 0.8        # between items of a row
@@ -487,18 +487,21 @@ def build():
         right = [i for b in (buf_qp, buf_qn) for i in b[key]]
         return [tap()] + left + middle + mirrored(right + [tap()])
 
+    # The buffer input capacitors sit in the row under the latches and the
+    # RF coupling capacitors under the RF pairs, which keeps the latch outputs
+    # and the RF gates short.
     rows = [
+        Row("caps_low", "c", mixer_i["caps_a"],
+            [buf_ip["caps"][0], buf_in["caps"][0]] + mirrored([buf_qp["caps"][0], buf_qn["caps"][0]]),
+            mirrored(mixer_q["caps_a"])),
         Row("rf", "n", mixer_i["rf"], divider["latch"], mirrored(mixer_q["rf"])),
         Row("quad", "n", mixer_i["quad"], centre("nmos", divider["small"] + replicas, ptap),
             mirrored(mixer_q["quad"])),
         Row("pmos", "p", mixer_i["pmos"], centre("pmos", divider["pmos"], ntap), mirrored(mixer_q["pmos"])),
         Row("res", "n", mixer_i["res"], centre("res", divider["res"], ptap), mirrored(mixer_q["res"])),
-        Row("caps_a", "c", mixer_i["caps_a"], divider["caps"], mirrored(mixer_q["caps_a"])),
-        Row("caps_b", "c", mixer_i["caps_b"],
-            [buf_ip["caps"][0], buf_in["caps"][0], divider["detect_cap"]] + mirrored([buf_qp["caps"][0], buf_qn["caps"][0]]),
-            mirrored(mixer_q["caps_b"])),
+        Row("caps_b", "c", mixer_i["caps_b"], divider["caps"], mirrored(mixer_q["caps_b"])),
         Row("caps_c", "c", mixer_i["caps_c"],
-            [buf_ip["caps"][1], buf_in["caps"][1]] + mirrored([buf_qp["caps"][1], buf_qn["caps"][1]]),
+            [buf_ip["caps"][1], buf_in["caps"][1], divider["detect_cap"]] + mirrored([buf_qp["caps"][1], buf_qn["caps"][1]]),
             mirrored(mixer_q["caps_c"])),
     ]
     return rows
