@@ -89,6 +89,7 @@ extracted core.
 | `benches/` | ngspice decks `chain`, `divider`, `startup`, `lna_ac`, `cmfb_step`, and the IF-stage load `if_stage` |
 | `whippet_rx/` | Measurements that the benches call as post scripts: sine fits, stability factor, divider crossings, settling and overshoot |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
+| `layout/` | The KLayout script that draws `rx_core` and the one that renders its picture, described in `doc/rx_core_layout.md` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | The design review, the design notes, the recorded runs outside CI, and the plots with their generator `doc/plots.py` (`pip install -r doc/requirements.txt`, then `python3 doc/plots.py` after a whole run) |
 

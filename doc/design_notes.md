@@ -56,3 +56,12 @@ at the corner named.
 | With the 4.5 um cross pair, the start-up bench sat balanced from the 1 mV states at tt and from states 0, 2, 3, 5 and 6 at ff_cold, with no mismatch. | The balanced state was stable: its small-signal hold gain was below one, and only the large-signal dividing state had gain. | A second sweep, over the failing draws and the failing start-up states, chose a 5 um cross pair with 20 um tails, which passes all of them. The window between hold gain at ff_cold and speed at ss_hot is narrow with loads whose gates sit at vss, and a load bias that tracks the corner is the way to widen it. |
 
 In a tt divider run from the forced state, the master's PMOS load on the low output is in triode while its gate is low (sensing) and in saturation while its gate is high (latching), as the specification asks. This was read from one LO period at 8 ns with a threshold of 0.45 V. It was not checked at the other corners.
+
+## Drawn core
+
+| What failed | Cause | Fix |
+|---|---|---|
+| LVS left the top plates of the four 20 um capacitors of each mixer open. | The cmim PCell draws TopMetal1 0.55 um inside a 20 um MIM, and the top-plate tab started 0.5 um from the edge. | The TopMetal1 tab starts at the middle of the plate. |
+| DRC found NBL.a at the end taps of the PMOS row. | The deck derives nBuLay from every NWell wider than 3 um, and the ntap's own nBuLay left a notch under 1 um against it. | 1.3 um of NWell around each ntap. |
+| DRC found M1.d on the 0.15 um devices and M3.d on short tracks. | Via pads and single-pin tracks under the area rules. | 0.3 by 0.32 um Metal1 pads and tracks of at least 0.8 um. |
+| The extracted core divides by about 4 at ss_hot and ss_cold (`signoff run signoff/rx_core.toml`, first floorplan: ratio 4.13 to 4.37), while the schematic divides by 2 there (`signoff sim signoff/rx_core.toml core --corner ss_hot --schematic`: 1.9999 at 4.8 and 4.96 GHz). | Wiring on the latch outputs, 40 to 63 fF a net against the 10 fF once estimated, and on the clock-coupled tail and load lines, about 30 and 25 fF with 7 fF between load_p and load_n. | Not fixed. Buffer input capacitors under the latches and 0.7 um track pitch brought the outputs to 26 to 34 fF and the ss_hot ratio at 4.96 GHz to 3.56 (`signoff sim signoff/rx_core.toml core --corner ss_hot`, extracted). A tighter latch row and the clock capacitors next to the tails are the next step. |
