@@ -59,3 +59,22 @@ The schematic values and `b=0` are unchanged, and LVS merges the segments.
 Each block's drawing function (`latch_items`, `divider_items`, `buffer_items`, `mixer_items`) starts with
 its device sizes as named constants beside the schematic's value. Change the constant and the
 schematic together, then run `make layout` and `signoff run signoff/rx_core.toml --only drc,lvs,pex`.
+
+## Results
+
+From `signoff run signoff/rx_core.toml` on the extracted layout, all five corners:
+
+| Check or figure | Result |
+|---|---|
+| DRC, LVS, extraction | pass |
+| rx_core.area_um2 | 27004 (178.1 by 152.3 um in the script's outline) |
+| rx_core.wiring_fF | 1474 |
+| core_divide_by_two at tt, ff_cold, ff_hot | 2.000, met at 4.8 and 4.96 GHz |
+| core_divide_by_two at ss_hot, ss_cold | 3.34 to 3.56, missed at 4.8 and 4.96 GHz |
+
+The schematic divides by 2 at ss_hot. The extra wiring capacitance on the latch outputs and clock lines
+is the cause, recorded in `doc/design_notes.md`. Extracted wiring on the LO nets (from
+`signoff extract signoff/rx_core.toml rx_core`, coupling counted on both nets) is 26.7, 27.5, 27.1 and
+28.5 fF on lo_ip, lo_in, lo_qp and lo_qn, and 34.0, 32.6, 27.5 and 26.2 fF on div_ip, div_in, div_qp
+and div_qn. The mixer RF drains carry about 60 to 70 fF each, which the chain gain has not yet been run
+against.
