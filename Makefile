@@ -32,5 +32,6 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs
-test: pytest
+test: pytest layout
 	signoff run $(CONFIG)
+	signoff run signoff/rx_core.toml
