@@ -2,6 +2,7 @@
 
 CONFIG := signoff/whippet_rx.toml
 PYTHON ?= python3
+JOBS ?= 3
 
 .PHONY: chain divider startup lna_ac cmfb_step chain-ss-cold chain-mismatch pytest test
 
@@ -16,8 +17,9 @@ divider startup lna_ac cmfb_step:
 chain-ss-cold:
 	signoff sim $(CONFIG) chain --corner ss_cold
 
+# 32 fixed-seed draws, recorded in doc/records/chain_mismatch_tt.txt
 chain-mismatch:
-	signoff sim $(CONFIG) chain --corner tt --samples 8
+	signoff sim $(CONFIG) chain --corner tt --samples 32 -j $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

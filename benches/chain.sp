@@ -58,8 +58,22 @@ reset
 save v(rf_in) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vsupply)
 + v(xdut.div_ip) v(xdut.div_in) v(xdut.div_qp) v(xdut.div_qn)
 + v(xdut.xcore.xmix_i.drain_p) v(xdut.xcore.xmix_q.drain_p)
-+ @n.xdut.xcore.xbuf_ip.xm2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xm2.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_qp.xm2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xm2.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_ip.xmamp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp3.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_ip.xmamp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp5.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp6.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_ip.xmamp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp9.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_ip.xmamp10.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp11.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp12.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_in.xmamp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp3.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_in.xmamp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp5.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp6.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_in.xmamp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp9.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_in.xmamp10.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp11.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp12.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_qp.xmamp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp3.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_qp.xmamp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp5.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp6.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_qp.xmamp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp9.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_qp.xmamp10.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp11.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp12.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_qn.xmamp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp3.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_qn.xmamp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp5.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp6.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_qn.xmamp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp9.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbuf_qn.xmamp10.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp11.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp12.nsg13_lv_pmos[ids]
 tran 4p $&stop
 
 * Write the record for the post script
@@ -67,7 +81,56 @@ let pin = v(rf_in)
 let if_i = v(if_ip) - v(if_in)
 let if_q = v(if_qp) - v(if_qn)
 let supply = i(vsupply)
-let buffer = abs(@n.xdut.xcore.xbuf_ip.xm2.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xbuf_in.xm2.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xbuf_qp.xm2.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xbuf_qn.xm2.nsg13_lv_pmos[ids])
+* Sum the buffer amplifiers, twelve repeated devices each
+let buffer = 0 * supply
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp1.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp2.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp3.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp4.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp5.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp6.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp7.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp8.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp9.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp10.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp11.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp12.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp1.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp2.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp3.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp4.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp5.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp6.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp7.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp8.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp9.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp10.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp11.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp12.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp1.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp2.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp3.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp4.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp5.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp6.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp7.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp8.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp9.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp10.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp11.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp12.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp1.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp2.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp3.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp4.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp5.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp6.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp7.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp8.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp9.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp10.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp11.nsg13_lv_pmos[ids])
+let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp12.nsg13_lv_pmos[ids])
 let rf_drain_i = v(xdut.xcore.xmix_i.drain_p)
 let rf_drain_q = v(xdut.xcore.xmix_q.drain_p)
 let latch_i = v(xdut.div_ip) - v(xdut.div_in)

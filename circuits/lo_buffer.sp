@@ -4,12 +4,26 @@
 
 * Couple and bias the input
 * the diode sets the idle current at 25 times the 20 uA
+* rx_core ties the four buffers' diodes together, so their threshold error is common to I and Q.
 XC1 in gate cap_cmim w=14u l=14u
 XR1 gate ibias vss rsil w=0.5u l=143u b=0
 XM1 ibias ibias vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * Amplify
-XM2 out gate vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+* 30 um as twelve repeated 2.5 um devices, because at L = 0.13 um a 2 nm length error moves
+* the current by 2.3 %, and the peaked load turns that into LO phase. Each instance draws its own length.
+XMAMP1 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP2 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP3 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP4 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP5 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP6 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP7 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP8 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP9 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP10 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP11 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMAMP12 out gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * Load with a diode behind a gate resistor
 * 3.5 um puts the switch-gate DC near 0.82 V at ss_cold, so the RF pair keeps 0.1 V.

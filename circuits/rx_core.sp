@@ -11,6 +11,13 @@ xbuf_in div_ip lo_in ib_buf_in vdd vss lo_buffer
 xbuf_qp div_qn lo_qp ib_buf_qp vdd vss lo_buffer
 xbuf_qn div_qp lo_qn ib_buf_qn vdd vss lo_buffer
 
+* Tie the buffer bias lines
+* The four diodes then share one gate voltage, so neither their threshold error nor that of the bias
+* network's four sinks reaches the I/Q phase. 2 um straps drop well under 1 mV.
+XRTIE1 ib_buf_ip ib_buf_in vss rsil w=2u l=1u b=0
+XRTIE2 ib_buf_in ib_buf_qp vss rsil w=2u l=1u b=0
+XRTIE3 ib_buf_qp ib_buf_qn vss rsil w=2u l=1u b=0
+
 * Bias both RF pairs from one replica
 * Two 1 um fingers at 40 uA match the RF devices' current density. One replica for both
 * mixers keeps its threshold error out of the I/Q gain imbalance.

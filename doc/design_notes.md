@@ -56,3 +56,82 @@ at the corner named.
 | With the 4.5 um cross pair, the start-up bench sat balanced from the 1 mV states at tt and from states 0, 2, 3, 5 and 6 at ff_cold, with no mismatch. | The balanced state was stable: its small-signal hold gain was below one, and only the large-signal dividing state had gain. | A second sweep, over the failing draws and the failing start-up states, chose a 5 um cross pair with 20 um tails, which passes all of them. The window between hold gain at ff_cold and speed at ss_hot is narrow with loads whose gates sit at vss, and a load bias that tracks the corner is the way to widen it. |
 
 In a tt divider run from the forced state, the master's PMOS load on the low output is in triode while its gate is low (sensing) and in saturation while its gate is high (latching), as the specification asks. This was read from one LO period at 8 ns with a threshold of 0.45 V. It was not checked at the other corners.
+
+## I/Q phase spread
+
+Over the 8 fixed-seed draws, the I/Q phase error of the first schematic had a sigma of 1.16 degrees at tt and a
+worst draw of 2.54 degrees at ss_cold, against the specification's 3 degrees and before any layout asymmetry.
+The target for the schematic is a worst draw within 2.0 degrees at every corner.
+
+### How the contributor was found
+
+You can repeat the search on copies of the chain deck and its netlist under `build/`. Each copy sets `mm_ok=0` on
+every sg13_lv MOS and rsil instance except those of one group, then runs `chain` at tt. The cap_cmim instances keep
+their mismatch in every copy, because their area mismatch is a local parameter that an instance cannot switch
+off. Note that a device with its mismatch off draws no random number, so the draws of the remaining devices
+differ from the full run. The groups are therefore compared by the spread over the draws, not draw by draw.
+
+The table gives the spread of the phase error about the nominal figure (-0.145 degrees) over seeds 1 to 6, from
+the schematic at tt, on the first schematic.
+
+| Group left with mismatch | RMS phase error (deg) | Worst draw (deg) |
+|---|---|---|
+| Divider, latches and their bias | 0.43 | -0.76 |
+| LO buffers, all devices | 1.58 | -2.52 |
+| Mixers, switches, RF pairs, loads, sense resistors and CMFB | 0.30 | -0.58 |
+| RF replica, bias network and LNA | 0.07 | 0.12 |
+| Buffer amplifier PMOS alone | 0.92 | -2.18 |
+| Buffer PMOS diode alone | 0.82 | 1.71 |
+| Buffer NMOS load alone | 0.08 | -0.15 |
+| Buffer rsil alone | 0.02 | 0.02 |
+
+The LO buffers dominate, through the two PMOS devices that set their current. A saved copy of the buffered LO
+showed the mechanism. In draw 3 with the amplifier PMOS alone, both I buffers lagged by about 2 degrees at
+2.44 GHz while their DC moved by only 3 mV. The diode-and-gate-resistor load is peaked near 2.44 GHz, so a small
+change of the buffer's current moves its phase. At L = 0.13 um the kit's 2 nm length mismatch moves the PMOS
+current by 2.3 % (a DC run of a 30 um device at tt), which is the larger term for the 30 um amplifier, and the
+1.2 um mirror diode adds a threshold sigma of 5.6 mV.
+
+### What was changed
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The I/Q phase error reached 2.54 degrees in the worst draw at ss_cold, with a sigma of 1.16 degrees at tt. | Each LO buffer's current came from its own 1.2 um PMOS diode and its own bias sink, and its 30 um amplifier was one instance, so one 2 nm length draw set it. The peaked buffer load turns current into phase. | The four buffer bias lines are tied in rx_core by rsil straps, so the diodes and the sinks are common to I and Q. The amplifier is twelve repeated 2.5 um devices, each with its own length draw. |
+
+The fix was chosen from scratch runs at tt over seeds 9 to 24, each with every device's mismatch on.
+
+| Buffer amplifier | Bias lines | Phase error sigma (deg) | Worst of 16 draws (deg) |
+|---|---|---|---|
+| six 5 um devices | separate | 1.15 | 1.83 |
+| six 5 um devices | tied | 0.93 | -1.78 |
+| twelve 2.5 um devices | tied | 0.72 | 1.42 |
+
+With six devices and tied lines, the groups alone gave 0.49 degrees for the buffers, 0.59 for the divider and 0.30
+for the mixers (seeds 9 to 17, tt, schematic), so the divider's latches are now of the same order as the buffers.
+
+### Figures after the change
+
+The table gives the chain rows from the schematic with 8 fixed-seed draws, run by
+`signoff sim signoff/whippet_rx.toml chain --corner tt` and `--corner ss_hot,ss_cold,ff_cold` (the nominal run and
+the 8 draws at each corner). ff_hot was not run, because the divider fails there until the hold-gain fix of the
+divider lands.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Phase error, worst of 8 draws (deg) | -0.91 | -0.51 | 0.99 | 2.05 |
+| Phase error sigma (deg) | 0.56 | 0.42 | 0.75 | 1.37 |
+| Gain imbalance, worst of 8 draws (dB) | -0.21 | -0.25 | -0.24 | -0.23 |
+| Conversion gain, nominal (dB) | 23.80 | 22.78 | 22.49 | 21.39 |
+| Conversion gain, least of 8 draws (dB) | 23.42 | 22.38 | 22.07 | 20.91 |
+| Supply current, nominal (mA) | 11.32 | 9.25 | 9.12 | 13.10 |
+| Buffer current, nominal (mA) | 1.95 | 1.44 | 1.34 | 2.41 |
+
+At ff_cold the worst draw (draw 1) reads 2.05 degrees, which is within the specification's 3 degrees but not within
+the 2.0 degrees that leaves 1 degree for the layout. The spread at ff_cold was not attributed. The divider's hold
+loop gain is least margined at ff_cold, and the buffer current varies over the draws there six times as much as at
+tt (sigma 0.061 mA against 0.013 mA), which points at the latches' output swing. Widening the latch pairs has to
+be made together with the divider's hold-gain fix at ff_hot.
+
+`signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold,ff_cold` gives an overshoot of 0.34,
+0.57, 0.42 and 0.17 %, and `signoff sim signoff/whippet_rx.toml divider --corner tt,ss_hot,ss_cold,ff_cold`
+divides by two with I leading Q by 89.8 to 90.0 degrees from 4.8 to 4.96 GHz at all four corners (schematic).
