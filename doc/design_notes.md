@@ -135,3 +135,7 @@ be made together with the divider's hold-gain fix at ff_hot.
 `signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold,ff_cold` gives an overshoot of 0.34,
 0.57, 0.42 and 0.17 %, and `signoff sim signoff/whippet_rx.toml divider --corner tt,ss_hot,ss_cold,ff_cold`
 divides by two with I leading Q by 89.8 to 90.0 degrees from 4.8 to 4.96 GHz at all four corners (schematic).
+
+Over 32 draws at tt (`make chain-mismatch`, recorded in `doc/records/chain_mismatch_tt.txt`, schematic) the phase
+error has a sigma of 0.70 degrees with a worst draw of 1.42 degrees, and the gain imbalance a sigma of 0.088 dB
+with a worst draw of -0.21 dB.
