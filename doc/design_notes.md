@@ -97,6 +97,7 @@ current by 2.3 % (a DC run of a 30 um device at tt), which is the larger term fo
 | What failed | Cause | Fix |
 |---|---|---|
 | The I/Q phase error reached 2.54 degrees in the worst draw at ss_cold, with a sigma of 1.16 degrees at tt. | Each LO buffer's current came from its own 1.2 um PMOS diode and its own bias sink, and its 30 um amplifier was one instance, so one 2 nm length draw set it. The peaked buffer load turns current into phase. | The four buffer bias lines are tied in rx_core by rsil straps, so the diodes and the sinks are common to I and Q. The amplifier is twelve repeated 2.5 um devices, each with its own length draw. |
+| The chain bench failed in every run after the buffer split, with 'no such variable' from ngspice (tt and the three other corners). | The buffer current was summed in a control-language loop, and ngspice read `$phase.xmamp` as one variable name. | The bench names the 48 amplifier devices one by one. |
 
 The fix was chosen from scratch runs at tt over seeds 9 to 24, each with every device's mismatch on.
 
@@ -106,7 +107,7 @@ The fix was chosen from scratch runs at tt over seeds 9 to 24, each with every d
 | six 5 um devices | tied | 0.93 | -1.78 |
 | twelve 2.5 um devices | tied | 0.72 | 1.42 |
 
-With six devices and tied lines, the groups alone gave 0.49 degrees for the buffers, 0.59 for the divider and 0.30
+With six devices and tied lines, the groups alone gave a phase error sigma of 0.49 degrees for the buffers, 0.59 for the divider and 0.30
 for the mixers (seeds 9 to 17, tt, schematic), so the divider's latches are now of the same order as the buffers.
 
 ### Figures after the change
@@ -131,6 +132,11 @@ the 2.0 degrees that leaves 1 degree for the layout. The spread at ff_cold was n
 loop gain is least margined at ff_cold, and the buffer current varies over the draws there six times as much as at
 tt (sigma 0.061 mA against 0.013 mA), which points at the latches' output swing. Widening the latch pairs has to
 be made together with the divider's hold-gain fix at ff_hot.
+
+A later attribution at ff_cold, with the changed buffers and seeds 1 to 8, gave a phase error sigma of 0.54 degrees
+with the buffers alone and 0.32 degrees with the mixers alone (schematic). With the divider alone, seven draws gave
+0.5 degrees RMS about the nominal figure, and draw 5 did not divide at all (-99.7 degrees, 14.6 dB of imbalance),
+which shows again how little hold gain the latches have at ff_cold.
 
 `signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold,ff_cold` gives an overshoot of 0.34,
 0.57, 0.42 and 0.17 %, and `signoff sim signoff/whippet_rx.toml divider --corner tt,ss_hot,ss_cold,ff_cold`
