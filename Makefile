@@ -2,6 +2,7 @@
 
 CONFIG := signoff/whippet_rx.toml
 PYTHON ?= python3
+JOBS ?= 3
 
 .PHONY: chain divider startup lna_ac cmfb_step chain-ss-cold chain-mismatch pytest test layout layout-png
 
@@ -16,8 +17,9 @@ divider startup lna_ac cmfb_step:
 chain-ss-cold:
 	signoff sim $(CONFIG) chain --corner ss_cold
 
+# 32 fixed-seed draws, recorded in doc/records/chain_mismatch_tt.txt
 chain-mismatch:
-	signoff sim $(CONFIG) chain --corner tt --samples 8
+	signoff sim $(CONFIG) chain --corner tt --samples 32 -j $(JOBS)
 
 # Drawn core: the GDS, and the picture for the datasheet
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
