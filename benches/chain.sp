@@ -1,11 +1,12 @@
 * whippet-rx chain bench
 .param vdd=1.2 f_rf=2.46e9 f_lo=4.88e9 rf_amp=2m lo_amp=0.2
-.param state=1 latch_split=0.2 start=10n stop=60n
+.param state=1 latch_split=0.2 start=10n stop=60n probes=0
 .csparam f_rf={f_rf}
 .csparam f_lo={f_lo}
 .csparam state={state}
 .csparam start={start}
 .csparam stop={stop}
+.csparam probes={probes}
 .include circuits/whippet_rx.sp
 .include benches/if_stage.sp
 
@@ -57,23 +58,17 @@ reset
 * Run from the forced state
 save v(rf_in) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vsupply)
 + v(xdut.div_ip) v(xdut.div_in) v(xdut.div_qp) v(xdut.div_qn)
-+ v(xdut.xcore.xmix_i.drain_p) v(xdut.xcore.xmix_q.drain_p)
-+ @n.xdut.xcore.xbuf_ip.xmamp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp3.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_ip.xmamp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp5.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp6.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_ip.xmamp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp9.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_ip.xmamp10.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp11.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_ip.xmamp12.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_in.xmamp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp3.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_in.xmamp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp5.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp6.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_in.xmamp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp9.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_in.xmamp10.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp11.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_in.xmamp12.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_qp.xmamp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp3.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_qp.xmamp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp5.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp6.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_qp.xmamp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp9.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_qp.xmamp10.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp11.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qp.xmamp12.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_qn.xmamp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp3.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_qn.xmamp4.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp5.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp6.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_qn.xmamp7.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp8.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp9.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbuf_qn.xmamp10.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp11.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf_qn.xmamp12.nsg13_lv_pmos[ids]
+
+* Probe inside rx_core on the schematic only
+* The extracted core keeps only its labelled ports, so `make chain-probes` sets probes=1 with --schematic.
+if probes = 1
+  save v(xdut.xcore.xmix_i.drain_p) v(xdut.xcore.xmix_q.drain_p)
+  foreach side ip in qp qn
+    foreach index 1 2 3 4 5 6 7 8 9 10 11 12
+      save @n.xdut.xcore.xbuf_$side.xmamp$index.nsg13_lv_pmos[ids]
+    end
+  end
+end
 tran 4p $&stop
 
 * Write the record for the post script
@@ -81,68 +76,30 @@ let pin = v(rf_in)
 let if_i = v(if_ip) - v(if_in)
 let if_q = v(if_qp) - v(if_qn)
 let supply = i(vsupply)
-* Sum the buffer amplifiers, twelve repeated devices each
-let buffer = 0 * supply
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp1.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp2.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp3.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp4.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp5.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp6.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp7.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp8.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp9.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp10.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp11.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_ip.xmamp12.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp1.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp2.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp3.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp4.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp5.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp6.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp7.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp8.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp9.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp10.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp11.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_in.xmamp12.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp1.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp2.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp3.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp4.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp5.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp6.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp7.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp8.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp9.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp10.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp11.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qp.xmamp12.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp1.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp2.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp3.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp4.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp5.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp6.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp7.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp8.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp9.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp10.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp11.nsg13_lv_pmos[ids])
-let buffer = buffer + abs(@n.xdut.xcore.xbuf_qn.xmamp12.nsg13_lv_pmos[ids])
-let rf_drain_i = v(xdut.xcore.xmix_i.drain_p)
-let rf_drain_q = v(xdut.xcore.xmix_q.drain_p)
 let latch_i = v(xdut.div_ip) - v(xdut.div_in)
 let latch_q = v(xdut.div_qp) - v(xdut.div_qn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata chain.dat pin if_i if_q supply buffer rf_drain_i rf_drain_q latch_i latch_q
+wrdata chain.dat pin if_i if_q supply latch_i latch_q
 echo "f_rf $&f_rf" > chain.params
 echo "f_lo $&f_lo" >> chain.params
 echo "start $&start" >> chain.params
 echo "stop $&stop" >> chain.params
 echo "state $&state" >> chain.params
+echo "probes $&probes" >> chain.params
+
+* Sum the twelve amplifier devices of each buffer
+if probes = 1
+  let buffer = 0 * supply
+  foreach side ip in qp qn
+    foreach index 1 2 3 4 5 6 7 8 9 10 11 12
+      let buffer = buffer + abs(@n.xdut.xcore.xbuf_$side.xmamp$index.nsg13_lv_pmos[ids])
+    end
+  end
+  let rf_drain_i = v(xdut.xcore.xmix_i.drain_p)
+  let rf_drain_q = v(xdut.xcore.xmix_q.drain_p)
+  wrdata chain_probes.dat buffer rf_drain_i rf_drain_q
+end
 .endc
 .end

@@ -25,11 +25,11 @@ rlo_n lo_source_n lo_n 50
 
 * Wire the blocks as whippet_rx does, with the step source in the vcm line
 xlna rf_in lna_out ib_lna vdd 0 lna
-xbias iref en vcm_bias ib_lna ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn vdd 0 bias
+xbias iref en vcm_bias ib_lna ib_mix ib_div ib_buf vdd 0 bias
 vstep vcm vcm_bias pwl(0 0 {step_time} 0 {step_time+50p} {step_size})
 xcore lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn
-+ en vcm ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn vdd 0 rx_core
-xwires lna_out vcm ib_lna ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn 0 top_wires
++ en vcm ib_mix ib_div ib_buf vdd 0 rx_core
+xwires lna_out vcm ib_lna ib_mix ib_div ib_buf 0 top_wires
 xif_i if_ip if_in 0 if_stage
 xif_q if_qp if_qn 0 if_stage
 

@@ -12,13 +12,10 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 
 * Feed the bias lines at their nominal currents
-* ib_mix and ib_div are sourced from vdd, the four buffer lines are sunk to vss
+* ib_mix and ib_div are sourced from vdd, the buffer line is sunk to vss
 imix vdd ib_mix 40u
 idiv vdd ib_div 20u
-ibuf_ip ib_buf_ip 0 20u
-ibuf_in ib_buf_in 0 20u
-ibuf_qp ib_buf_qp 0 20u
-ibuf_qn ib_buf_qn 0 20u
+ibuf ib_buf 0 80u
 vcm_source vcm 0 {vdd/2}
 
 * Hold lna_out as the LNA tank does
@@ -34,7 +31,7 @@ rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
 xcore lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn
-+ en vcm ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn vdd 0 rx_core
++ en vcm ib_mix ib_div ib_buf vdd 0 rx_core
 xif_i if_ip if_in 0 if_stage
 xif_q if_qp if_qn 0 if_stage
 

@@ -1,5 +1,5 @@
 * Bias network with enable
-.subckt bias iref en vcm ib_lna ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn vdd vss
+.subckt bias iref en vcm ib_lna ib_mix ib_div ib_buf vdd vss
 
 * Invert enable
 XMinv_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -33,16 +33,17 @@ XMref_top iref iref ref_mid vss sg13_lv_nmos w=64u l=1u ng=4 as=16.96p ad=12.16p
 XMoff_n iref en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Sink to the LO buffers
+* Four sinks on the one line that the four buffers share, 80 uA
 * The buffer's PMOS diode leaves about 0.25 V here at ss_cold, and the pair holds
 * its current within 5 % down to 0.2 V
 XMbuf_ip_bottom buf_ip_mid iref vss vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMbuf_ip_top ib_buf_ip iref buf_ip_mid vss sg13_lv_nmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XMbuf_ip_top ib_buf iref buf_ip_mid vss sg13_lv_nmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XMbuf_in_bottom buf_in_mid iref vss vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMbuf_in_top ib_buf_in iref buf_in_mid vss sg13_lv_nmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XMbuf_in_top ib_buf iref buf_in_mid vss sg13_lv_nmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XMbuf_qp_bottom buf_qp_mid iref vss vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMbuf_qp_top ib_buf_qp iref buf_qp_mid vss sg13_lv_nmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XMbuf_qp_top ib_buf iref buf_qp_mid vss sg13_lv_nmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XMbuf_qn_bottom buf_qn_mid iref vss vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMbuf_qn_top ib_buf_qn iref buf_qn_mid vss sg13_lv_nmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XMbuf_qn_top ib_buf iref buf_qn_mid vss sg13_lv_nmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 
 * Feed the PMOS diode
 XMfeed_bottom feed_mid iref vss vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u

@@ -1,22 +1,17 @@
 * Receiver core
 .subckt rx_core lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn
-+ en vcm ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn vdd vss
++ en vcm ib_mix ib_div ib_buf vdd vss
 
 * Make the quadrature LO
 xdivider lo_p lo_n div_ip div_in div_qp div_qn en ib_div vdd vss divider
 
 * Buffer the LO, each buffer fed from the opposite phase because the stage inverts
-xbuf_ip div_in lo_ip ib_buf_ip vdd vss lo_buffer
-xbuf_in div_ip lo_in ib_buf_in vdd vss lo_buffer
-xbuf_qp div_qn lo_qp ib_buf_qp vdd vss lo_buffer
-xbuf_qn div_qp lo_qn ib_buf_qn vdd vss lo_buffer
-
-* Tie the buffer bias lines
-* The four diodes then share one gate voltage, so neither their threshold error nor that of the bias
-* network's four sinks reaches the I/Q phase. 2 um straps drop well under 1 mV.
-XRTIE1 ib_buf_ip ib_buf_in vss rsil w=2u l=1u b=0
-XRTIE2 ib_buf_in ib_buf_qp vss rsil w=2u l=1u b=0
-XRTIE3 ib_buf_qp ib_buf_qn vss rsil w=2u l=1u b=0
+* The four buffers share one bias line, so neither the threshold error of their diodes nor
+* that of the bias network's sinks reaches the I/Q phase.
+xbuf_ip div_in lo_ip ib_buf vdd vss lo_buffer
+xbuf_in div_ip lo_in ib_buf vdd vss lo_buffer
+xbuf_qp div_qn lo_qp ib_buf vdd vss lo_buffer
+xbuf_qn div_qp lo_qn ib_buf vdd vss lo_buffer
 
 * Bias both RF pairs from one replica
 * Two 1 um fingers at 40 uA match the RF devices' current density. One replica for both

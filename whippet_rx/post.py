@@ -53,10 +53,9 @@ def first_state(folder, bench, data, state):
 
 
 def chain(folder):
-    params = read_params(folder, "chain", ["f_rf", "f_lo", "start", "stop", "state"])
+    params = read_params(folder, "chain", ["f_rf", "f_lo", "start", "stop", "state", "probes"])
     data = read_columns(Path(folder) / "chain.dat",
-                        ["pin", "if_i", "if_q", "supply", "buffer", "rf_drain_i", "rf_drain_q",
-                         "latch_i", "latch_q"])
+                        ["pin", "if_i", "if_q", "supply", "latch_i", "latch_q"])
     first_state(folder, "chain", data, params["state"])
     time, start, stop = data["time"], params["start"], params["stop"]
 
@@ -71,9 +70,15 @@ def chain(folder):
 
     # Currents are averaged over the fit window; the supply source reads negative
     report("supply_current_ma", -1e3 * window_mean(time, data["supply"], start, stop))
-    report("buffer_current_ma", 1e3 * window_mean(time, data["buffer"], start, stop))
-    report("rf_drain_min_v", least([window_min(time, data[name], start, stop)
-                                    for name in ("rf_drain_i", "rf_drain_q")]))
+
+    # Inner probes exist only in a schematic run with probes=1
+    if params["probes"] == 1:
+        probes = read_columns(Path(folder) / "chain_probes.dat",
+                              ["buffer", "rf_drain_i", "rf_drain_q"])
+        probe_time = probes["time"]
+        report("buffer_current_ma", 1e3 * window_mean(probe_time, probes["buffer"], start, stop))
+        report("rf_drain_min_v", least([window_min(probe_time, probes[name], start, stop)
+                                        for name in ("rf_drain_i", "rf_drain_q")]))
 
 
 def divider(folder, bench="divider"):
