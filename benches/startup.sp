@@ -6,10 +6,12 @@
 .include circuits/whippet_rx.sp
 .include benches/if_stage.sp
 
-* Ramp supply and enable for a power-up
-.param supply_start={vdd} enable_start={vdd}
+* Ramp supply and enable for a power-up, or pulse enable low for a re-enable
+.param supply_start={vdd} enable_start={vdd} enable_low={vdd} disable_start=5n disable_ns=10n
+.csparam disable_ns={disable_ns}
 vsupply vdd 0 pwl(0 {supply_start} 5n {vdd})
-ven en 0 pwl(0 {enable_start} 15n {enable_start} 15.1n {vdd})
+ven en 0 pwl(0 {enable_start} {disable_start} {enable_start} {disable_start+0.1n} {enable_low}
++ {disable_start+disable_ns} {enable_low} {disable_start+disable_ns+0.1n} {vdd})
 iref vdd iref 20u
 
 * Terminate the RF input
@@ -45,6 +47,7 @@ let stop = 25e-9
 if state = 0
   alterparam supply_start = 0
   alterparam enable_start = 0
+  alterparam enable_low = 0
   alterparam latch_i = 0
   alterparam latch_q = 0
   alterparam split_i = 0
@@ -69,11 +72,18 @@ if state = 6
   alterparam split_i = -1m
   alterparam split_q = 0
 end
+
+* Re-enable in state 7 from state 1, en low from 5 ns for disable_ns
+* The run allows 100 ns after en rises, so a slow restart shows as a figure
+if state = 7
+  alterparam enable_low = 0
+  let stop = 5e-9 + disable_ns + 105e-9
+end
 reset
 
 * Run from the stated start
 save v(lo_p) v(lo_n) v(xdut.div_ip) v(xdut.div_in) v(xdut.div_qp) v(xdut.div_qn)
-+ v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vcm)
++ v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vcm) v(en)
 tran 4p $&stop
 
 * Write the record for the post script
@@ -85,11 +95,12 @@ let if_in = v(if_in)
 let if_qp = v(if_qp)
 let if_qn = v(if_qn)
 let vcm = v(xdut.vcm)
+let enable = v(en)
 let span = 10 / f_lo
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata startup.dat clock latch_i latch_q if_ip if_in if_qp if_qn vcm
+wrdata startup.dat clock latch_i latch_q if_ip if_in if_qp if_qn vcm enable
 echo "state $&state" > startup.params
 echo "span $&span" >> startup.params
 .endc

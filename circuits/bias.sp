@@ -11,6 +11,9 @@ XRslow en en_slow vss rsil w=0.5u l=1428u b=0
 XCslow en_slow vss cap_cmim w=16.33u l=16.33u
 XMslow_p en_slow_b en_slow vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMslow_n en_slow_b en_slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Clear the delay while disabled
+* Through the 20 kohm alone a 10 ns disable left en_slow part charged, and the next kick was short
+XMslow_clear en_slow en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Kick both gate lines after enable
 * The 20 uA reference alone needs about 100 ns to charge the 6 pF NMOS gate line, and

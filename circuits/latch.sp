@@ -8,7 +8,7 @@ XM1 out_n in_p sense_source vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p 
 XM2 out_p in_n sense_source vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * Hold with the cross-coupled pair
-* hold loop gain just above one with the strong loads of ff_cold
+* hold loop gain just above one once the load bias has set the loads' resistance
 * A narrower pair leaves the balanced state stable at tt and ff_cold, a wider one loses
 * lock at 4.96 GHz at ss_hot.
 XM3 out_n out_p hold_source vss sg13_lv_nmos w=5u l=0.2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
@@ -21,8 +21,9 @@ XM5 sense_source sense vss vss sg13_lv_nmos w=20u l=0.2u ng=8 as=4.55p ad=3.8p p
 XM6 hold_source hold vss vss sg13_lv_nmos w=20u l=0.2u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 
 * Clock the loads
-* triode while sensing; narrower loads miss 4.96 GHz at ss_hot, wider ones lose the hold gain at ff_cold
-XM7 out_p load vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
-XM8 out_n load vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+* triode while sensing; 7 um leaves speed margin at ss_hot, where the load bias sits at vss,
+* and the divider's replica bias weakens them at the fast corners to hold the hold gain
+XM7 out_p load vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+XM8 out_n load vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
 
 .ends latch

@@ -11,7 +11,7 @@ from whippet_rx.noise import BOLTZMANN, noise_figure_db, s11_db
 from whippet_rx.post import main, read_params
 from whippet_rx.quadrature import chain_figures, window_mean
 from whippet_rx.stability import k_factor, k_min
-from whippet_rx.startup import check_initial_state, cm_error, settle_time
+from whippet_rx.startup import check_initial_state, cm_error, enable_rise, settle_time
 from whippet_rx.step import overshoot_pct
 from whippet_rx.tone import fit_tone
 from whippet_rx.waveform import read_columns
@@ -162,13 +162,60 @@ def test_settle_time_of_a_late_start():
     (1, 0.3, 0.3, True), (2, 0.3, -0.3, True), (3, -0.3, 0.3, True), (4, -0.3, -0.3, True),
     (1, -0.3, 0.3, False), (4, 0.0, 0.0, False), (5, 1e-3, 0.0, True), (6, -1e-3, 0.0, True),
     (5, -1e-3, 0.0, False), (6, 0.0, 0.0, False), (2, 0.3, 0.0, False),
-    (0, 0.0, 0.0, True), (0, 0.3, 0.0, False), (0, 0.0, -0.3, False)])
+    (0, 0.0, 0.0, True), (0, 0.3, 0.0, False), (0, 0.0, -0.3, False),
+    (7, 0.3, 0.3, True), (7, -0.3, 0.3, False)])
 def test_initial_state(state, i_first, q_first, ok):
     if ok:
         check_initial_state(state, i_first, q_first)
     else:
         with pytest.raises(MeasurementError):
             check_initial_state(state, i_first, q_first)
+
+
+def enable_record(time, supply=1.2, fall=5e-9, rise=15e-9, edge=0.1e-9):
+    """Enable high, low from fall to rise, with linear edges."""
+    return np.interp(time, [0, fall, fall + edge, rise, rise + edge, 1],
+                     [supply, supply, 0, 0, supply, supply])
+
+
+def test_enable_rise_known_answer():
+    time = np.arange(0, 40e-9, 4e-12)
+    assert enable_rise(time, enable_record(time), 1.2) == pytest.approx(15.05e-9, abs=1e-12)
+    late = enable_record(time, fall=8e-9, rise=10e-9)
+    assert enable_rise(time, late, 1.2) == pytest.approx(10.05e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("shape", ["never_falls", "never_rises", "starts_low", "half_dip"])
+def test_enable_without_a_full_pulse_fails(shape):
+    time = np.arange(0, 40e-9, 4e-12)
+    enable = {"never_falls": np.full_like(time, 1.2),
+              "never_rises": enable_record(time, rise=50e-9),
+              "starts_low": 1.2 - enable_record(time),
+              "half_dip": 0.6 + 0.5 * enable_record(time)}[shape]
+    with pytest.raises(MeasurementError):
+        enable_rise(time, enable, 1.2)
+
+
+def write_startup_record(folder, enable, start_late, stop=40e-9):
+    time, clock, i_out, q_out = divider_record(90.0, stop=stop, start_late=start_late)
+    columns = [time, clock, i_out, q_out] + [np.full_like(time, 0.6)] * 5 + [enable(time)]
+    names = "time clock latch_i latch_q if_ip if_in if_qp if_qn vcm enable"
+    rows = "\n".join(" ".join(f"{value:.12g}" for value in row) for row in zip(*columns))
+    (folder / "startup.dat").write_text(f" {names}\n{rows}\n")
+    (folder / "startup.params").write_text(f"state 7\nspan {10 / 4.88e9}\n")
+
+
+def test_reenable_settles_from_the_rising_edge(tmp_path, capsys):
+    write_startup_record(tmp_path, enable_record, start_late=25e-9)
+    assert main(["startup", "--dir", str(tmp_path)]) == 0
+    settle = float(capsys.readouterr().out.split("settle_ns = ")[1].split()[0])
+    # the first good I edge is within one output period after 25 ns, 15.05 ns after the rise
+    assert 9.9 <= settle <= 9.95 + 1e9 / 2.44e9
+
+
+def test_reenable_without_a_disable_fails(tmp_path):
+    write_startup_record(tmp_path, lambda time: np.full_like(time, 1.2), start_late=25e-9)
+    assert main(["startup", "--dir", str(tmp_path)]) == 1
 
 
 def second_order_step(zeta, amplitude=0.01, step_time=5e-9, stop=40e-9):

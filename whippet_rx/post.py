@@ -15,7 +15,7 @@ from .crossings import divider_figures
 from .noise import noise_figure_db, s11_db
 from .quadrature import chain_figures, window_mean, window_min
 from .stability import k_min
-from .startup import check_initial_state, cm_error, settle_time
+from .startup import REENABLE_STATES, check_initial_state, cm_error, enable_rise, settle_time
 from .step import overshoot_pct
 from .waveform import read_columns
 from .worst import largest, least
@@ -94,7 +94,8 @@ def core(folder):
 def startup(folder):
     params = read_params(folder, "startup", ["state", "span"])
     data = read_columns(Path(folder) / "startup.dat",
-                        ["clock", "latch_i", "latch_q", "if_ip", "if_in", "if_qp", "if_qn", "vcm"])
+                        ["clock", "latch_i", "latch_q", "if_ip", "if_in", "if_qp", "if_qn", "vcm",
+                         "enable"])
     first_state(folder, "startup", data, params["state"])
     time = data["time"]
 
@@ -103,11 +104,18 @@ def startup(folder):
                      data["vcm"], params["span"])
     report("cm_error_mv", 1e3 * error)
 
-    settled = settle_time(time, data["clock"], data["latch_i"], data["latch_q"])
+    # Count a re-enable from the rising edge of en
+    origin = 0.0
+    if int(params["state"]) in REENABLE_STATES:
+        origin = enable_rise(time, data["enable"], float(np.max(data["enable"])))
+        print(f"# startup: en rose again at {origin * 1e9:.2f} ns")
+    after = time >= origin
+    settled = settle_time(time[after], data["clock"][after], data["latch_i"][after],
+                          data["latch_q"][after])
     if settled is None:
         raise MeasurementError(f"the divider did not settle to I leading Q within "
-                               f"{time[-1] * 1e9:.1f} ns")
-    report("settle_ns", 1e9 * settled)
+                               f"{(time[-1] - origin) * 1e9:.1f} ns")
+    report("settle_ns", 1e9 * (settled - origin))
 
 
 def lna_ac(folder):

@@ -7,6 +7,8 @@ from .tone import wrap_deg
 
 # Latch states: sign of the I (master) and Q (slave) differential outputs
 FORCED_STATES = {1: (1, 1), 2: (1, -1), 3: (-1, 1), 4: (-1, -1)}
+# Re-enable starts from latch state 1
+REENABLE_STATES = {7: (1, 1)}
 # Near-balanced states: I differential in volts, Q balanced
 BALANCED_STATES = {5: 1e-3, 6: -1e-3}
 FORCED_LEAST_V = 0.05
@@ -23,8 +25,8 @@ def check_initial_state(state, i_first, q_first):
                 f"state 0 is a power-up from 0 V, the first point shows "
                 f"I {i_first * 1e3:+.1f} mV and Q {q_first * 1e3:+.1f} mV")
         return
-    if state in FORCED_STATES:
-        i_sign, q_sign = FORCED_STATES[state]
+    if state in FORCED_STATES or state in REENABLE_STATES:
+        i_sign, q_sign = {**FORCED_STATES, **REENABLE_STATES}[state]
         if i_first * i_sign < FORCED_LEAST_V or q_first * q_sign < FORCED_LEAST_V:
             raise MeasurementError(
                 f"state {state} asks for I {i_sign:+d} and Q {q_sign:+d}, the first point shows "
@@ -38,6 +40,27 @@ def check_initial_state(state, i_first, q_first):
                 f"shows I {i_first * 1e3:+.3f} mV and Q {q_first * 1e3:+.3f} mV")
         return
     raise MeasurementError(f"unknown start-up state {state}")
+
+
+def enable_rise(time, enable, supply):
+    """Time at which enable rises again after falling low from high.
+
+    Enable must start above 0.9 of the supply, fall below 0.1 of it, then rise through
+    half of it; the rise is the crossing of half the supply.
+    """
+    time = np.asarray(time, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    if enable.size < 2 or not np.all(np.isfinite(enable)):
+        raise MeasurementError("the enable record is empty or not finite")
+    if enable[0] < 0.9 * supply:
+        raise MeasurementError(f"enable starts at {enable[0]:.3f} V, not high")
+    low = np.nonzero(enable < 0.1 * supply)[0]
+    if low.size == 0:
+        raise MeasurementError("enable never went low")
+    rises = rising_crossings(time[low[0]:], enable[low[0]:], 0.5 * supply)
+    if rises.size == 0:
+        raise MeasurementError("enable went low and never rose again")
+    return float(rises[0])
 
 
 def settle_time(time, clock, i_out, q_out, least_periods=4, period_tolerance=0.02,
