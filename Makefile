@@ -3,7 +3,7 @@
 CONFIG := signoff/whippet_rx.toml
 PYTHON ?= python3
 
-.PHONY: chain divider startup lna_ac cmfb_step chain-ss-cold chain-mismatch pytest test
+.PHONY: chain divider startup lna_ac cmfb_step chain-ss-cold chain-mismatch sensitivity pytest test
 
 # Main job: the whole chain at the typical corner
 chain:
@@ -18,6 +18,18 @@ chain-ss-cold:
 
 chain-mismatch:
 	signoff sim $(CONFIG) chain --corner tt --samples 8
+
+# Least LO drive that divides, over the stretch range at every corner
+# The sweep has failing runs by design, so make goes on to the table.
+SENSITIVITY_CORES ?= 3
+SENSITIVITY_SWEEP = signoff sim $(CONFIG) divider --corner tt,ss_hot,ss_cold,ff_cold,ff_hot \
+	--at f_lo=3.6e9,4.2e9,4.8e9,5.4e9,6.0e9 --at lo_amp=0.05,0.07,0.1,0.14,0.2 \
+	--out build/sensitivity -j $(SENSITIVITY_CORES)
+sensitivity:
+	-$(SENSITIVITY_SWEEP)
+	(echo "# make sensitivity: $(SENSITIVITY_SWEEP)"; \
+	 echo "# schematic, then $(PYTHON) doc/sensitivity.py build/sensitivity/spec/values.csv"; \
+	 $(PYTHON) doc/sensitivity.py build/sensitivity/spec/values.csv) > doc/records/sensitivity.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
