@@ -60,7 +60,7 @@ XC5 preset vss cap_cmim w=8u l=8u
 
 * Reset the detector while disabled
 * A short disable left the tail line partly charged, since only the mirror diode drains it,
-* so the detector and the kick restarted late. Both switches clear it within a nanosecond.
+* so the detector and the kick restarted late. These switches clear it while en is low.
 XM24 ibias enable_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM25 preset en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -22,7 +22,7 @@ XM6 hold_source hold vss vss sg13_lv_nmos w=20u l=0.2u ng=8 as=4.55p ad=3.8p ps=
 
 * Clock the loads
 * triode while sensing; 7 um leaves speed margin at ss_hot, where the load bias sits at vss,
-* and the divider's replica bias weakens them at the fast corners to hold the hold gain
+* and the divider's replica bias weakens them at the fast corners to keep the hold gain above one
 XM7 out_p load vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
 XM8 out_n load vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
 
