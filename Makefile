@@ -4,7 +4,7 @@ CONFIG := signoff/whippet_rx.toml
 PYTHON ?= python3
 JOBS ?= 3
 
-.PHONY: chain divider startup lna_ac cmfb_step chain-ss-cold chain-mismatch sensitivity pytest test layout layout-png
+.PHONY: chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity pytest test layout layout-png
 
 # Main job: the whole chain at the typical corner
 chain:
@@ -14,8 +14,9 @@ divider startup lna_ac cmfb_step:
 	signoff sim $(CONFIG) $@ --corner tt
 
 # Recorded runs outside CI
-chain-ss-cold:
-	signoff sim $(CONFIG) chain --corner ss_cold
+# Inner probes of rx_core (buffer current, least RF drain voltage), on the schematic
+chain-probes:
+	signoff sim $(CONFIG) chain --corner tt,ss_cold --schematic --samples 0 --at probes=1 -j $(JOBS)
 
 # 32 fixed-seed draws, recorded in doc/records/chain_mismatch_tt.txt
 chain-mismatch:

@@ -34,6 +34,9 @@ xif_q if_qp if_qn 0 if_stage
 .ic v(xdut.div_ip)={latch_i+sign_i*latch_split/2} v(xdut.div_in)={latch_i-sign_i*latch_split/2}
 .ic v(xdut.div_qp)={latch_q+sign_q*latch_split/2} v(xdut.div_qn)={latch_q-sign_q*latch_split/2}
 
+* KLU halves the run time on the extracted core; the noise bench keeps the default solver
+.option klu
+
 .control
 set num_threads=1
 
@@ -65,7 +68,7 @@ if probes = 1
   save v(xdut.xcore.xmix_i.drain_p) v(xdut.xcore.xmix_q.drain_p)
   foreach side ip in qp qn
     foreach index 1 2 3 4 5 6 7 8 9 10 11 12
-      save @n.xdut.xcore.xbuf_$side.xmamp$index.nsg13_lv_pmos[ids]
+      save @n.xdut.xcore.xbuf_{$side}.xmamp{$index}.nsg13_lv_pmos[ids]
     end
   end
 end
@@ -94,7 +97,7 @@ if probes = 1
   let buffer = 0 * supply
   foreach side ip in qp qn
     foreach index 1 2 3 4 5 6 7 8 9 10 11 12
-      let buffer = buffer + abs(@n.xdut.xcore.xbuf_$side.xmamp$index.nsg13_lv_pmos[ids])
+      let buffer = buffer + abs(@n.xdut.xcore.xbuf_{$side}.xmamp{$index}.nsg13_lv_pmos[ids])
     end
   end
   let rf_drain_i = v(xdut.xcore.xmix_i.drain_p)
