@@ -4,7 +4,7 @@ CONFIG := signoff/whippet_rx.toml
 PYTHON ?= python3
 JOBS ?= 3
 
-.PHONY: chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity pytest test layout layout-png
+.PHONY: chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png
 
 # Main job: the whole chain at the typical corner
 chain:
@@ -42,6 +42,21 @@ sensitivity:
 	(echo "# make sensitivity: $(SENSITIVITY_SWEEP)"; \
 	 echo "# schematic, then $(PYTHON) doc/sensitivity.py build/sensitivity/spec/values.csv"; \
 	 $(PYTHON) doc/sensitivity.py build/sensitivity/spec/values.csv) > doc/records/sensitivity.txt
+
+# Each block's shortest bench at the crossings of the specification's ranges, on the schematic
+# The crossing corners live in signoff/crossings.toml. Misses are part of the record, so make goes on.
+CROSSINGS := ss_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,sf_cold_high,sf_hot_high,fs_cold_low,fs_hot_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs
+CROSSINGS_SIM = signoff sim signoff/crossings.toml --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS)
+crossings:
+	mkdir -p build/crossings
+	(echo "# make crossings, schematic, $$(date -u +%Y-%m-%d)"; \
+	 echo "# $(CROSSINGS_SIM) --out build/crossings/BENCH BENCH [--at ...], for each line below"; \
+	 echo "## lna_ac"; $(CROSSINGS_SIM) --out build/crossings/lna_ac lna_ac; \
+	 echo "## divider --at f_lo=4.8e9,4.96e9"; $(CROSSINGS_SIM) --out build/crossings/divider divider --at f_lo=4.8e9,4.96e9; \
+	 echo "## cmfb_step"; $(CROSSINGS_SIM) --out build/crossings/cmfb_step cmfb_step; \
+	 echo "## chain"; $(CROSSINGS_SIM) --out build/crossings/chain chain; \
+	 echo "## startup --at state=0,7"; $(CROSSINGS_SIM) --out build/crossings/startup startup --at state=0,7; \
+	 true) 2>&1 | tee doc/records/crossings.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
