@@ -241,7 +241,7 @@ def latch_items(prefix, in_p, in_n, out_p, out_n, sense, hold, load):
     SENSE_W, SENSE_L, SENSE_NG = 8, 0.2, 4      # XM1 XM2 w=8u l=0.2u ng=4
     HOLD_W, HOLD_L, HOLD_NG = 5, 0.2, 2         # XM3 XM4 w=5u l=0.2u ng=2
     TAIL_W, TAIL_L, TAIL_NG = 20, 0.2, 8        # XM5 XM6 w=20u l=0.2u ng=8
-    LOAD_W, LOAD_L, LOAD_NG = 5, 0.13, 2        # XM7 XM8 w=5u l=0.13u ng=2
+    LOAD_W, LOAD_L, LOAD_NG = 7, 0.13, 2        # XM7 XM8 w=7u l=0.13u ng=2
     sense_source = prefix + "sense_source"
     hold_source = prefix + "hold_source"
     # Sense and cross-coupled pairs as halves in A B B A order
@@ -273,11 +273,17 @@ def divider_items():
     DETECT_N_W, DETECT_N_L = 0.5, 0.2           # XM11 w=0.5u l=0.2u
     DETECT_CAP = 8                              # XC5 w=l=8u
     KICK_W, KICK_L = 1, 0.13                    # XM14 XM15 w=1u l=0.13u
+    REPLICA_P_W, REPLICA_L = 0.4, 0.13          # XM16 w=0.4u l=0.13u
+    FOLLOWER_W = 0.5                            # XM19 w=0.5u l=0.13u
+    SWITCH_W = 1                                # XM21 to XM24 w=1u l=0.13u
+    RESET_P_W = 0.5                             # XM25 w=0.5u l=0.13u
+    LOAD_BIAS_CAP = 10                          # XC6 w=l=10u
     PRESET_W, PRESET_L = 0.5, 0.13              # XM6 to XM9 w=0.5u l=0.13u
     p = "div_"
     clk_p, clk_n, ip, in_, qp, qn, en, ibias = "lo_p", "lo_n", "div_ip", "div_in", "div_qp", "div_qn", "en", "ib_div"
     tail_p, tail_n, load_p, load_n = p + "tail_p", p + "tail_n", p + "load_p", p + "load_n"
     enable_bar, preset, ready_bar, kick = p + "enable_bar", p + "preset", p + "ready_bar", p + "kick"
+    load_bias, replica, pull_down = p + "load_bias", p + "replica", p + "pull_down"
     master_n, master_p = latch_items(p + "master_", qn, qp, ip, in_, tail_p, tail_n, load_n)
     slave_n, slave_p = latch_items(p + "slave_", ip, in_, qp, qn, tail_n, tail_p, load_p)
     # Master at the left by the I side, slave mirrored at the right by the Q side
@@ -290,23 +296,34 @@ def divider_items():
         mos(p + "M13", "nmos", INV_N_W, INV_L, 1, ready_bar, preset, "vss"),
         mos(p + "M6", "nmos", PRESET_W, PRESET_L, 1, in_, preset, "vss"),
         mos(p + "M7", "nmos", PRESET_W, PRESET_L, 1, ip, "vss", "vss"),
+        mos(p + "M17", "nmos", MIRROR_W, MIRROR_L, 1, replica, ibias, "vss"),
+        mos(p + "M18", "nmos", MIRROR_W, MIRROR_L, 1, replica, ibias, "vss"),
+        mos(p + "M19", "nmos", FOLLOWER_W, REPLICA_L, 1, "vdd", replica, load_bias),
+        mos(p + "M20", "nmos", MIRROR_W, MIRROR_L, 1, load_bias, ibias, "vss"),
+        mos(p + "M22", "nmos", SWITCH_W, REPLICA_L, 1, load_bias, en, pull_down),
+        mos(p + "M23", "nmos", SWITCH_W, REPLICA_L, 1, pull_down, preset, "vss"),
+        mos(p + "M24", "nmos", SWITCH_W, REPLICA_L, 1, ibias, enable_bar, "vss"),
         ptap(),
     ]
     pmos_row = [ntap()] + master_p + [
         mos(p + "M4", "pmos", INV_P_W, INV_L, 1, enable_bar, en, "vdd"),
         mos(p + "M10", "pmos", DETECT_P_W, DETECT_P_L, 1, preset, ibias, "vdd"),
         mos(p + "M12", "pmos", INV_P_W, INV_L, 1, ready_bar, preset, "vdd"),
+        ntap(),
         mos(p + "M14", "pmos", KICK_W, KICK_L, 1, kick, enable_bar, "vdd"),
         mos(p + "M15", "pmos", KICK_W, KICK_L, 1, ibias, ready_bar, kick),
         mos(p + "M8", "pmos", PRESET_W, PRESET_L, 1, ip, en, "vdd"),
         mos(p + "M9", "pmos", PRESET_W, PRESET_L, 1, in_, "vdd", "vdd"),
+        mos(p + "M16", "pmos", REPLICA_P_W, REPLICA_L, 1, replica, load_bias, "vdd"),
+        mos(p + "M21", "pmos", SWITCH_W, REPLICA_L, 1, load_bias, en, "vdd"),
+        mos(p + "M25", "pmos", RESET_P_W, REPLICA_L, 1, preset, en, "vdd"),
     ] + mirrored([ntap()] + slave_p)
     resistors = [
         ptap(),
         resistor(p + "R1", BIAS_R_L, BIAS_R_SEGMENTS, tail_p, ibias),
         resistor(p + "R2", BIAS_R_L, BIAS_R_SEGMENTS, tail_n, ibias),
-        resistor(p + "R3", BIAS_R_L, BIAS_R_SEGMENTS, load_p, enable_bar),
-        resistor(p + "R4", BIAS_R_L, BIAS_R_SEGMENTS, load_n, enable_bar),
+        resistor(p + "R3", BIAS_R_L, BIAS_R_SEGMENTS, load_p, load_bias),
+        resistor(p + "R4", BIAS_R_L, BIAS_R_SEGMENTS, load_n, load_bias),
     ]
     caps = [
         capacitor(p + "C1", CLOCK_CAP, CLOCK_CAP, clk_p, tail_p),
@@ -314,9 +331,10 @@ def divider_items():
         capacitor(p + "C4", CLOCK_CAP, CLOCK_CAP, clk_n, load_n),
         capacitor(p + "C2", CLOCK_CAP, CLOCK_CAP, clk_n, tail_n),
     ]
-    detect_cap = capacitor(p + "C5", DETECT_CAP, DETECT_CAP, preset, "vss")
+    detect_caps = [capacitor(p + "C5", DETECT_CAP, DETECT_CAP, preset, "vss"),
+                   capacitor(p + "C6", LOAD_BIAS_CAP, LOAD_BIAS_CAP, load_bias, "vss")]
     return dict(latch=latch_row, small=small_nmos, pmos=pmos_row, res=resistors,
-                caps=caps, detect_cap=detect_cap)
+                caps=caps, detect_caps=detect_caps)
 
 
 def buffer_items(name, in_, out, ibias):
@@ -325,15 +343,15 @@ def buffer_items(name, in_, out, ibias):
     COUPLE_CAP = 14                             # XC1 w=l=14u
     BIAS_R_L, BIAS_R_SEGMENTS = 143, 4          # XR1 w=0.5u l=143u
     DIODE_W, DIODE_L = 1.2, 0.13                # XM1 w=1.2u l=0.13u
-    AMP_W, AMP_L, AMP_NG = 30, 0.13, 6          # XM2 w=30u l=0.13u ng=6
+    AMP_W, AMP_L, AMP_COUNT = 2.5, 0.13, 12     # XMAMP1 to XMAMP12 w=2.5u l=0.13u
     LOAD_W, LOAD_L, LOAD_NG = 3.5, 0.13, 2      # XM3 w=3.5u l=0.13u ng=2
     LOAD_R_L, LOAD_R_SEGMENTS = 250, 8          # XR2 w=0.5u l=250u
     LOAD_CAP = 10                               # XC2 w=l=10u
     p = name + "_"
     gate, load_gate = p + "gate", p + "load_gate"
     return dict(
-        pmos=[mos(p + "M1", "pmos", DIODE_W, DIODE_L, 1, ibias, ibias, "vdd"),
-              mos(p + "M2", "pmos", AMP_W, AMP_L, AMP_NG, out, gate, "vdd")],
+        pmos=[mos(p + "M1", "pmos", DIODE_W, DIODE_L, 1, ibias, ibias, "vdd")],
+        amps=[mos(p + "MAMP%d" % (i + 1), "pmos", AMP_W, AMP_L, 1, out, gate, "vdd") for i in range(AMP_COUNT)],
         nmos=[mos(p + "M3", "nmos", LOAD_W, LOAD_L, LOAD_NG, out, load_gate, "vss")],
         res=[resistor(p + "R1", BIAS_R_L, BIAS_R_SEGMENTS, gate, ibias),
              resistor(p + "R2", LOAD_R_L, LOAD_R_SEGMENTS, out, load_gate)],
@@ -410,7 +428,7 @@ def mixer_items(name, lo_p, lo_n, out_p, out_n):
 # Mirror partners: the I side at the left, the Q side mirrored at the right
 
 PARTNER_NETS = {"lo_ip": "lo_qp", "lo_in": "lo_qn", "if_ip": "if_qp", "if_in": "if_qn",
-                "div_ip": "div_qp", "div_in": "div_qn", "ib_buf_ip": "ib_buf_qp", "ib_buf_in": "ib_buf_qn",
+                "div_ip": "div_qp", "div_in": "div_qn",
                 "lo_p": "lo_n", "div_tail_p": "div_tail_n", "div_load_n": "div_load_p"}
 PARTNER_PREFIXES = {"mix_i_": "mix_q_", "buf_ip_": "buf_qp_", "buf_in_": "buf_qn_",
                     "div_master_": "div_slave_"}
@@ -464,13 +482,38 @@ def place_part(items, x0, gap):
     return placed
 
 
+def amplifier_array(buffers):
+    """The 48 buffer amplifier devices in one row, I and Q interleaved.
+
+    The left half runs ip qp in qn and the right half is its mirror image, so each
+    device of an I buffer has its Q partner at the mirrored place."""
+    buf_ip, buf_in, buf_qp, buf_qn = buffers
+    half = []
+    for k in range(0, len(buf_ip["amps"]), 2):
+        for b in (buf_ip, buf_qp, buf_in, buf_qn):
+            half.append(b["amps"][k])
+    right = []
+    for k in range(1, len(buf_ip["amps"]), 2):
+        for b in (buf_qp, buf_ip, buf_qn, buf_in):
+            right.append(b["amps"][k])
+    # A well tap after every eight devices keeps each within the latch-up distance of a tap
+    def tapped(items):
+        out = []
+        for i, item in enumerate(items):
+            if i and i % 8 == 0:
+                out.append(ntap())
+            out.append(item)
+        return out
+    return [ntap()] + tapped(half) + [ntap()] + mirrored(tapped(right) + [ntap()])
+
+
 def build():
     # Blocks
     divider = divider_items()
-    buffers = [buffer_items("buf_ip", "div_in", "lo_ip", "ib_buf_ip"),
-               buffer_items("buf_in", "div_ip", "lo_in", "ib_buf_in"),
-               buffer_items("buf_qp", "div_qn", "lo_qp", "ib_buf_qp"),
-               buffer_items("buf_qn", "div_qp", "lo_qn", "ib_buf_qn")]
+    buffers = [buffer_items("buf_ip", "div_in", "lo_ip", "ib_buf"),
+               buffer_items("buf_in", "div_ip", "lo_in", "ib_buf"),
+               buffer_items("buf_qp", "div_qn", "lo_qp", "ib_buf"),
+               buffer_items("buf_qn", "div_qp", "lo_qn", "ib_buf")]
     mixer_i = mixer_items("mix_i", "lo_ip", "lo_in", "if_ip", "if_in")
     mixer_q = mixer_items("mix_q", "lo_qp", "lo_qn", "if_qp", "if_qn")
     # Replica for both RF pairs, schematic circuits/rx_core.sp
@@ -498,10 +541,11 @@ def build():
         Row("quad", "n", mixer_i["quad"], centre("nmos", divider["small"] + replicas, ptap),
             mirrored(mixer_q["quad"])),
         Row("pmos", "p", mixer_i["pmos"], centre("pmos", divider["pmos"], ntap), mirrored(mixer_q["pmos"])),
+        Row("amp", "p", [], amplifier_array(buffers), []),
         Row("res", "n", mixer_i["res"], centre("res", divider["res"], ptap), mirrored(mixer_q["res"])),
         Row("caps_b", "c", mixer_i["caps_b"], divider["caps"], mirrored(mixer_q["caps_b"])),
         Row("caps_c", "c", mixer_i["caps_c"],
-            [buf_ip["caps"][1], buf_in["caps"][1], divider["detect_cap"]] + mirrored([buf_qp["caps"][1], buf_qn["caps"][1]]),
+            [buf_ip["caps"][1], buf_in["caps"][1]] + divider["detect_caps"] + mirrored([buf_qp["caps"][1], buf_qn["caps"][1]]),
             mirrored(mixer_q["caps_c"])),
     ]
     return rows
@@ -697,7 +741,7 @@ def draw(rows):
 
     # Port labels on a Metal3 track of each port
     ports = ("lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn "
-             "en vcm ib_mix ib_div ib_buf_ip ib_buf_in ib_buf_qp ib_buf_qn vdd vss").split()
+             "en vcm ib_mix ib_div ib_buf vdd vss").split()
     for port in ports:
         found = None
         for channel in sorted(tracks):
