@@ -235,39 +235,12 @@ def mirrored(items):
 
 # Blocks
 
-def latch_items(prefix, in_p, in_n, out_p, out_n, sense, hold, load):
-    """A dynamic-load latch: NMOS items and PMOS items."""
-    # Sizes, schematic circuits/latch.sp
-    SENSE_W, SENSE_L, SENSE_NG = 8, 0.2, 4      # XM1 XM2 w=8u l=0.2u ng=4
-    HOLD_W, HOLD_L, HOLD_NG = 5, 0.2, 2         # XM3 XM4 w=5u l=0.2u ng=2
-    TAIL_W, TAIL_L, TAIL_NG = 20, 0.2, 8        # XM5 XM6 w=20u l=0.2u ng=8
-    LOAD_W, LOAD_L, LOAD_NG = 7, 0.13, 2        # XM7 XM8 w=7u l=0.13u ng=2
-    sense_source = prefix + "sense_source"
-    hold_source = prefix + "hold_source"
-    # Sense and cross-coupled pairs as halves in A B B A order
-    m1a, m1b = halves(prefix + "M1", "nmos", SENSE_W, SENSE_L, SENSE_NG, out_n, in_p, sense_source)
-    m2a, m2b = halves(prefix + "M2", "nmos", SENSE_W, SENSE_L, SENSE_NG, out_p, in_n, sense_source)
-    m3a, m3b = halves(prefix + "M3", "nmos", HOLD_W, HOLD_L, HOLD_NG, out_n, out_p, hold_source)
-    m4a, m4b = halves(prefix + "M4", "nmos", HOLD_W, HOLD_L, HOLD_NG, out_p, out_n, hold_source)
-    m7a, m7b = halves(prefix + "M7", "pmos", LOAD_W, LOAD_L, LOAD_NG, out_p, load, "vdd")
-    m8a, m8b = halves(prefix + "M8", "pmos", LOAD_W, LOAD_L, LOAD_NG, out_n, load, "vdd")
-    nmos_items = [
-        ptap(),
-        mos(prefix + "M5", "nmos", TAIL_W, TAIL_L, TAIL_NG, sense_source, sense, "vss"),
-        m1a, m2a, m2b, m1b,
-        m3a, m4a, m4b, m3b,
-        mos(prefix + "M6", "nmos", TAIL_W, TAIL_L, TAIL_NG, hold_source, hold, "vss"),
-    ]
-    pmos_items = [m7a, m8a, m8b, m7b]
-    return nmos_items, pmos_items
-
-
 def divider_items():
-    """Divide-by-two, schematic circuits/divider.sp, as rows of items."""
+    """The divider's bias, enable and start-up devices, schematic circuits/divider.sp, as rows of items.
+
+    The latches, clock capacitors, bias resistors and presets are in divider_block."""
     # Sizes, schematic circuits/divider.sp
     MIRROR_W, MIRROR_L = 0.5, 0.2               # XM1 w=0.5u l=0.2u
-    CLOCK_CAP = 16                              # XC1 to XC4 w=l=16u
-    BIAS_R_L, BIAS_R_SEGMENTS = 72, 2           # XR1 to XR4 w=0.5u l=72u
     INV_P_W, INV_N_W, INV_L = 0.3, 0.15, 0.13   # XM4 XM5, XM12 XM13
     DETECT_P_W, DETECT_P_L = 0.3, 0.5           # XM10 w=0.3u l=0.5u
     DETECT_N_W, DETECT_N_L = 0.5, 0.2           # XM11 w=0.5u l=0.2u
@@ -278,24 +251,16 @@ def divider_items():
     SWITCH_W = 1                                # XM21 to XM24 w=1u l=0.13u
     RESET_P_W = 0.5                             # XM25 w=0.5u l=0.13u
     LOAD_BIAS_CAP = 10                          # XC6 w=l=10u
-    PRESET_W, PRESET_L = 0.5, 0.13              # XM6 to XM9 w=0.5u l=0.13u
     p = "div_"
-    clk_p, clk_n, ip, in_, qp, qn, en, ibias = "lo_p", "lo_n", "div_ip", "div_in", "div_qp", "div_qn", "en", "ib_div"
-    tail_p, tail_n, load_p, load_n = p + "tail_p", p + "tail_n", p + "load_p", p + "load_n"
+    en, ibias = "en", "ib_div"
     enable_bar, preset, ready_bar, kick = p + "enable_bar", p + "preset", p + "ready_bar", p + "kick"
     load_bias, replica, pull_down = p + "load_bias", p + "replica", p + "pull_down"
-    master_n, master_p = latch_items(p + "master_", qn, qp, ip, in_, tail_p, tail_n, load_n)
-    slave_n, slave_p = latch_items(p + "slave_", ip, in_, qp, qn, tail_n, tail_p, load_p)
-    # Master at the left by the I side, slave mirrored at the right by the Q side
-    latch_row = master_n + [ptap()] + mirrored(slave_n + [ptap()])
     small_nmos = [
         ptap(),
         mos(p + "M1", "nmos", MIRROR_W, MIRROR_L, 1, ibias, ibias, "vss"),
         mos(p + "M11", "nmos", DETECT_N_W, DETECT_N_L, 1, preset, ibias, "vss"),
         mos(p + "M5", "nmos", INV_N_W, INV_L, 1, enable_bar, en, "vss"),
         mos(p + "M13", "nmos", INV_N_W, INV_L, 1, ready_bar, preset, "vss"),
-        mos(p + "M6", "nmos", PRESET_W, PRESET_L, 1, in_, preset, "vss"),
-        mos(p + "M7", "nmos", PRESET_W, PRESET_L, 1, ip, "vss", "vss"),
         mos(p + "M17", "nmos", MIRROR_W, MIRROR_L, 1, replica, ibias, "vss"),
         mos(p + "M18", "nmos", MIRROR_W, MIRROR_L, 1, replica, ibias, "vss"),
         mos(p + "M19", "nmos", FOLLOWER_W, REPLICA_L, 1, "vdd", replica, load_bias),
@@ -305,36 +270,21 @@ def divider_items():
         mos(p + "M24", "nmos", SWITCH_W, REPLICA_L, 1, ibias, enable_bar, "vss"),
         ptap(),
     ]
-    pmos_row = [ntap()] + master_p + [
+    pmos_row = [
+        ntap(),
         mos(p + "M4", "pmos", INV_P_W, INV_L, 1, enable_bar, en, "vdd"),
         mos(p + "M10", "pmos", DETECT_P_W, DETECT_P_L, 1, preset, ibias, "vdd"),
         mos(p + "M12", "pmos", INV_P_W, INV_L, 1, ready_bar, preset, "vdd"),
-        ntap(),
         mos(p + "M14", "pmos", KICK_W, KICK_L, 1, kick, enable_bar, "vdd"),
         mos(p + "M15", "pmos", KICK_W, KICK_L, 1, ibias, ready_bar, kick),
-        mos(p + "M8", "pmos", PRESET_W, PRESET_L, 1, ip, en, "vdd"),
-        mos(p + "M9", "pmos", PRESET_W, PRESET_L, 1, in_, "vdd", "vdd"),
         mos(p + "M16", "pmos", REPLICA_P_W, REPLICA_L, 1, replica, load_bias, "vdd"),
         mos(p + "M21", "pmos", SWITCH_W, REPLICA_L, 1, load_bias, en, "vdd"),
         mos(p + "M25", "pmos", RESET_P_W, REPLICA_L, 1, preset, en, "vdd"),
-    ] + mirrored([ntap()] + slave_p)
-    resistors = [
-        ptap(),
-        resistor(p + "R1", BIAS_R_L, BIAS_R_SEGMENTS, tail_p, ibias),
-        resistor(p + "R2", BIAS_R_L, BIAS_R_SEGMENTS, tail_n, ibias),
-        resistor(p + "R3", BIAS_R_L, BIAS_R_SEGMENTS, load_p, load_bias),
-        resistor(p + "R4", BIAS_R_L, BIAS_R_SEGMENTS, load_n, load_bias),
-    ]
-    caps = [
-        capacitor(p + "C1", CLOCK_CAP, CLOCK_CAP, clk_p, tail_p),
-        capacitor(p + "C3", CLOCK_CAP, CLOCK_CAP, clk_p, load_p),
-        capacitor(p + "C4", CLOCK_CAP, CLOCK_CAP, clk_n, load_n),
-        capacitor(p + "C2", CLOCK_CAP, CLOCK_CAP, clk_n, tail_n),
+        ntap(),
     ]
     detect_caps = [capacitor(p + "C5", DETECT_CAP, DETECT_CAP, preset, "vss"),
                    capacitor(p + "C6", LOAD_BIAS_CAP, LOAD_BIAS_CAP, load_bias, "vss")]
-    return dict(latch=latch_row, small=small_nmos, pmos=pmos_row, res=resistors,
-                caps=caps, detect_caps=detect_caps)
+    return dict(small=small_nmos, pmos=pmos_row, detect_caps=detect_caps)
 
 
 def buffer_items(name, in_, out, ibias):
@@ -355,8 +305,8 @@ def buffer_items(name, in_, out, ibias):
         nmos=[mos(p + "M3", "nmos", LOAD_W, LOAD_L, LOAD_NG, out, load_gate, "vss")],
         res=[resistor(p + "R1", BIAS_R_L, BIAS_R_SEGMENTS, gate, ibias),
              resistor(p + "R2", LOAD_R_L, LOAD_R_SEGMENTS, out, load_gate)],
-        caps=[capacitor(p + "C1", COUPLE_CAP, COUPLE_CAP, in_, gate),
-              capacitor(p + "C2", LOAD_CAP, LOAD_CAP, load_gate, "vss")],
+        # the input capacitor XC1 is drawn in the divider block, beside the latch outputs
+        caps=[capacitor(p + "C2", LOAD_CAP, LOAD_CAP, load_gate, "vss")],
     )
 
 
@@ -423,6 +373,298 @@ def mixer_items(name, lo_p, lo_n, out_p, out_n):
               capacitor(p + "CFN", SENSE_CAP, SENSE_CAP, out_n, cm_sense)]
     return dict(rf=rf_row, quad=quad_row, pmos=pmos_row, res=res_row,
                 caps_a=caps_a, caps_b=caps_b, caps_c=caps_c)
+
+
+# Divider block, wired by hand
+#
+# The two latches sit side by side in one NMOS row with their PMOS loads
+# flipped above, so the latch outputs, tails and loads stay inside a few
+# short channels of the block. From the bottom up:
+#
+#   clock_low      Metal3 lo_p and lo_n under the tail capacitors
+#   caps_low       tail resistors, tail capacitors, buffer input capacitors
+#   caps_side      tracks of the capacitor and resistor pins below the latches
+#   gate_side      tracks of the latch gates
+#   nmos           tail devices of both latches at the ends, pairs in the middle
+#   drain_side     tracks of the NMOS drains and sources
+#   load_side      tracks of the PMOS drains and sources
+#   pmos           latch loads and preset devices, flipped
+#   load_gates     tracks of the PMOS gates
+#   load_caps      tracks of the load capacitor and resistor pins
+#   caps_high      load resistors and load capacitors
+#   clock_high     Metal3 lo_p and lo_n over the load capacitors
+#
+# Each channel lists its nets in track order. A net in two channels is joined
+# by a Metal4 riser at the x given for it below. Nets leaving the block go down
+# on a Metal4 riser to a Metal2 pad at the bottom edge, where the core's
+# channel scheme picks them up.
+
+BLOCK_PITCH = 0.6     # tracks in the block, 0.2 wide with 0.4 space
+BLOCK_RISER = 0.6     # risers in the block
+
+
+class Block(Item):
+    def __init__(self, name):
+        Item.__init__(self, name)
+        self.labels = []  # (net, x, y)
+
+
+def put(block, item, x, y, flip=False, mirror=False):
+    """Places item with its left edge at x and its origin at height y; returns its pins."""
+    if flip and mirror:
+        base = pya.DTrans(pya.DTrans.R180)
+    elif flip:
+        base = pya.DTrans(pya.DTrans.M0)
+    elif mirror:
+        base = pya.DTrans(pya.DTrans.M90)
+    else:
+        base = pya.DTrans()
+    b = item.box.transformed(base)
+    trans = pya.DTrans(snap(x - b.left), snap(y)) * base
+    for cell, local in item.instances:
+        block.add_cell(cell, trans * local)
+    for layer, shape in item.shapes:
+        block.add_box(layer, shape.transformed(trans))
+    pins = []
+    for net, px, py, side in item.pins:
+        point = trans * pya.DPoint(px, py)
+        if flip:
+            side = "up" if side == "down" else "down"
+        pins.append((net, snap(point.x), snap(point.y), side))
+    return pins, item.box.transformed(trans)
+
+
+def put_row(block, items, x, y, gap, flips=None):
+    """Places items left to right from x at origin height y; returns pins and the outline."""
+    pins, outline = [], pya.DBox()
+    for index, item in enumerate(items):
+        flip = flips[index] if flips else False
+        mirror = getattr(item, "mirror", False)
+        placed_pins, box = put(block, item, x, y, flip, mirror)
+        pins += placed_pins
+        outline += box
+        x = box.right + gap
+    return pins, outline
+
+
+def row_width(items, gap):
+    return sum(item.box.width() for item in items) + gap * (len(items) - 1)
+
+
+def divider_block():
+    """The divider's latches, clock capacitors, bias resistors and presets, schematic circuits/divider.sp."""
+    # Sizes, schematic circuits/divider.sp and circuits/latch.sp
+    CLOCK_CAP = 16                              # XC1 to XC4 w=l=16u
+    BUFFER_CAP = 14                             # lo_buffer XC1 w=l=14u
+    BIAS_R_L, BIAS_R_SEGMENTS = 72, 6           # XR1 to XR4 w=0.5u l=72u
+    PRESET_W, PRESET_L = 0.5, 0.13              # XM6 to XM9 w=0.5u l=0.13u
+    SENSE_W, SENSE_L, SENSE_NG = 8, 0.2, 4      # latch XM1 XM2 w=8u l=0.2u ng=4
+    HOLD_W, HOLD_L, HOLD_NG = 5, 0.2, 2         # latch XM3 XM4 w=5u l=0.2u ng=2
+    TAIL_W, TAIL_L, TAIL_NG = 20, 0.2, 8        # latch XM5 XM6 w=20u l=0.2u ng=8
+    LOAD_W, LOAD_L, LOAD_NG = 7, 0.13, 2        # latch XM7 XM8 w=7u l=0.13u ng=2
+    p = "div_"
+    ip, in_, qp, qn = "div_ip", "div_in", "div_qp", "div_qn"
+    tail_p, tail_n, load_p, load_n = p + "tail_p", p + "tail_n", p + "load_p", p + "load_n"
+    load_bias, preset, ibias = p + "load_bias", p + "preset", "ib_div"
+    block = Block("divider")
+
+    def latch(prefix, in_p, in_n, out_p, out_n):
+        sense_source, hold_source = prefix + "sense_source", prefix + "hold_source"
+        m1a, m1b = halves(prefix + "M1", "nmos", SENSE_W, SENSE_L, SENSE_NG, out_n, in_p, sense_source)
+        m2a, m2b = halves(prefix + "M2", "nmos", SENSE_W, SENSE_L, SENSE_NG, out_p, in_n, sense_source)
+        m3a, m3b = halves(prefix + "M3", "nmos", HOLD_W, HOLD_L, HOLD_NG, out_n, out_p, hold_source)
+        m4a, m4b = halves(prefix + "M4", "nmos", HOLD_W, HOLD_L, HOLD_NG, out_p, out_n, hold_source)
+        m7a, m7b = halves(prefix + "M7", "pmos", LOAD_W, LOAD_L, LOAD_NG, out_p, None, "vdd")
+        m8a, m8b = halves(prefix + "M8", "pmos", LOAD_W, LOAD_L, LOAD_NG, out_n, None, "vdd")
+        return [m3a, m4a, m4b, m3b, m1a, m2a, m2b, m1b], [m7a, m8a, m8b, m7b]
+
+    def tail(prefix, which, gate):
+        source = prefix + ("sense_source" if which == "M5" else "hold_source")
+        return mos(prefix + which, "nmos", TAIL_W, TAIL_L, TAIL_NG, source, gate, "vss")
+
+    def with_gate(items, gate):
+        for item in items:
+            item.pins = [(gate if net is None else net, x, y, side) for net, x, y, side in item.pins]
+        return items
+
+    master, slave = p + "master_", p + "slave_"
+    master_pairs, master_loads = latch(master, qn, qp, ip, in_)
+    slave_pairs, slave_loads = latch(slave, ip, in_, qp, qn)
+    with_gate(master_loads, load_n)
+    with_gate(slave_loads, load_p)
+
+    # NMOS row: each tail line's two devices together at one end, pairs in the middle
+    presets = [mos(p + "M7", "nmos", PRESET_W, PRESET_L, 1, ip, "vss", "vss"),
+               mos(p + "M6", "nmos", PRESET_W, PRESET_L, 1, in_, preset, "vss")]
+    left_nmos = [ptap()] + presets + [tail(master, "M5", tail_p), tail(slave, "M6", tail_p)] + master_pairs + [ptap()]
+    right_nmos = [ptap()] + mirrored([tail(slave, "M5", tail_n), tail(master, "M6", tail_n)] + slave_pairs) + [ptap()]
+    # PMOS row, flipped so the drains face the NMOS row
+    left_pmos = [ntap(), mos(p + "M9", "pmos", PRESET_W, PRESET_L, 1, in_, "vdd", "vdd"),
+                 mos(p + "M8", "pmos", PRESET_W, PRESET_L, 1, ip, "en", "vdd")] + master_loads + [ntap()]
+    right_pmos = [ntap()] + mirrored(slave_loads) + [ntap()]
+    # Capacitors and resistors
+    r1 = resistor(p + "R1", BIAS_R_L, BIAS_R_SEGMENTS, tail_p, ibias)
+    r2 = resistor(p + "R2", BIAS_R_L, BIAS_R_SEGMENTS, tail_n, ibias)
+    r3 = resistor(p + "R3", BIAS_R_L, BIAS_R_SEGMENTS, load_p, load_bias)
+    r4 = resistor(p + "R4", BIAS_R_L, BIAS_R_SEGMENTS, load_n, load_bias)
+    c1 = capacitor(p + "C1", CLOCK_CAP, CLOCK_CAP, "lo_p", tail_p)
+    c2 = capacitor(p + "C2", CLOCK_CAP, CLOCK_CAP, "lo_n", tail_n)
+    c3 = capacitor(p + "C3", CLOCK_CAP, CLOCK_CAP, "lo_p", load_p)
+    c4 = capacitor(p + "C4", CLOCK_CAP, CLOCK_CAP, "lo_n", load_n)
+    buffer_caps = [capacitor("buf_%s_C1" % name, BUFFER_CAP, BUFFER_CAP, net, "buf_%s_gate" % name)
+                   for name, net in (("ip", in_), ("in", ip), ("qn", qp), ("qp", qn))]
+
+    # X plan, about the block's middle line x = 0
+    MIDDLE_GAP = 4.2     # room for the six exit risers
+    left_width = row_width(left_nmos, ITEM_GAP)
+    nmos_left_x = -MIDDLE_GAP / 2 - left_width
+    nmos_right_x = MIDDLE_GAP / 2
+    low_left = [r1, c1, buffer_caps[0], buffer_caps[1]]
+    low_right = [buffer_caps[2], buffer_caps[3], c2, r2]
+    low_left_x = -MIDDLE_GAP / 2 - row_width(low_left, CAP_GAP)
+    high_left = [r4, c4]
+    high_right = [c3, r3]
+    high_left_x = -MIDDLE_GAP / 2 - row_width(high_left, CAP_GAP)
+    pmos_left_x = -MIDDLE_GAP / 2 - row_width(left_pmos, ITEM_GAP)
+
+    # Y plan, bottom up
+    EXIT_Y = 0.0
+    clock_low = [0.8, 0.8 + BLOCK_PITCH]
+    caps_low_y = 2.6   # the flipped tail capacitors' clock pins sit 0.64 above the row's bottom
+    pins = {}
+    # caps_low: resistors and tail capacitors flipped so their bias ends face up
+    flips_left = [True, True, False, False]
+    flips_right = [False, False, True, True]
+    # origin heights so that every item's outline starts at caps_low_y
+    def place_caps(items, x, flips, bottom):
+        out, outline = [], pya.DBox()
+        for item, flip in zip(items, flips):
+            mirror = getattr(item, "mirror", False)
+            b = item.box.transformed(pya.DTrans(pya.DTrans.M0) if flip else pya.DTrans())
+            placed_pins, box = put(block, item, x, bottom - b.bottom, flip, mirror)
+            out += placed_pins
+            outline += box
+            x = box.right + CAP_GAP
+        return out, outline
+    low_pins, low_box = place_caps(low_left, low_left_x, flips_left, caps_low_y)
+    more, box = place_caps(low_right, MIDDLE_GAP / 2, flips_right, caps_low_y)
+    low_pins += more
+    low_box += box
+    caps_side_nets = [ibias, tail_p, in_, ip, qp, qn, tail_n]
+    caps_side_y = snap(low_box.top + 0.6)
+    gate_side_nets = [tail_p, "vss", preset, ip, in_, qn, qp, tail_n]
+    gate_side_y = snap(caps_side_y + len(caps_side_nets) * BLOCK_PITCH + 0.2)
+    nmos_y = snap(gate_side_y + (len(gate_side_nets) - 1) * BLOCK_PITCH + 0.6 + 0.66)
+    nmos_pins, nmos_box = put_row(block, left_nmos, nmos_left_x, nmos_y, ITEM_GAP)
+    more, box = put_row(block, right_nmos, nmos_right_x, nmos_y, ITEM_GAP)
+    nmos_pins += more
+    nmos_box += box
+    drain_side_nets = ["vss", master + "sense_source", master + "hold_source", ip, in_, qn, qp,
+                       slave + "hold_source", slave + "sense_source"]
+    drain_side_y = snap(nmos_box.top + 0.5)
+    load_side_nets = [ip, in_, qn, qp, "vdd"]
+    load_side_y = snap(drain_side_y + len(drain_side_nets) * BLOCK_PITCH + 0.2)
+    pmos_y = snap(load_side_y + (len(load_side_nets) - 1) * BLOCK_PITCH + 0.5 + 3.81)
+    pmos_pins, left_pbox = put_row(block, left_pmos, pmos_left_x, pmos_y, ITEM_GAP, [True] * len(left_pmos))
+    more, right_pbox = put_row(block, right_pmos, MIDDLE_GAP / 2, pmos_y, ITEM_GAP, [True] * len(right_pmos))
+    pmos_pins += more
+    block.add_box("NWell", left_pbox)
+    block.add_box("NWell", right_pbox)
+    load_gates_nets = ["en", "vdd", load_n, load_p]
+    load_gates_y = snap(max(left_pbox.top, right_pbox.top) + 0.5)
+    load_caps_nets = [load_n, load_bias, load_p]
+    load_caps_y = snap(load_gates_y + len(load_gates_nets) * BLOCK_PITCH + 0.2)
+    caps_high_y = snap(load_caps_y + (len(load_caps_nets) - 1) * BLOCK_PITCH + 0.6)
+    high_pins, high_box = place_caps(high_left, high_left_x, [False, False], caps_high_y)
+    more, box = place_caps(high_right, MIDDLE_GAP / 2, [False, False], caps_high_y)
+    high_pins += more
+    high_box += box
+    clock_high = [snap(high_box.top + 0.5), snap(high_box.top + 0.5 + BLOCK_PITCH)]
+
+    # Channels: name, pins facing it, nets in track order, first track height
+    def facing(pin_list, side):
+        return [pin for pin in pin_list if pin[3] == side]
+    channels = {
+        "clock_low": ([pin for pin in facing(low_pins, "down") if not pin[0].startswith("buf_")],
+                      ["lo_p", "lo_n"], clock_low[0]),
+        "caps_side": (facing(low_pins, "up"), caps_side_nets, caps_side_y),
+        "gate_side": (facing(nmos_pins, "down"), gate_side_nets, gate_side_y),
+        "drain_side": (facing(nmos_pins, "up"), drain_side_nets, drain_side_y),
+        "load_side": (facing(pmos_pins, "down"), load_side_nets, load_side_y),
+        "load_gates": (facing(pmos_pins, "up"), load_gates_nets, load_gates_y),
+        "load_caps": (facing(high_pins, "down"), load_caps_nets, load_caps_y),
+        "clock_high": (facing(high_pins, "up"), ["lo_p", "lo_n"], clock_high[0]),
+    }
+    # Risers: net, x, channels joined, and whether it leaves at the bottom edge
+    left_end = min(low_box.left, nmos_box.left, high_box.left) - 1.0
+    right_end = max(low_box.right, nmos_box.right, high_box.right) + 1.0
+    risers = [
+        ("lo_p", left_end, ["clock_low", "clock_high"], False),
+        ("lo_n", right_end, ["clock_low", "clock_high"], False),
+        (ip, -3.3, ["caps_side", "gate_side", "drain_side", "load_side"], False),
+        (in_, -2.7, ["caps_side", "gate_side", "drain_side", "load_side"], False),
+        (qp, 3.3, ["caps_side", "gate_side", "drain_side", "load_side"], False),
+        (qn, 2.7, ["caps_side", "gate_side", "drain_side", "load_side"], False),
+        (tail_p, nmos_left_x + 6.0, ["caps_side", "gate_side"], False),
+        (tail_n, -(nmos_left_x + 6.0), ["caps_side", "gate_side"], False),
+        (load_n, high_left_x + 4.0, ["load_gates", "load_caps"], False),
+        (load_p, -(high_left_x + 4.0), ["load_gates", "load_caps"], False),
+        (ibias, -1.5, ["caps_side"], True),
+        ("vss", -0.9, ["gate_side", "drain_side"], True),
+        (preset, -0.3, ["gate_side"], True),
+        ("vdd", 0.3, ["load_side", "load_gates"], True),
+        ("en", 0.9, ["load_gates"], True),
+        (load_bias, 1.5, ["load_caps"], True),
+    ]
+    riser_x = {}
+    for net, x, names, leaves in risers:
+        for name in names:
+            riser_x.setdefault((name, net), []).append(snap(x))
+
+    # Tracks and the stubs to them
+    track_y = {}
+    for name, (channel_pins, nets, y0) in channels.items():
+        for index, net in enumerate(nets):
+            yt = snap(y0 + index * BLOCK_PITCH)
+            track_y[(name, net)] = yt
+            xs = [x for n, x, y, side in channel_pins if n == net] + riser_x.get((name, net), [])
+            if not xs:
+                raise RuntimeError("divider block: %s has nothing on %s" % (name, net))
+            x_low, x_high = min(xs) - 0.2, max(xs) + 0.2
+            if x_high - x_low < 0.8:
+                middle = (x_low + x_high) / 2
+                x_low, x_high = middle - 0.4, middle + 0.4
+            block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
+        for net, x, y, side in channel_pins:
+            if net not in nets:
+                raise RuntimeError("divider block: %s has no track for %s" % (name, net))
+            yt = track_y[(name, net)]
+            y_low, y_high = sorted((y, yt))
+            block.add_box("Metal2", pya.DBox(x - WIRE / 2, y_low - 0.145, x + WIRE / 2, y_high + 0.145))
+            block.add_box("Via2", via_box(x, yt))
+    # Risers and exits
+    for net, x, names, leaves in risers:
+        x = snap(x)
+        ys = [track_y[(name, net)] for name in names]
+        if leaves:
+            ys.append(EXIT_Y)
+            block.add_box("Metal3", pad_box(x, EXIT_Y, 0.15, 0.3))
+            block.add_box("Via2", via_box(x, EXIT_Y))
+            block.add_box("Metal2", pad_box(x, EXIT_Y, 0.145, 0.2))
+            block.pins.append((net, x, EXIT_Y, "down"))
+        block.add_box("Metal4", pya.DBox(x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145))
+        for y in ys:
+            block.add_box("Via3", via_box(x, y))
+    # Buffer gates leave from their capacitors' pins
+    for net, x, y, side in facing(low_pins, "down"):
+        if net.startswith("buf_"):
+            block.pins.append((net, x, y, "down"))
+    # Port labels
+    for net in (ip, in_, qp, qn):
+        block.labels.append((net, riser_x[("caps_side", net)][0], track_y[("caps_side", net)]))
+    block.labels.append(("lo_p", snap(left_end), track_y[("clock_low", "lo_p")]))
+    block.labels.append(("lo_n", snap(right_end), track_y[("clock_low", "lo_n")]))
+    return block
 
 
 # Mirror partners: the I side at the left, the Q side mirrored at the right
@@ -534,19 +776,19 @@ def build():
     # RF coupling capacitors under the RF pairs, which keeps the latch outputs
     # and the RF gates short.
     rows = [
-        Row("caps_low", "c", mixer_i["caps_a"],
-            [buf_ip["caps"][0], buf_in["caps"][0]] + mirrored([buf_qp["caps"][0], buf_qn["caps"][0]]),
+        Row("caps_low", "c", mixer_i["caps_a"], [],
             mirrored(mixer_q["caps_a"])),
-        Row("rf", "n", mixer_i["rf"], divider["latch"], mirrored(mixer_q["rf"])),
+        Row("rf", "n", mixer_i["rf"], [], mirrored(mixer_q["rf"])),
         Row("quad", "n", mixer_i["quad"], centre("nmos", divider["small"] + replicas, ptap),
             mirrored(mixer_q["quad"])),
         Row("pmos", "p", mixer_i["pmos"], centre("pmos", divider["pmos"], ntap), mirrored(mixer_q["pmos"])),
         Row("amp", "p", [], amplifier_array(buffers), []),
-        Row("res", "n", mixer_i["res"], centre("res", divider["res"], ptap), mirrored(mixer_q["res"])),
-        Row("caps_b", "c", mixer_i["caps_b"], divider["caps"], mirrored(mixer_q["caps_b"])),
+        Row("res", "n", mixer_i["res"], centre("res", [], ptap), mirrored(mixer_q["res"])),
+        Row("caps_b", "c", mixer_i["caps_b"], [], mirrored(mixer_q["caps_b"])),
         Row("caps_c", "c", mixer_i["caps_c"],
-            [buf_ip["caps"][1], buf_in["caps"][1]] + divider["detect_caps"] + mirrored([buf_qp["caps"][1], buf_qn["caps"][1]]),
+            [buf_ip["caps"][0], buf_in["caps"][0]] + divider["detect_caps"] + mirrored([buf_qp["caps"][0], buf_qn["caps"][0]]),
             mirrored(mixer_q["caps_c"])),
+        Row("divider", "n", [], [divider_block()], []),
     ]
     return rows
 
@@ -742,7 +984,19 @@ def draw(rows):
     # Port labels on a Metal3 track of each port
     ports = ("lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn "
              "en vcm ib_mix ib_div ib_buf vdd vss").split()
+    block_labels = {}
+    for r, row in enumerate(rows):
+        for item, trans in row.placed:
+            for net, x, y in getattr(item, "labels", []):
+                point = pya.DTrans(0.0, row.base) * trans * pya.DPoint(x, y)
+                block_labels[net] = (snap(point.x), snap(point.y))
     for port in ports:
+        if port in block_labels:
+            xm, yt = block_labels[port]
+            box("Metal3.pin", pya.DBox(xm - 0.1, yt - 0.1, xm + 0.1, yt + 0.1))
+            top.shapes(LAYER["Metal3.text"]).insert(pya.DText(port, xm, yt))
+            top.shapes(LAYER["Metal3.pin"]).insert(pya.DText(port, xm, yt))
+            continue
         found = None
         for channel in sorted(tracks):
             for net, x_low, x_high, index in tracks[channel][0]:
