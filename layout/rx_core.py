@@ -496,7 +496,7 @@ def divider_block():
     # NMOS row: each tail line's two devices together at one end, pairs in the middle
     presets = [mos(p + "M7", "nmos", PRESET_W, PRESET_L, 1, ip, "vss", "vss"),
                mos(p + "M6", "nmos", PRESET_W, PRESET_L, 1, in_, preset, "vss")]
-    left_nmos = [ptap()] + presets + [tail(master, "M5", tail_p), tail(slave, "M6", tail_p)] + master_pairs + [ptap()]
+    left_nmos = [ptap(), tail(master, "M5", tail_p), tail(slave, "M6", tail_p)] + master_pairs + presets + [ptap()]
     right_nmos = [ptap()] + mirrored([tail(slave, "M5", tail_n), tail(master, "M6", tail_n)] + slave_pairs) + [ptap()]
     # PMOS row, flipped so the drains face the NMOS row
     left_pmos = [ntap(), mos(p + "M9", "pmos", PRESET_W, PRESET_L, 1, in_, "vdd", "vdd"),
@@ -550,19 +550,19 @@ def divider_block():
     more, box = place_caps(low_right, MIDDLE_GAP / 2, flips_right, caps_low_y)
     low_pins += more
     low_box += box
-    caps_side_nets = [ibias, tail_p, in_, ip, qp, qn, tail_n]
+    caps_side_nets = [ibias, tail_p, in_, None, ip, qp, None, qn, tail_n]
     caps_side_y = snap(low_box.top + 0.6)
-    gate_side_nets = [tail_p, "vss", preset, ip, in_, qn, qp, tail_n]
+    gate_side_nets = [tail_p, ip, "vss", in_, preset, qn, None, qp, tail_n]
     gate_side_y = snap(caps_side_y + len(caps_side_nets) * BLOCK_PITCH + 0.2)
     nmos_y = snap(gate_side_y + (len(gate_side_nets) - 1) * BLOCK_PITCH + 0.6 + 0.66)
     nmos_pins, nmos_box = put_row(block, left_nmos, nmos_left_x, nmos_y, ITEM_GAP)
     more, box = put_row(block, right_nmos, nmos_right_x, nmos_y, ITEM_GAP)
     nmos_pins += more
     nmos_box += box
-    drain_side_nets = ["vss", master + "sense_source", master + "hold_source", ip, in_, qn, qp,
-                       slave + "hold_source", slave + "sense_source"]
+    drain_side_nets = [master + "sense_source", ip, "vss", in_, master + "hold_source",
+                       slave + "hold_source", qn, None, qp, slave + "sense_source"]
     drain_side_y = snap(nmos_box.top + 0.5)
-    load_side_nets = [ip, in_, qn, qp, "vdd"]
+    load_side_nets = [ip, "vdd", in_, None, qn, None, qp]
     load_side_y = snap(drain_side_y + len(drain_side_nets) * BLOCK_PITCH + 0.2)
     pmos_y = snap(load_side_y + (len(load_side_nets) - 1) * BLOCK_PITCH + 0.5 + 3.81)
     pmos_pins, left_pbox = put_row(block, left_pmos, pmos_left_x, pmos_y, ITEM_GAP, [True] * len(left_pmos))
@@ -601,10 +601,10 @@ def divider_block():
     risers = [
         ("lo_p", left_end, ["clock_low", "clock_high"], False),
         ("lo_n", right_end, ["clock_low", "clock_high"], False),
-        (ip, -3.3, ["caps_side", "gate_side", "drain_side", "load_side"], False),
-        (in_, -2.7, ["caps_side", "gate_side", "drain_side", "load_side"], False),
-        (qp, 3.3, ["caps_side", "gate_side", "drain_side", "load_side"], False),
-        (qn, 2.7, ["caps_side", "gate_side", "drain_side", "load_side"], False),
+        (ip, -3.0, ["caps_side", "gate_side", "drain_side", "load_side"], False),
+        (in_, -4.4, ["caps_side", "gate_side", "drain_side", "load_side"], False),
+        (qp, 3.0, ["caps_side", "gate_side", "drain_side", "load_side"], False),
+        (qn, 4.4, ["caps_side", "gate_side", "drain_side", "load_side"], False),
         (tail_p, nmos_left_x + 6.0, ["caps_side", "gate_side"], False),
         (tail_n, -(nmos_left_x + 6.0), ["caps_side", "gate_side"], False),
         (load_n, high_left_x + 4.0, ["load_gates", "load_caps"], False),
@@ -625,6 +625,9 @@ def divider_block():
     track_y = {}
     for name, (channel_pins, nets, y0) in channels.items():
         for index, net in enumerate(nets):
+            if net is None:
+                # an empty track between two latch outputs of opposite phase
+                continue
             yt = snap(y0 + index * BLOCK_PITCH)
             track_y[(name, net)] = yt
             xs = [x for n, x, y, side in channel_pins if n == net] + riser_x.get((name, net), [])
