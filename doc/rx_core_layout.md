@@ -8,24 +8,59 @@
 
 ## Floorplan
 
-The core is drawn in seven rows, mixer I at the left edge, mixer Q as its mirror image at the right edge,
-and the divider and the four LO buffers in the middle, with the I buffers on the left and the Q buffers
-mirrored on the right.
+The core is drawn in eight rows of the channel scheme with the divider block on top. Mixer I is at the left
+edge, mixer Q its mirror image at the right edge, and the LO buffers and the divider's bias devices sit in the
+middle, with the I buffers on the left and the Q buffers mirrored on the right.
 
 | Row, bottom up | Left and right | Middle |
 |---|---|---|
-| caps_low | RF coupling and AC-ground capacitors | buffer input capacitors |
-| rf | RF pairs, P N N P P N N P | master latch NMOS, slave latch NMOS mirrored |
-| quad | switch quads in halves, A B C D D C B A | divider preset and bias NMOS, buffer loads, RF replicas |
-| pmos | mixer loads and CMFB mirror | latch loads, divider PMOS, buffer PMOS |
-| res | CMFB input pair and tail, mixer rsil | divider and buffer rsil |
-| caps_b | Miller capacitors | clock coupling capacitors |
-| caps_c | sense capacitors | buffer load capacitors, start-up detector capacitor |
+| caps_low | RF coupling and AC-ground capacitors | |
+| rf | RF pairs, P N N P P N N P | |
+| quad | switch quads in halves, A B C D D C B A | divider bias and start-up NMOS, buffer loads, RF replicas |
+| pmos | mixer loads and CMFB mirror | divider bias and start-up PMOS, buffer mirror diodes |
+| amp | | the 48 buffer amplifier devices, I and Q interleaved |
+| res | CMFB input pair and tail, mixer rsil | buffer rsil |
+| caps_b | Miller capacitors | |
+| caps_c | sense capacitors | buffer load capacitors, start-up detector and load bias capacitors |
+| divider | | the divider block |
 
-Every pin leaves its device on a short Metal2 stub into the channel above or below its row. A channel
-holds Metal3 tracks, one for each net where their spans overlap, and vertical Metal4 trunks join a net's
-tracks across channels. Metal5 and TopMetal1 carry only the MIM capacitors. Every trunk of the I side has
-its partner of the Q side at the mirrored position, LO nets first.
+## Divider block
+
+`divider_block` draws the two latches, the four clock coupling capacitors, the four bias resistors, the presets
+and the four buffer input capacitors as one block, wired by hand net by net. Both latches share one NMOS row,
+master at the left and slave mirrored at the right. The two tail devices of each clocked line sit together at one
+end (XM5 of the master with XM6 of the slave on tail_p at the left, their partners on tail_n at the right), and
+the sense and cross-coupled pairs sit in the middle, so each latch output reaches the other latch's sense gates
+within a few microns. The PMOS loads are flipped above the NMOS row with their drains facing it.
+
+| Level, bottom up | What it holds |
+|---|---|
+| clock_low | lo_p and lo_n on Metal3 under the tail capacitors |
+| caps_low | tail resistors XR1 and XR2, tail capacitors XC1 and XC2, the four buffer input capacitors |
+| caps_side, gate_side | tracks of the tails, the latch outputs, ib_div and the preset gate |
+| NMOS row | tail devices at the ends, hold and sense pairs in halves, presets XM6 and XM7 |
+| drain_side, load_side | tracks of the outputs, the sense and hold sources, vss and vdd |
+| PMOS row | latch loads in halves and presets XM8 and XM9, flipped |
+| load_gates, load_caps | tracks of load_p, load_n, load_bias and en |
+| caps_high | load resistors XR3 and XR4 and load capacitors XC3 and XC4 |
+| clock_high | lo_p and lo_n on Metal3 over the load capacitors |
+
+Each level lists its nets in track order in the script, and an empty track separates two outputs of opposite
+phase. A net on several levels is joined by a Metal4 riser at an x given beside it. load_p and load_n never share
+a level with each other's capacitor, and only meet in load_gates and load_caps, two tracks apart.
+The nets that leave the block (ib_div, div_preset, div_load_bias, en, vdd, vss and the four buffer gates) drop
+on Metal4 risers in the middle of the block to Metal2 pads on its bottom edge. The ports div_ip, div_in, div_qp,
+div_qn, lo_p and lo_n are labelled inside the block.
+
+## Nets still in the channel scheme
+
+Every net outside the divider block is wired by the channel scheme: every pin leaves its device on a short
+Metal2 stub into the channel above or below its row, a channel holds Metal3 tracks, one for each net where
+their spans overlap, and vertical Metal4 trunks join a net's tracks across channels. This covers all mixer
+nets, the LO buffer nets (lo_ip, lo_in, lo_qp, lo_qn, the buffer gates, load gates and ib_buf), the divider's
+bias and start-up nets (ib_div, div_preset, div_load_bias, div_replica, div_enable_bar, div_ready_bar, div_kick,
+div_pull_down, en) and vdd and vss. Metal5 and TopMetal1 carry only the MIM capacitors. Every trunk of the I
+side has its partner of the Q side at the mirrored position, LO nets first.
 
 ## Matching
 
@@ -34,7 +69,8 @@ its partner of the Q side at the mirrored position, LO nets first.
 | Latch sense pairs, cross-coupled pairs, PMOS loads | each device in two halves, A B B A |
 | Switch quads | each switch in two halves of 12 fingers, A B C D D C B A |
 | RF pairs | the four instances of each side interleaved, P N N P P N N P |
-| I against Q | mixer Q, the Q buffers and the slave latch are mirror images of mixer I, the I buffers and the master latch, with mirrored trunks |
+| Buffer amplifiers | twelve 2.5 um devices a buffer in one row, ip qp in qn repeated, the right half the mirror image of the left |
+| I against Q | mixer Q, the Q buffers and the slave latch are mirror images of mixer I, the I buffers and the master latch, with mirrored trunks and risers |
 
 Not done yet: dummies at the ends of the matched rows (they would need shorted devices in the
 schematic), common-centroid mixer loads (15 fingers do not split in two) and CMFB input pairs, and
@@ -47,7 +83,7 @@ The schematic values and `b=0` are unchanged, and LVS merges the segments.
 
 | Resistor | Length | Segments |
 |---|---|---|
-| divider XR1 to XR4 | 72 um | 2 of 36 um |
+| divider XR1 to XR4 | 72 um | 6 of 12 um |
 | buffer XR1 | 143 um | 4 of 35.75 um |
 | buffer XR2 | 250 um | 8 of 31.25 um |
 | mixer XRREF | 20 um | 2 of 10 um |
@@ -56,7 +92,7 @@ The schematic values and `b=0` are unchanged, and LVS merges the segments.
 
 ## Changing a size
 
-Each block's drawing function (`latch_items`, `divider_items`, `buffer_items`, `mixer_items`) starts with
+Each block's drawing function (`divider_block`, `divider_items`, `buffer_items`, `mixer_items`) starts with
 its device sizes as named constants beside the schematic's value. Change the constant and the
 schematic together, then run `make layout` and `signoff run signoff/rx_core.toml --only drc,lvs,pex`.
 
