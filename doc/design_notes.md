@@ -84,7 +84,7 @@ In a tt divider run from the forced state, the master's PMOS load on the low out
 | LVS left the top plates of the four 20 um capacitors of each mixer open. | The cmim PCell draws TopMetal1 0.55 um inside a 20 um MIM, and the top-plate tab started 0.5 um from the edge. | The TopMetal1 tab starts at the middle of the plate. |
 | DRC found NBL.a at the end taps of the PMOS row. | The deck derives nBuLay from every NWell wider than 3 um, and the ntap's own nBuLay left a notch under 1 um against it. | 1.3 um of NWell around each ntap. |
 | DRC found M1.d on the 0.15 um devices and M3.d on short tracks. | Via pads and single-pin tracks under the area rules. | 0.3 by 0.32 um Metal1 pads and tracks of at least 0.8 um. |
-| The extracted core divides by about 4 at ss_hot and ss_cold (`signoff run signoff/rx_core.toml`, first floorplan: ratio 4.13 to 4.37), while the schematic divides by 2 there (`signoff sim signoff/rx_core.toml core --corner ss_hot --schematic`: 1.9999 at 4.8 and 4.96 GHz). | Wiring on the latch outputs, 40 to 63 fF a net against the 10 fF once estimated, and on the clock-coupled tail and load lines, about 30 and 25 fF with 7 fF between load_p and load_n. | Not fixed. Buffer input capacitors under the latches and 0.7 um track pitch brought the outputs to 26 to 34 fF and the ss_hot ratio at 4.96 GHz to 3.56 (`signoff sim signoff/rx_core.toml core --corner ss_hot`, extracted). A tighter latch row and the clock capacitors next to the tails are the next step. |
+| The extracted core divides by about 4 at ss_hot and ss_cold (`signoff run signoff/rx_core.toml`, first floorplan: ratio 4.13 to 4.37), while the schematic divides by 2 there (`signoff sim signoff/rx_core.toml core --corner ss_hot --schematic`: 1.9999 at 4.8 and 4.96 GHz). | Wiring on the latch outputs, 40 to 63 fF a net against the 10 fF once estimated, and on the clock-coupled tail and load lines, about 30 and 25 fF with 7 fF between load_p and load_n. | Not fixed. Buffer input capacitors under the latches and 0.7 um track pitch brought the outputs to 26 to 34 fF and the ss_hot ratio at 4.96 GHz to 3.56 (`signoff sim signoff/rx_core.toml core --corner ss_hot`, extracted). Fixed by the hand-wired divider block, with both latches in one row, the clock capacitors and bias resistors beside their lines and the buffer input capacitors under the outputs. The outputs carry 23 to 29 fF, the tails 14 to 16 fF and the loads 11 fF, and the core divides by 2 at all five corners (`signoff run signoff/rx_core.toml -j 3`, extracted: 1.99993 to 1.99997 at 4.8 and 4.96 GHz). |
 | DRC found LU.a in the PMOS rows after the buffer amplifiers were split into twelve devices (`signoff run signoff/rx_core.toml --only drc,lvs,pex`). | The 48 amplifier devices and the divider's PMOS made rows about 90 um long with well taps only at their ends, beyond the 20 um latch-up distance. | A well tap after every eight amplifier devices and one in the middle of the divider's PMOS. |
 | DRC found M3.b at the bottom edge of the divider block. | The Metal3 pads under the exit risers were 0.4 um wide at a 0.6 um pitch. | Pads 0.3 um wide and 0.6 um tall, which keep the Metal3 area rule. |
 | The latch outputs carried 7.6 fF of coupling between div_ip and div_in in the row layout and 11.8 fF in the first divider block (`signoff extract signoff/rx_core.toml rx_core`). | Opposite outputs ran on neighbouring tracks in every channel, and the coupling counts twice between nets of opposite phase. | An empty track between opposite outputs and risers 1.4 um apart brought it to 3.9 fF. |

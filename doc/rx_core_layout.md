@@ -98,19 +98,29 @@ schematic together, then run `make layout` and `signoff run signoff/rx_core.toml
 
 ## Results
 
-From `signoff run signoff/rx_core.toml` on the extracted layout, all five corners:
+From `signoff run signoff/rx_core.toml -j 3` on the extracted layout, all five corners at 4.8 and 4.96 GHz:
 
 | Check or figure | Result |
 |---|---|
-| DRC, LVS, extraction | pass |
-| rx_core.area_um2 | 27004 (178.1 by 152.3 um in the script's outline) |
-| rx_core.wiring_fF | 1474 |
-| core_divide_by_two at tt, ff_cold, ff_hot | 2.000, met at 4.8 and 4.96 GHz |
-| core_divide_by_two at ss_hot, ss_cold | 3.34 to 3.56, missed at 4.8 and 4.96 GHz |
+| DRC, LVS, extraction, spec | pass |
+| rx_core.area_um2 | 39929 (165.7 by 242.4 um in the script's outline) |
+| rx_core.wiring_fF | 1732 |
+| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.99993 to 1.99997, met at every corner and both frequencies |
 
-The schematic divides by 2 at ss_hot. The extra wiring capacitance on the latch outputs and clock lines
-is the cause, recorded in `doc/design_notes.md`. Extracted wiring on the LO nets (from
-`signoff extract signoff/rx_core.toml rx_core`, coupling counted on both nets) is 26.7, 27.5, 27.1 and
-28.5 fF on lo_ip, lo_in, lo_qp and lo_qn, and 34.0, 32.6, 27.5 and 26.2 fF on div_ip, div_in, div_qp
-and div_qn. The mixer RF drains carry about 60 to 70 fF each, which the chain gain has not yet been run
-against.
+Extracted wiring on the LO nets, from `signoff extract signoff/rx_core.toml rx_core` with coupling counted on
+both nets:
+
+| Net | Wiring (fF) | Net | Wiring (fF) |
+|---|---|---|---|
+| div_ip | 26.9 | div_qp | 23.4 |
+| div_in | 29.3 | div_qn | 24.7 |
+| lo_ip | 55.7 | lo_qp | 54.9 |
+| lo_in | 60.3 | lo_qn | 58.7 |
+
+The tail lines carry 16.2 fF (tail_p) and 13.8 fF (tail_n), the load lines 10.7 fF (load_p) and 11.2 fF
+(load_n), with 0.2 fF between load_p and load_n. div_ip and div_in carry 3.9 fF between them, div_qp and
+div_qn 4.5 fF. The I outputs carry about 3 fF more than the Q outputs because the presets XM6 to XM9 hang on
+div_ip and div_in only. The buffer outputs lo_ip to lo_qn doubled against the row layout (26.7 to 28.5 fF),
+since the interleaved amplifier row is about 90 um long. The chain and mixer figures have not been run on this
+layout. The core is larger than before because the rf, caps_low and caps_b rows keep their mixer parts with an
+empty middle.
