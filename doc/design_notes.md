@@ -68,8 +68,8 @@ window; no such source is in the design.
 | With a 0.3 um replica (0.28 V at ff_hot) the divider decayed to balanced at ff_hot at half LO drive (0.1 V on each side), at 4.8 and 4.96 GHz. | The weaker clock on the load gates leaves the loads stronger in hold, and the hold gain fell below one. | The 0.4 um replica. At ff_hot a fixed 0.35 V bias divided at half drive and 0.45 V did not (ratio 3.17), and at full drive 0.45 V missed 6.0 GHz (scratch), so 0.34 V sits inside that window. See the open I/Q phase row below, which this bias costs. |
 | At half LO drive the ratio was 2.32 to 2.45 at ss_hot, 2.58 at 4.96 GHz at ss_cold, and 1.00 at ff_cold. | The latches had no speed margin at ss with 5 um loads, and too much hold gain against a weak clock at ff_cold. | The 7 um loads and the replica bias. `divide_half_drive` (run `divider` at all five corners) now gives 1.9997 to 2.0000. |
 | A re-enable after a 10 ns disable settled in 53 ns at tt and 82 ns at ss_hot. | The divider's tail line drained only through its mirror diode, so the preset detector and the kick restarted late, and the bias network's kick delay discharged only through its 20 kohm. | Switches clear the tail line and set the preset while `en` is low, and a switch clears the kick delay. Start-up state 7 now settles in 5.5 ns at tt, 13.1 ns at ss_hot and 12.1 ns at ss_cold (run `startup` at all five corners). |
-| Open: with the 0.4 um replica the chain's I/Q phase error misses its limit at ff and by a little at tt. Over the 8 draws (run `chain --corner ff_hot,ff_cold`) the worst is 4.01 degrees at ff_hot and 5.47 degrees at ff_cold, both on draw 1, with a sigma of 1.62 and 1.98 degrees, against -2.06 degrees at ff_cold before the replica. At tt (0.15 V of bias) the worst draw reads 3.07 degrees, just over the limit, against 1.90 before, while ss_hot and ss_cold, where the bias sits at vss, read 1.83 and 2.16 degrees against 2.09 and 2.54 (run `chain --corner tt,ss_hot,ss_cold`). No draw sits balanced at either corner, and the conversion gain is 20.9 to 23.2 dB. | The load bias of about 0.33 V at ff leaves the 7 um loads little overdrive, so their threshold mismatch moves the latches' switching instants. On ff_cold draw 1 in a copy of the deck, switching off the loads' mismatch alone gives 0.10 degrees, and 10.8/0.2 um loads give 4.12 degrees. | Not fixed. A lower bias trades the error against hold gain. A 0.2 um replica (about 0.2 V at ff) gives 1.49 degrees on ff_cold draw 1, and a 0.25 um replica (about 0.23 V) gives 2.63 degrees there, but then draw 7 at ff_hot sits balanced (-37.7 dB) and `divide_half_drive` misses at ff_hot. The loads and the cross pair need a larger area, or a bias window that holds both, and a new sweep over the draws. |
-| Open: after power-up or a re-enable at ff, the divider divides for a few ns after the preset's release, falls to the exact balanced state, and waits there for round-off. Power-up settles in 68.9 ns (ff_cold) and 93.3 ns (ff_hot), and a re-enable in 53.9 and 78.2 ns, against 20.5 to 28.2 ns and 5.5 to 13.1 ns at tt and ss. The rows are met, but the ff_hot figure has little margin and depends on round-off. In a copy of the state 7 deck, a 2 ns disable settles in 58.0 ns at tt, 6.4 ns at ss_hot and 78.9 ns at ff_hot, and a 50 ns disable in 5.5, 10.8 and 78.2 ns. | The bias network's 8 ns kick overshoots the NMOS gate line at ff (about 0.52 V against 0.30 V at ff_hot), and the divider's tail line follows (0.79 V against 0.56 V) for about 40 ns. The same happens at tt after a 2 ns disable, because the line is still partly charged when the full kick starts. The replica sees the excess tail current and sets the load gates near vss, where the hold gain is below one, so the latches decay to balance. The waveforms were read at ff_hot (state 7) and at tt (2 ns disable). | Not fixed. Tried at ff_hot and ss_hot: a PMOS follower in place of the preset pull-down on the load gates (no change at ff, tt power-up 37.2 ns), and a weaker kick (2 um: ff_hot 24.2 and 9.4 ns but ss_hot 75.7 and 59.8 ns; 3 um: ff_hot 86.3 ns, ss_hot 69.5 ns). The way forward is a kick that ends when the NMOS line reaches its level, from a detector that tracks the self-cascode reference. |
+| Open: with the 0.4 um replica the chain's I/Q phase error misses its limit at ff_cold. A rerun after the buffer change (`signoff sim signoff/whippet_rx.toml chain --schematic --corner tt,ff_cold,ff_hot --samples 8`) gives a worst draw of 4.76 degrees at ff_cold (draw 1), 2.91 degrees at ff_hot (draw 1) and 2.22 degrees at tt (draw 1), with a sigma of 2.24, 1.62 and 1.21 degrees. The gain imbalance stays within -0.185 dB and the conversion gain within 20.8 to 24.3 dB over the draws. Before the buffer change the same corners read 5.47, 4.01 and 3.07 degrees. | The load bias of about 0.33 V at ff leaves the 7 um loads little overdrive, so their threshold mismatch moves the latches' switching instants. On ff_cold draw 1 in a copy of the deck, switching off the loads' mismatch alone gives 0.10 degrees, and 10.8/0.2 um loads give 4.12 degrees. | Not fixed. A 0.25 um replica with a 6 um cross pair (3 um fingers) in a scratch copy, run as above at ff_cold and ff_hot, brought ff_cold draw 1 to 0.67 degrees but left ff_cold draw 8 at -2.93 degrees, and ff_hot draw 7 stopped dividing (-90.4 degrees, 2.8 dB of imbalance). The wider cross pair does not restore the hold gain that the lower bias takes away at ff_hot. Earlier, a 0.2 um replica with the 5 um pair gave 1.49 degrees on ff_cold draw 1, and a 0.25 um replica with the 5 um pair 2.63 degrees there, with the same ff_hot draw 7 balanced. The design keeps the 0.4 um replica and the 5 um pair until a sweep over both area and bias finds a window. |
+| Open: after power-up or a re-enable at ff, the divider divides for a few ns after the preset's release, falls to the exact balanced state, and waits there for round-off. Power-up settles in 68.9 ns (ff_cold) and 93.3 ns (ff_hot), and a re-enable in 53.9 and 78.2 ns, against 20.5 to 28.2 ns and 5.5 to 13.1 ns at tt and ss. The rows are met, but the ff_hot figure has little margin and depends on round-off. In a copy of the state 7 deck, a 2 ns disable settles in 58.0 ns at tt, 6.4 ns at ss_hot and 78.9 ns at ff_hot, and a 50 ns disable in 5.5, 10.8 and 78.2 ns. | The bias network's 8 ns kick overshoots the NMOS gate line at ff (about 0.52 V against 0.30 V at ff_hot), and the divider's tail line follows (0.79 V against 0.56 V) for about 40 ns. The replica sees the excess tail current and sets the load gates near vss, where the hold gain is below one, so the latches decay to balance. | Not fixed. A kick that ends on the line's level was tried in a scratch copy of `circuits/bias.sp`, with a quarter copy of the reference pair against a 0.5/12 um PMOS pull-up as the NMOS line detector and a quarter copy of the PMOS diode against a 0.5/40 um NMOS pull-down as the PMOS line detector (a DC run shows both tripped at the five corners). With the 8 ns timer still in series and the detectors free at enable, the kick never ran, and power-up took 27.1 ns at ff_hot and a re-enable 11.4 ns, but ss_hot power-up did not settle in 110 ns and a re-enable there took 93.0 ns, because the 20 uA alone charges the NMOS line too slowly. With the timer removed, the detectors set while disabled and the PMOS line kick widened to 1 um, ss_hot power-up settled in 28.8 ns, but the detector was too slow for the kick at ff. The line overshot to 0.53 V at ff_hot and neither power-up nor a re-enable settled there. With 2 um kick devices and a 0.5/8 um pull-up the overshoot was still 0.47 V, and power-up took 26.1 ns at ff_hot, 29.4 ns at ss_hot and 106.8 ns at ff_cold (state 0 only). All figures are from `signoff sim signoff/whippet_rx.toml startup --schematic --corner CORNER --at state=0,7` on the scratch copy. The detector's output node is charged by only a few uA, so it trips some ns after the line has passed its level. A faster detector, or a kick whose strength falls as the line nears its level, is the next step. The design keeps the timed kick. |
 
 The region of the divider's PMOS loads was read at all five corners at 4.88 GHz with the replica bias, in `doc/records/divider_load_region.txt`. At every corner both of the master's loads are in triode at the clock peak, while their gates are low and the latch senses. At the trough, while the latch holds, the load on the low output is in saturation and the load on the high output, which carries almost no current, stays in triode. The specification asks for exactly this.
 
