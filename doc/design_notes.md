@@ -70,8 +70,8 @@ window; no such source is in the design.
 | A re-enable after a 10 ns disable settled in 53 ns at tt and 82 ns at ss_hot. | The divider's tail line drained only through its mirror diode, so the preset detector and the kick restarted late, and the bias network's kick delay discharged only through its 20 kohm. | Switches clear the tail line and set the preset while `en` is low, and a switch clears the kick delay. Start-up state 7 now settles in 5.5 ns at tt, 13.1 ns at ss_hot and 12.1 ns at ss_cold (run `startup` at all five corners). |
 | Open: with the 0.4 um replica the chain's I/Q phase error misses its limit at ff_cold. A rerun after the buffer change (`signoff sim signoff/whippet_rx.toml chain --schematic --corner tt,ff_cold,ff_hot --samples 8`) gives a worst draw of 4.76 degrees at ff_cold (draw 1), 2.91 degrees at ff_hot (draw 1) and 2.22 degrees at tt (draw 1), with a sigma of 2.24, 1.62 and 1.21 degrees. The gain imbalance stays within -0.185 dB and the conversion gain within 20.8 to 24.3 dB over the draws. Before the buffer change the same corners read 5.47, 4.01 and 3.07 degrees. | The load bias of about 0.33 V at ff leaves the 7 um loads little overdrive, so their threshold mismatch moves the latches' switching instants. On ff_cold draw 1 in a copy of the deck, switching off the loads' mismatch alone gives 0.10 degrees, and 10.8/0.2 um loads give 4.12 degrees. | Not fixed. A 0.25 um replica with a 6 um cross pair (3 um fingers) in a scratch copy, run as above at ff_cold and ff_hot, brought ff_cold draw 1 to 0.67 degrees but left ff_cold draw 8 at -2.93 degrees, and ff_hot draw 7 stopped dividing (-90.4 degrees, 2.8 dB of imbalance). The wider cross pair does not restore the hold gain that the lower bias takes away at ff_hot. Earlier, a 0.2 um replica with the 5 um pair gave 1.49 degrees on ff_cold draw 1, and a 0.25 um replica with the 5 um pair 2.63 degrees there, with the same ff_hot draw 7 balanced. The design keeps the 0.4 um replica and the 5 um pair until a sweep over both area and bias finds a window. |
 | Open: after power-up or a re-enable at ff, the divider divides for a few ns after the preset's release, falls to the exact balanced state, and waits there for round-off. Power-up settles in 68.9 ns (ff_cold) and 93.3 ns (ff_hot), and a re-enable in 53.9 and 78.2 ns, against 20.5 to 28.2 ns and 5.5 to 13.1 ns at tt and ss. The rows are met, but the ff_hot figure has little margin and depends on round-off. In a copy of the state 7 deck, a 2 ns disable settles in 58.0 ns at tt, 6.4 ns at ss_hot and 78.9 ns at ff_hot, and a 50 ns disable in 5.5, 10.8 and 78.2 ns. | The bias network's 8 ns kick overshoots the NMOS gate line at ff (about 0.52 V against 0.30 V at ff_hot), and the divider's tail line follows (0.79 V against 0.56 V) for about 40 ns. The replica sees the excess tail current and sets the load gates near vss, where the hold gain is below one, so the latches decay to balance. | Not fixed. A kick that ends on the line's level was tried in a scratch copy of `circuits/bias.sp`, with a quarter copy of the reference pair against a 0.5/12 um PMOS pull-up as the NMOS line detector and a quarter copy of the PMOS diode against a 0.5/40 um NMOS pull-down as the PMOS line detector (a DC run shows both tripped at the five corners). With the 8 ns timer still in series and the detectors free at enable, the kick never ran, and power-up took 27.1 ns at ff_hot and a re-enable 11.4 ns, but ss_hot power-up did not settle in 110 ns and a re-enable there took 93.0 ns, because the 20 uA alone charges the NMOS line too slowly. With the timer removed, the detectors set while disabled and the PMOS line kick widened to 1 um, ss_hot power-up settled in 28.8 ns, but the detector was too slow for the kick at ff. The line overshot to 0.53 V at ff_hot and neither power-up nor a re-enable settled there. With 2 um kick devices and a 0.5/8 um pull-up the overshoot was still 0.47 V, and power-up took 26.1 ns at ff_hot, 29.4 ns at ss_hot and 106.8 ns at ff_cold (state 0 only). All figures are from `signoff sim signoff/whippet_rx.toml startup --schematic --corner CORNER --at state=0,7` on the scratch copy. The detector's output node is charged by only a few uA, so it trips some ns after the line has passed its level. A faster detector, or a kick whose strength falls as the line nears its level, is the next step. The design keeps the timed kick. |
-| Open, load area (1): 10/0.18 um loads with a 0.57/0.18 um replica, screened with `signoff sim signoff/whippet_rx.toml chain --schematic --corner ff_cold,ff_hot --samples 8`. The worst draw is 3.17 degrees at ff_cold (draw 1) and 1.96 degrees at ff_hot (draw 1), with -2.21 degrees on ff_cold draw 5. The `divider` rows at ss_hot (`--corner ss_hot`) divide at full drive from 3.6 to 6.0 GHz. | Twice the gate area of the 7/0.13 um loads takes draw 1 from 4.76 to 3.17 degrees, close to the square-root scaling, which is not enough at ff_cold. | Not taken, it misses the 3 degree limit at ff_cold. |
-| Open, load area (2): 14/0.26 um loads with a 0.8/0.26 um replica. The chain run as above gives a worst draw of 2.52 degrees at ff_cold (draw 1) and 1.70 degrees at ff_hot (draw 2). `signoff sim signoff/whippet_rx.toml divider --schematic` at all five corners meets every full drive row, 3.6 to 6.0 GHz included, but `divide_half_drive` at ss_hot and 4.8 GHz gives a ratio of 1.78 (1.9994 at 4.96 GHz, 1.9998 to 2.0000 at the other corners). | Four times the gate area halves the loads' mismatch, but ff_cold draw 5 stays at -2.15 degrees, so its error comes from other devices and no load size brings every corner within 2.0 degrees. The loads put about four times the gate capacitance on the clock-coupled load lines, which weakens the clock on the load gates at half drive, where ss_hot at 4.8 GHz already needs 0.07 V. | Not taken, it misses `divide_half_drive` at ss_hot. |
+| Open, load area (1): 10/0.18 um loads with a 0.57/0.18 um replica, screened with `signoff sim signoff/whippet_rx.toml chain --schematic --corner ff_cold,ff_hot --samples 8`. The worst draw is 3.17 degrees at ff_cold (draw 1) and 1.96 degrees at ff_hot (draw 1), with -2.21 degrees on ff_cold draw 5. The `divider` rows at ss_hot (`--corner ss_hot`) divide at full drive from 3.6 to 6.0 GHz, but at half drive the ratio is 4.83 at 4.96 GHz and the latches do not divide at 4.8 GHz. | Twice the gate area of the 7/0.13 um loads takes draw 1 from 4.76 to 3.17 degrees, close to the square-root scaling, which is not enough at ff_cold. | Not taken, it misses the 3 degree limit at ff_cold and `divide_half_drive` at ss_hot. |
+| Open, load area (2): 14/0.26 um loads with a 0.8/0.26 um replica. The chain run as above gives a worst draw of 2.52 degrees at ff_cold (draw 1) and 1.70 degrees at ff_hot (draw 2). `signoff sim signoff/whippet_rx.toml divider --schematic` at all five corners meets every full drive row, 3.6 to 6.0 GHz included, but `divide_half_drive` at ss_hot and 4.8 GHz gives a ratio of 1.78 (1.9994 at 4.96 GHz, 1.9998 to 2.0000 at the other corners). The same chain run at tt and ss_hot gives a worst draw of 1.33 and 1.16 degrees. | Four times the gate area halves the loads' mismatch, but ff_cold draw 5 stays at -2.15 degrees, so its error comes from other devices and no load size brings every corner within 2.0 degrees. The loads put about four times the gate capacitance on the clock-coupled load lines, which weakens the clock on the load gates at half drive, where ss_hot at 4.8 GHz already needs 0.07 V. | Not taken, it misses `divide_half_drive` at ss_hot. |
 | Open, load area (3): 12/0.22 um loads with a 0.69/0.22 um replica. The chain run at ff_cold gives a worst draw of 2.81 degrees (draw 1). `divide_half_drive` at ss_hot gives 3.31 at 4.8 GHz and 1.90 at 4.96 GHz. | As in the row above. | Not taken. The design keeps the 7/0.13 um loads and the 0.4/0.13 um replica. A larger coupling capacitor on the load lines, or a load bias that leaves more overdrive at ff, is the next step. |
 
 The region of the divider's PMOS loads was read at all five corners at 4.88 GHz with the replica bias, in `doc/records/divider_load_region.txt`. At every corner both of the master's loads are in triode at the clock peak, while their gates are low and the latch senses. At the trough, while the latch holds, the load on the low output is in saturation and the load on the high output, which carries almost no current, stays in triode. The specification asks for exactly this.
