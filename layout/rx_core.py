@@ -225,10 +225,12 @@ def halves(name, model, w, l, ng, drain, gate, source):
 
 
 def mirrored(items):
-    """The items in reverse order, each one flipped left to right."""
+    """The items in reverse order, each one flipped left to right.
+
+    An item mirrored twice is upright again."""
     out = []
     for item in reversed(items):
-        item.mirror = True
+        item.mirror = not getattr(item, "mirror", False)
         out.append(item)
     return out
 
@@ -728,28 +730,21 @@ def place_part(items, x0, gap):
 
 
 def amplifier_array(buffers):
-    """The 48 buffer amplifier devices in one row, I and Q interleaved.
+    """The 48 buffer amplifier devices in one row, each buffer's twelve together.
 
-    The left half runs ip qp in qn and the right half is its mirror image, so each
-    device of an I buffer has its Q partner at the mirrored place."""
+    Each buffer's devices are one group of two halves of six with a well tap
+    between them, so its output and gate tracks stay as short as the group and
+    never run beside another buffer's. The in group is the mirror image of the
+    ip group, and the Q side the mirror image of the I side."""
     buf_ip, buf_in, buf_qp, buf_qn = buffers
-    half = []
-    for k in range(0, len(buf_ip["amps"]), 2):
-        for b in (buf_ip, buf_qp, buf_in, buf_qn):
-            half.append(b["amps"][k])
-    right = []
-    for k in range(1, len(buf_ip["amps"]), 2):
-        for b in (buf_qp, buf_ip, buf_qn, buf_in):
-            right.append(b["amps"][k])
-    # A well tap after every eight devices keeps each within the latch-up distance of a tap
-    def tapped(items):
-        out = []
-        for i, item in enumerate(items):
-            if i and i % 8 == 0:
-                out.append(ntap())
-            out.append(item)
-        return out
-    return [ntap()] + tapped(half) + [ntap()] + mirrored(tapped(right) + [ntap()])
+
+    # A well tap after every six devices keeps each within the latch-up distance of a tap
+    def group(buffer):
+        amps = buffer["amps"]
+        return amps[:6] + [ntap()] + amps[6:]
+    left = [ntap()] + group(buf_ip) + [ntap()] + mirrored(group(buf_in)) + [ntap()]
+    right = [ntap()] + group(buf_qp) + [ntap()] + mirrored(group(buf_qn)) + [ntap()]
+    return left + mirrored(right)
 
 
 def build():
