@@ -90,6 +90,7 @@ In a tt divider run from the forced state, the master's PMOS load on the low out
 | DRC found LU.a in the PMOS rows after the buffer amplifiers were split into twelve devices (`signoff run signoff/rx_core.toml --only drc,lvs,pex`). | The 48 amplifier devices and the divider's PMOS made rows about 90 um long with well taps only at their ends, beyond the 20 um latch-up distance. | A well tap after every eight amplifier devices and one in the middle of the divider's PMOS. |
 | DRC found M3.b at the bottom edge of the divider block. | The Metal3 pads under the exit risers were 0.4 um wide at a 0.6 um pitch. | Pads 0.3 um wide and 0.6 um tall, which keep the Metal3 area rule. |
 | The latch outputs carried 7.6 fF of coupling between div_ip and div_in in the row layout and 11.8 fF in the first divider block (`signoff extract signoff/rx_core.toml rx_core`). | Opposite outputs ran on neighbouring tracks in every channel, and the coupling counts twice between nets of opposite phase. | An empty track between opposite outputs and risers 1.4 um apart brought it to 3.9 fF. |
+| The extracted chain had an I/Q phase error of -6.0 degrees at tt with no mismatch, against -0.25 on the schematic (`signoff sim signoff/whippet_rx.toml chain --corner tt --samples 0`, extracted). | The 48 buffer amplifier devices sat interleaved in one 90 um row, so the four buffers' output and gate tracks ran side by side over the whole row, with about 10 fF between each I output and a Q output and 11 fF between I and Q buffer gates. | Partly fixed. Each buffer's twelve devices are grouped, the in group mirrors the ip group and Q mirrors I. lo_ip to lo_qn carry 33 to 42 fF with no I to Q coupling, and the same command gives -1.45 degrees and 22.67 dB at tt. The rest is mostly the latch, whose I outputs carry more wiring and the presets. |
 
 ## I/Q phase spread
 

@@ -18,7 +18,7 @@ middle, with the I buffers on the left and the Q buffers mirrored on the right.
 | rf | RF pairs, P N N P P N N P | |
 | quad | switch quads in halves, A B C D D C B A | divider bias and start-up NMOS, buffer loads, RF replicas |
 | pmos | mixer loads and CMFB mirror | divider bias and start-up PMOS, buffer mirror diodes |
-| amp | | the 48 buffer amplifier devices, I and Q interleaved |
+| amp | | the 48 buffer amplifier devices, each buffer's twelve together, ip in, then qn qp mirrored |
 | res | CMFB input pair and tail, mixer rsil | buffer rsil |
 | caps_b | Miller capacitors | |
 | caps_c | sense capacitors | buffer load capacitors, start-up detector and load bias capacitors |
@@ -69,7 +69,7 @@ side has its partner of the Q side at the mirrored position, LO nets first.
 | Latch sense pairs, cross-coupled pairs, PMOS loads | each device in two halves, A B B A |
 | Switch quads | each switch in two halves of 12 fingers, A B C D D C B A |
 | RF pairs | the four instances of each side interleaved, P N N P P N N P |
-| Buffer amplifiers | twelve 2.5 um devices a buffer in one row, ip qp in qn repeated, the right half the mirror image of the left |
+| Buffer amplifiers | each buffer's twelve 2.5 um devices together in two halves of six with a well tap between them, the in group the mirror image of the ip group, the Q groups the mirror image of the I groups |
 | I against Q | mixer Q, the Q buffers and the slave latch are mirror images of mixer I, the I buffers and the master latch, with mirrored trunks and risers |
 
 Not done yet: dummies at the ends of the matched rows (they would need shorted devices in the
@@ -98,14 +98,15 @@ schematic together, then run `make layout` and `signoff run signoff/rx_core.toml
 
 ## Results
 
-From `signoff run signoff/rx_core.toml -j 3` on the extracted layout, all five corners at 4.8 and 4.96 GHz:
+The figures below are from the extracted layout. The divider rows are from `signoff run signoff/rx_core.toml -j 3`
+at all five corners at 4.8 and 4.96 GHz, on the layout before the buffer amplifiers were grouped. DRC, LVS and
+extraction are from `signoff run signoff/rx_core.toml --only drc,lvs,pex` on the present layout.
 
 | Check or figure | Result |
 |---|---|
-| DRC, LVS, extraction, spec | pass |
-| rx_core.area_um2 | 39929 (165.7 by 242.4 um in the script's outline) |
-| rx_core.wiring_fF | 1732 |
-| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.99993 to 1.99997, met at every corner and both frequencies |
+| DRC, LVS, extraction | pass |
+| rx_core.area_um2 | 39117 (165.7 by 237.5 um in the script's outline) |
+| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | see below |
 
 Extracted wiring on the LO nets, from `signoff extract signoff/rx_core.toml rx_core` with coupling counted on
 both nets:
@@ -114,13 +115,34 @@ both nets:
 |---|---|---|---|
 | div_ip | 26.9 | div_qp | 23.4 |
 | div_in | 29.3 | div_qn | 24.7 |
-| lo_ip | 55.7 | lo_qp | 54.9 |
-| lo_in | 60.3 | lo_qn | 58.7 |
+| lo_ip | 41.2 | lo_qp | 41.8 |
+| lo_in | 33.4 | lo_qn | 36.3 |
 
-The tail lines carry 16.2 fF (tail_p) and 13.8 fF (tail_n), the load lines 10.7 fF (load_p) and 11.2 fF
-(load_n), with 0.2 fF between load_p and load_n. div_ip and div_in carry 3.9 fF between them, div_qp and
-div_qn 4.5 fF. The I outputs carry about 3 fF more than the Q outputs because the presets XM6 to XM9 hang on
-div_ip and div_in only. The buffer outputs lo_ip to lo_qn doubled against the row layout (26.7 to 28.5 fF),
-since the interleaved amplifier row is about 90 um long. The chain and mixer figures have not been run on this
-layout. The core is larger than before because the rf, caps_low and caps_b rows keep their mixer parts with an
-empty middle.
+With the amplifier devices interleaved, lo_ip to lo_qn carried 55 to 60 fF, of which about 10 fF each between an
+I net and a Q net (lo_ip with lo_qp, lo_in with lo_qp and lo_qn), because the four buffers' output and gate
+tracks ran side by side over the whole 90 um row. Grouped, no LO net of the I side couples to one of the Q side,
+and the buffer gates lost their 11 fF of I to Q coupling as well.
+
+The whole chain on the extracted core, from
+`signoff sim signoff/whippet_rx.toml chain --corner CORNER --samples 0 --out build/work/NAME -j 1`:
+
+| Corner | Layout | Phase error (deg) | Conversion gain (dB) |
+|---|---|---|---|
+| tt | interleaved amplifiers | -6.0 | 22.6 |
+| tt | grouped amplifiers, one row | -1.45 | 22.67 |
+| tt | grouped amplifiers, two rows of six under each mixer's quad | -2.16 | 22.65 |
+| tt, schematic | | -0.25 | 23.9 |
+
+The one-row grouping is the one drawn. The two-row variant put each buffer's outputs farther from its load
+device in the middle of the quad row and its gate trunk beside its output trunk.
+
+### Still open
+
+The chain's phase error at tt is still 1.2 degrees worse than the schematic's, and the conversion gain 1.2 dB
+lower. The remaining phase error is mostly the latch. div_ip and div_in carry 3 to 6 fF more wiring than
+div_qp and div_qn, and the presets XM6 to XM9 hang on div_ip and div_in only. Balancing them by circuit would take
+four dummy presets on the slave outputs, an NMOS w=0.5u l=0.13u with its drain on div_qn and one on div_qp, gate
+and source on vss, and a PMOS w=0.5u l=0.13u on each with gate and source on vdd, all off. That is a circuit
+change and is not made here. The buffer loads, bias resistors and load capacitors still sit in the middle rows
+and are wired by the channel scheme, so lo_ip and lo_in differ by 8 fF and lo_qp and lo_qn by 5.5 fF. The LO
+phases at the rx_core ports have not been measured on this layout.
