@@ -98,15 +98,14 @@ schematic together, then run `make layout` and `signoff run signoff/rx_core.toml
 
 ## Results
 
-The figures below are from the extracted layout. The divider rows are from `signoff run signoff/rx_core.toml -j 3`
-at all five corners at 4.8 and 4.96 GHz, on the layout before the buffer amplifiers were grouped. DRC, LVS and
-extraction are from `signoff run signoff/rx_core.toml --only drc,lvs,pex` on the present layout.
+The figures below are from `signoff run signoff/rx_core.toml -j 2` on the extracted layout, all five corners at
+4.8 and 4.96 GHz.
 
 | Check or figure | Result |
 |---|---|
-| DRC, LVS, extraction | pass |
+| DRC, LVS, extraction, spec | pass |
 | rx_core.area_um2 | 39117 (165.7 by 237.5 um in the script's outline) |
-| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | see below |
+| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.99992 to 1.99996, met at every corner and both frequencies |
 
 Extracted wiring on the LO nets, from `signoff extract signoff/rx_core.toml rx_core` with coupling counted on
 both nets:
@@ -131,6 +130,8 @@ The whole chain on the extracted core, from
 | tt | interleaved amplifiers | -6.0 | 22.6 |
 | tt | grouped amplifiers, one row | -1.45 | 22.67 |
 | tt | grouped amplifiers, two rows of six under each mixer's quad | -2.16 | 22.65 |
+| ss_hot | grouped amplifiers, one row | -0.65 | 20.08 |
+| ff_cold | grouped amplifiers, one row | -2.01 | 20.13 |
 | tt, schematic | | -0.25 | 23.9 |
 
 The one-row grouping is the one drawn. The two-row variant put each buffer's outputs farther from its load
@@ -138,7 +139,7 @@ device in the middle of the quad row and its gate trunk beside its output trunk.
 
 ### Still open
 
-The chain's phase error at tt is still 1.2 degrees worse than the schematic's, and the conversion gain 1.2 dB
+The chain's phase error at tt is still 1.2 degrees worse than the schematic's and 2.0 degrees off at ff_cold, and the conversion gain 1.2 dB
 lower. The remaining phase error is mostly the latch. div_ip and div_in carry 3 to 6 fF more wiring than
 div_qp and div_qn, and the presets XM6 to XM9 hang on div_ip and div_in only. Balancing them by circuit would take
 four dummy presets on the slave outputs, an NMOS w=0.5u l=0.13u with its drain on div_qn and one on div_qp, gate
