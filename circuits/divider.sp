@@ -78,7 +78,7 @@ XM8 ip en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 XM9 in vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Load the slave outputs as the preset loads the master's
-* Without these the master outputs carried more junction and wiring load, and the LO lost about 2 degrees of quadrature.
+* Without them only the master outputs carry the preset junctions, an I/Q asymmetry of the divider itself.
 XM26 qp vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM27 qn vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM28 qp vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
