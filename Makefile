@@ -62,6 +62,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs
+# Both configurations run even when the first fails, and either failing fails the test
 test: pytest layout
-	signoff run $(CONFIG)
-	signoff run signoff/rx_core.toml
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/rx_core.toml || status=1; \
+	exit $$status
