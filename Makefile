@@ -2,6 +2,7 @@
 
 CONFIG := signoff/whippet_rx.toml
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
 .PHONY: chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png
