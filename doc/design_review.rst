@@ -117,3 +117,57 @@ Second review
        4kT0R with T0 = 290 K.
      - A shunt 50 ohm run by ngspice at 85 C in ``tests/test_measurements.py`` must read 3.53 dB, and
        ``lna_ac`` at ss_hot.
+
+Review of the first schematic
+-----------------------------
+
+The first whole schematic was run at the crossings of the specification's ranges, at half the LO drive and
+through a re-enable while powered. The findings below were repaired before and while the core was drawn.
+Figures marked extracted come from the drawn core with the LNA and bias on schematic, in the CI run of this
+commit unless a recorded run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ff, 1.32 V and 85 C the latches decay to the balanced state, because the PMOS load gates sit at vss
+       and the loads' triode resistance falls with the supply until the hold loop gain is below one.
+     - blocks every divider and chain row
+     - A replica load bias: a 0.4 um PMOS replica load at twice the tail mirror current and an NMOS follower
+       set the load gates from 0.33 V at ff to vss at ss, and the loads are 7 um wide to keep their speed at
+       ss_hot.
+     - The locked corner ``ff_hot`` on every row. FIGURE_T1
+   * - T2
+     - At half the LO drive the divider failed at ss_hot, ss_cold and ff_cold.
+     - risks divide_by_two after extraction
+     - The same load bias and wider loads.
+     - The project row ``divide_half_drive`` (0.1 V on each side at 4.8 and 4.96 GHz, every corner), and the
+       recorded ``make sensitivity`` run in ``doc/records/sensitivity.txt``: 0.05 V on each side divides from
+       4.8 GHz up at every corner but ss_hot, which needs 0.07 V at 4.8 GHz (schematic). FIGURE_T2
+   * - T3
+     - A re-enable after a 10 ns disable settled in 53 ns at tt and 82 ns at ss_hot, because the tail line, the
+       preset detector and the bias network's kick delay did not reset on a short disable.
+     - risks divider_startup
+     - Switches clear the tail line, set the preset and clear the kick delay while ``en`` is low.
+     - The locked start-up state 7, whose post fails unless ``en`` really falls and rises. FIGURE_T3
+   * - T4
+     - The I/Q phase error had a sigma near 1.15 degrees over 8 draws at tt and a worst draw of 2.54 degrees
+       at ss_cold, leaving little room for the layout.
+     - risks iq_phase_error after extraction
+     - The dominant contributor was the LO buffers: each buffer's own bias diode and the length mismatch of its
+       single 30 um amplifier. The four buffers now share one bias line, and each amplifier is twelve separate
+       2.5 um devices. The section "I/Q phase spread" of ``doc/design_notes.md`` says how this was found.
+     - The 8-draw rows at every corner, and the recorded 32-draw run ``make chain-mismatch`` in
+       ``doc/records/chain_mismatch_tt.txt``. FIGURE_T4
+   * - T5
+     - The load region of the divider's PMOS loads had been read at tt only.
+     - minor
+     - Read again at all five corners with the replica bias.
+     - ``doc/records/divider_load_region.txt`` (schematic): at every corner both loads are in triode while
+       the latch senses, and the load on the low output is saturated while it holds.
