@@ -2,6 +2,7 @@
 
 CONFIG := signoff/whippet_rx.toml
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
 .PHONY: chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png
@@ -62,6 +63,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs
+# Both configurations run even when the first fails, and either failing fails the test
 test: pytest layout
-	signoff run $(CONFIG)
-	signoff run signoff/rx_core.toml
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/rx_core.toml || status=1; \
+	exit $$status
