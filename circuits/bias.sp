@@ -19,9 +19,11 @@ XMslow_clear en_slow en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 * The 20 uA reference alone needs about 100 ns to charge the 6 pF NMOS gate line, and
 * the divider stalls on a low tail bias meanwhile. Each kick pair conducts only while en
 * is high and en_slow still low, and the diodes absorb the excess. The PMOS line kick is
-* a quarter as strong, because a deeper overshoot there floods every block for 40 ns.
-XMkick_n1 kick_n en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMkick_n2 iref en_slow kick_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* weak, because a deeper overshoot there floods every block for 40 ns. The NMOS line kick
+* is 2 um, because a 4 um kick overshot the line at ff and the divider then waited on its
+* balanced state for up to 98 ns.
+XMkick_n1 kick_n en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMkick_n2 iref en_slow kick_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMkick_p1 kick_p en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMkick_p2 pbias en_slow_b kick_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -25,8 +25,8 @@ XR4 load_n load_bias vss rsil w=0.5u l=72u b=0
 * temperature. At ss the loop runs out of headroom and the follower sink holds the gates at
 * vss, which keeps the full load strength where speed is least. Gates at vss at every corner
 * let the hold gain fall below one at ff_hot.
-* current density sets the bias, 0.32 to 0.33 V at ff, 0.15 V at tt and within 20 mV of vss at ss
-XM16 replica load_bias vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* the loads' length, so the bias tracks them; current density sets it, highest at ff and near vss at ss
+XM16 replica load_bias vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * two copies of the tail mirror, 40 uA
 XM17 replica ibias vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM18 replica ibias vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -21,9 +21,10 @@ XM5 sense_source sense vss vss sg13_lv_nmos w=20u l=0.2u ng=8 as=4.55p ad=3.8p p
 XM6 hold_source hold vss vss sg13_lv_nmos w=20u l=0.2u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 
 * Clock the loads
-* triode while sensing; 7 um leaves speed margin at ss_hot, where the load bias sits at vss,
-* and the divider's replica bias weakens them at the fast corners to keep the hold gain above one
-XM7 out_p load vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
-XM8 out_n load vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+* triode while sensing; 14/0.26 um has the W/L of the 7/0.13 um loads with four times the area.
+* The replica bias leaves the loads little overdrive at ff, where the smaller loads' threshold
+* mismatch moved the switching instants by up to 4.8 degrees of I/Q phase over the draws.
+XM7 out_p load vdd vdd sg13_lv_pmos w=14u l=0.26u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XM8 out_n load vdd vdd sg13_lv_pmos w=14u l=0.26u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
 .ends latch
