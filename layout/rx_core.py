@@ -459,7 +459,7 @@ def divider_block():
     CLOCK_CAP = 16                              # XC1 to XC4 w=l=16u
     BUFFER_CAP = 14                             # lo_buffer XC1 w=l=14u
     BIAS_R_L, BIAS_R_SEGMENTS = 72, 6           # XR1 to XR4 w=0.5u l=72u
-    PRESET_W, PRESET_L = 0.5, 0.13              # XM6 to XM9 w=0.5u l=0.13u
+    PRESET_W, PRESET_L = 0.5, 0.13              # XM6 to XM9 and dummies XM26 to XM29 w=0.5u l=0.13u
     SENSE_W, SENSE_L, SENSE_NG = 8, 0.2, 4      # latch XM1 XM2 w=8u l=0.2u ng=4
     HOLD_W, HOLD_L, HOLD_NG = 5, 0.2, 2         # latch XM3 XM4 w=5u l=0.2u ng=2
     TAIL_W, TAIL_L, TAIL_NG = 20, 0.2, 8        # latch XM5 XM6 w=20u l=0.2u ng=8
@@ -496,14 +496,21 @@ def divider_block():
     with_gate(slave_loads, load_p)
 
     # NMOS row: each tail line's two devices together at one end, pairs in the middle
+    # The slave half is the mirror image of the master half, its dummies XM26 and XM27
+    # in the places of the presets XM7 and XM6.
     presets = [mos(p + "M7", "nmos", PRESET_W, PRESET_L, 1, ip, "vss", "vss"),
                mos(p + "M6", "nmos", PRESET_W, PRESET_L, 1, in_, preset, "vss")]
+    dummies = [mos(p + "M26", "nmos", PRESET_W, PRESET_L, 1, qp, "vss", "vss"),
+               mos(p + "M27", "nmos", PRESET_W, PRESET_L, 1, qn, "vss", "vss")]
     left_nmos = [ptap(), tail(master, "M5", tail_p), tail(slave, "M6", tail_p)] + master_pairs + presets + [ptap()]
-    right_nmos = [ptap()] + mirrored([tail(slave, "M5", tail_n), tail(master, "M6", tail_n)] + slave_pairs) + [ptap()]
-    # PMOS row, flipped so the drains face the NMOS row
+    right_nmos = [ptap()] + mirrored([tail(slave, "M5", tail_n), tail(master, "M6", tail_n)]
+                                     + slave_pairs + dummies) + [ptap()]
+    # PMOS row, flipped so the drains face the NMOS row, dummies XM29 and XM28 in the places of XM9 and XM8
     left_pmos = [ntap(), mos(p + "M9", "pmos", PRESET_W, PRESET_L, 1, in_, "vdd", "vdd"),
                  mos(p + "M8", "pmos", PRESET_W, PRESET_L, 1, ip, "en", "vdd")] + master_loads + [ntap()]
-    right_pmos = [ntap()] + mirrored(slave_loads) + [ntap()]
+    right_pmos = [ntap()] + mirrored([mos(p + "M29", "pmos", PRESET_W, PRESET_L, 1, qn, "vdd", "vdd"),
+                                      mos(p + "M28", "pmos", PRESET_W, PRESET_L, 1, qp, "vdd", "vdd")]
+                                     + slave_loads) + [ntap()]
     # Capacitors and resistors
     r1 = resistor(p + "R1", BIAS_R_L, BIAS_R_SEGMENTS, tail_p, ibias)
     r2 = resistor(p + "R2", BIAS_R_L, BIAS_R_SEGMENTS, tail_n, ibias)
@@ -522,10 +529,10 @@ def divider_block():
     nmos_left_x = -MIDDLE_GAP / 2 - left_width
     nmos_right_x = MIDDLE_GAP / 2
     low_left = [r1, c1, buffer_caps[0], buffer_caps[1]]
-    low_right = [buffer_caps[2], buffer_caps[3], c2, r2]
+    low_right = mirrored([r2, c2, buffer_caps[3], buffer_caps[2]])
     low_left_x = -MIDDLE_GAP / 2 - row_width(low_left, CAP_GAP)
     high_left = [r4, c4]
-    high_right = [c3, r3]
+    high_right = mirrored([r3, c3])
     high_left_x = -MIDDLE_GAP / 2 - row_width(high_left, CAP_GAP)
     pmos_left_x = -MIDDLE_GAP / 2 - row_width(left_pmos, ITEM_GAP)
 
@@ -552,19 +559,21 @@ def divider_block():
     more, box = place_caps(low_right, MIDDLE_GAP / 2, flips_right, caps_low_y)
     low_pins += more
     low_box += box
-    caps_side_nets = [ibias, tail_p, in_, None, ip, qp, None, qn, tail_n]
+    # A pair in one entry shares a track, the I net at the left and its Q partner at the right.
+    caps_side_nets = [ibias, (tail_p, tail_n), (in_, qn), None, (ip, qp)]
     caps_side_y = snap(low_box.top + 0.6)
-    gate_side_nets = [tail_p, ip, "vss", in_, preset, qn, None, qp, tail_n]
+    gate_side_nets = [preset, tail_p, ip, None, in_, "vss", qn, None, qp, tail_n]
     gate_side_y = snap(caps_side_y + len(caps_side_nets) * BLOCK_PITCH + 0.2)
     nmos_y = snap(gate_side_y + (len(gate_side_nets) - 1) * BLOCK_PITCH + 0.6 + 0.66)
     nmos_pins, nmos_box = put_row(block, left_nmos, nmos_left_x, nmos_y, ITEM_GAP)
     more, box = put_row(block, right_nmos, nmos_right_x, nmos_y, ITEM_GAP)
     nmos_pins += more
     nmos_box += box
-    drain_side_nets = [master + "sense_source", ip, "vss", in_, master + "hold_source",
-                       slave + "hold_source", qn, None, qp, slave + "sense_source"]
+    # Each hold source runs from its tail at one end of the row to its pair at the other, so they cannot share.
+    drain_side_nets = [(master + "sense_source", slave + "sense_source"), (ip, qp), "vss", (in_, qn),
+                       master + "hold_source", slave + "hold_source"]
     drain_side_y = snap(nmos_box.top + 0.5)
-    load_side_nets = [ip, "vdd", in_, None, qn, None, qp]
+    load_side_nets = [(in_, qn), "vdd", (ip, qp)]
     load_side_y = snap(drain_side_y + len(drain_side_nets) * BLOCK_PITCH + 0.2)
     pmos_y = snap(load_side_y + (len(load_side_nets) - 1) * BLOCK_PITCH + 0.5 + 3.81)
     pmos_pins, left_pbox = put_row(block, left_pmos, pmos_left_x, pmos_y, ITEM_GAP, [True] * len(left_pmos))
@@ -626,22 +635,29 @@ def divider_block():
     # Tracks and the stubs to them
     track_y = {}
     for name, (channel_pins, nets, y0) in channels.items():
-        for index, net in enumerate(nets):
-            if net is None:
+        flat = []
+        for index, entry in enumerate(nets):
+            if entry is None:
                 # an empty track between two latch outputs of opposite phase
                 continue
             yt = snap(y0 + index * BLOCK_PITCH)
-            track_y[(name, net)] = yt
-            xs = [x for n, x, y, side in channel_pins if n == net] + riser_x.get((name, net), [])
-            if not xs:
-                raise RuntimeError("divider block: %s has nothing on %s" % (name, net))
-            x_low, x_high = min(xs) - 0.2, max(xs) + 0.2
-            if x_high - x_low < 0.8:
-                middle = (x_low + x_high) / 2
-                x_low, x_high = middle - 0.4, middle + 0.4
-            block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
+            spans = []
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                flat.append(net)
+                track_y[(name, net)] = yt
+                xs = [x for n, x, y, side in channel_pins if n == net] + riser_x.get((name, net), [])
+                if not xs:
+                    raise RuntimeError("divider block: %s has nothing on %s" % (name, net))
+                x_low, x_high = min(xs) - 0.2, max(xs) + 0.2
+                if x_high - x_low < 0.8:
+                    middle = (x_low + x_high) / 2
+                    x_low, x_high = middle - 0.4, middle + 0.4
+                spans.append((snap(x_low), snap(x_high)))
+                block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
+            if len(spans) == 2 and spans[0][1] + TRACK_GAP > spans[1][0]:
+                raise RuntimeError("divider block: %s shares a track with overlapping spans %s" % (name, entry))
         for net, x, y, side in channel_pins:
-            if net not in nets:
+            if net not in flat:
                 raise RuntimeError("divider block: %s has no track for %s" % (name, net))
             yt = track_y[(name, net)]
             y_low, y_high = sorted((y, yt))
