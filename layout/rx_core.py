@@ -560,7 +560,8 @@ def divider_block():
     low_pins += more
     low_box += box
     # A pair in one entry shares a track, the I net at the left and its Q partner at the right.
-    caps_side_nets = [ibias, (tail_p, tail_n), (in_, qn), None, (ip, qp)]
+    # ibias on top keeps the preset track in gate_side off the outputs.
+    caps_side_nets = [(ip, qp), None, (in_, qn), (tail_p, tail_n), ibias]
     caps_side_y = snap(low_box.top + 0.6)
     gate_side_nets = [preset, tail_p, ip, None, in_, "vss", qn, None, qp, tail_n]
     gate_side_y = snap(caps_side_y + len(caps_side_nets) * BLOCK_PITCH + 0.2)
@@ -620,12 +621,14 @@ def divider_block():
         (tail_n, -(nmos_left_x + 6.0), ["caps_side", "gate_side"], False),
         (load_n, high_left_x + 4.0, ["load_gates", "load_caps"], False),
         (load_p, -(high_left_x + 4.0), ["load_gates", "load_caps"], False),
-        (ibias, -1.5, ["caps_side"], True),
+        # The risers that pass the outputs' track ends sit in mirrored pairs, load_bias with en
+        # and vss with vdd, so div_ip and div_qp see the same quiet lines.
+        (load_bias, -1.5, ["load_caps"], True),
         ("vss", -0.9, ["gate_side", "drain_side"], True),
-        (preset, -0.3, ["gate_side"], True),
-        ("vdd", 0.3, ["load_side", "load_gates"], True),
-        ("en", 0.9, ["load_gates"], True),
-        (load_bias, 1.5, ["load_caps"], True),
+        (ibias, -0.3, ["caps_side"], True),
+        (preset, 0.3, ["gate_side"], True),
+        ("vdd", 0.9, ["load_side", "load_gates"], True),
+        ("en", 1.5, ["load_gates"], True),
     ]
     riser_x = {}
     for net, x, names, leaves in risers:
@@ -925,19 +928,35 @@ def draw(rows):
                 middle = (x_low + x_high) / 2
                 x_low, x_high = middle - 0.4, middle + 0.4
             spans.append((snap(x_low), snap(x_high), net))
-        spans.sort()
-        ends = []
+        # Mirror partners take one track together, so the Q side's track order is the I side's
+        span_of = {net: (x_low, x_high) for x_low, x_high, net in spans}
+        groups, seen = [], set()
+        for x_low, x_high, net in sorted(spans):
+            if net in seen:
+                continue
+            group = [net]
+            other = partner(net)
+            if other != net and other in span_of:
+                a, b = sorted((span_of[net], span_of[other]))
+                if a[1] + TRACK_GAP <= b[0]:
+                    group.append(other)
+            seen.update(group)
+            groups.append(group)
+        used = []   # for each track, the spans on it
         placed = []
-        for x_low, x_high, net in spans:
-            for index, end in enumerate(ends):
-                if end + TRACK_GAP <= x_low:
-                    ends[index] = x_high
-                    break
-            else:
-                index = len(ends)
-                ends.append(x_high)
-            placed.append((net, x_low, x_high, index))
-        tracks[channel] = (placed, len(ends))
+
+        def fits(index, x_low, x_high):
+            return all(x_high + TRACK_GAP <= a or b + TRACK_GAP <= x_low for a, b in used[index])
+        for group in groups:
+            index = 0
+            while index < len(used) and not all(fits(index, *span_of[net]) for net in group):
+                index += 1
+            if index == len(used):
+                used.append([])
+            for net in group:
+                used[index].append(span_of[net])
+                placed.append((net, span_of[net][0], span_of[net][1], index))
+        tracks[channel] = (placed, len(used))
 
     # Y placement, bottom up
     y = 0.0
