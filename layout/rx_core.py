@@ -39,6 +39,7 @@ TRACK_GAP = 0.4       # end-to-end space of two tracks on one line
 ITEM_GAP = 0.8        # between items of a row
 CAP_GAP = 1.0         # between Metal5 plates of neighbouring capacitors
 CHANNEL_MARGIN = 0.5  # from a row's outline to its first track
+LO_TRUNK_OFFSET = 0.9  # lo_ip and lo_in trunks from the line between their amplifier groups
 
 
 def snap(value):
@@ -789,6 +790,12 @@ def build():
         right = [i for b in (buf_qp, buf_qn) for i in b[key]]
         return [tap()] + left + middle + mirrored(right + [tap()])
 
+    # Load resistors back to back, so lo_ip and lo_in end beside each other
+    def resistors(first, second):
+        bias_first, load_first = first["res"]
+        bias_second, load_second = second["res"]
+        return [bias_first] + mirrored([load_first]) + [load_second, bias_second]
+
     # The buffer input capacitors sit in the row under the latches and the
     # RF coupling capacitors under the RF pairs, which keeps the latch outputs
     # and the RF gates short.
@@ -800,7 +807,9 @@ def build():
             mirrored(mixer_q["quad"])),
         Row("pmos", "p", mixer_i["pmos"], centre("pmos", divider["pmos"], ntap), mirrored(mixer_q["pmos"])),
         Row("amp", "p", [], amplifier_array(buffers), []),
-        Row("res", "n", mixer_i["res"], centre("res", [], ptap), mirrored(mixer_q["res"])),
+        Row("res", "n", mixer_i["res"],
+            [ptap()] + resistors(buf_ip, buf_in) + mirrored(resistors(buf_qp, buf_qn) + [ptap()]),
+            mirrored(mixer_q["res"])),
         Row("caps_b", "c", mixer_i["caps_b"], [], mirrored(mixer_q["caps_b"])),
         Row("caps_c", "c", mixer_i["caps_c"],
             [buf_ip["caps"][0], buf_in["caps"][0]] + divider["detect_caps"] + mirrored([buf_qp["caps"][0], buf_qn["caps"][0]]),
@@ -886,9 +895,23 @@ def draw(rows):
         else:
             singles.append(net)
     pairs.sort(key=lambda pair: (0 if is_lo_net(pair[0]) else 1, pair[0]))
+    # The I buffers' output trunks stand either side of the line between the ip and in
+    # amplifier groups, so lo_ip and lo_in reach the groups, loads and quad over equal lengths.
+    amp_row = [r for r, row in enumerate(rows) if row.name == "amp"][0]
+    amp_x = {net: [x for n, x, y, side in rows[amp_row].pins if n == net] for net in ("lo_ip", "lo_in")}
+    split = (max(amp_x["lo_ip"]) + min(amp_x["lo_in"])) / 2
+    trunk_target = {"lo_ip": snap(split - LO_TRUNK_OFFSET), "lo_in": snap(split + LO_TRUNK_OFFSET)}
     for net, other in pairs:
         low, high, centre = trunk_span(net)
         low2, high2, _ = trunk_span(other)
+        if net in trunk_target:
+            x = trunk_target[net]
+            x2 = snap(width - x)
+            if not (free(x, low, high) and free(x2, low2, high2)):
+                raise RuntimeError("trunk place for %s taken" % net)
+            reserve(net, x, low, high)
+            reserve(other, x2, low2, high2)
+            continue
         start = round((centre - axis) / TRUNK_PITCH)
         for step in range(0, 4000):
             k = start + (step + 1) // 2 * (1 if step % 2 else -1)
