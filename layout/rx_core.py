@@ -39,6 +39,7 @@ TRACK_GAP = 0.4       # end-to-end space of two tracks on one line
 ITEM_GAP = 0.8        # between items of a row
 CAP_GAP = 1.0         # between Metal5 plates of neighbouring capacitors
 CHANNEL_MARGIN = 0.5  # from a row's outline to its first track
+LO_LANES = ("lo_ip", "lo_in")  # lane order, bottom up, where the two overlap in a channel
 LO_TRUNK_OFFSET = 0.9  # lo_ip and lo_in trunks from the line between their amplifier groups
 
 
@@ -965,6 +966,14 @@ def draw(rows):
                     group.append(other)
             seen.update(group)
             groups.append(group)
+        # Where lo_ip and lo_in run side by side they take lanes of their own above the rest,
+        # each with an empty track on either side, so neither couples to the other or to a mixer net.
+        lanes = []
+        if "lo_ip" in span_of and "lo_in" in span_of:
+            a, b = sorted((span_of["lo_ip"], span_of["lo_in"]))
+            if a[1] + TRACK_GAP > b[0]:
+                lanes = [group for net in LO_LANES for group in groups if net in group]
+                groups = [group for group in groups if group not in lanes]
         used = []   # for each track, the spans on it
         placed = []
 
@@ -979,6 +988,12 @@ def draw(rows):
             for net in group:
                 used[index].append(span_of[net])
                 placed.append((net, span_of[net][0], span_of[net][1], index))
+        for group in lanes:
+            used += [[], [span_of[net] for net in group]]
+            for net in group:
+                placed.append((net, span_of[net][0], span_of[net][1], len(used) - 1))
+        if lanes:
+            used.append([])
         tracks[channel] = (placed, len(used))
 
     # Y placement, bottom up
