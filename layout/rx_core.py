@@ -39,8 +39,9 @@ TRACK_GAP = 0.4       # end-to-end space of two tracks on one line
 ITEM_GAP = 0.8        # between items of a row
 CAP_GAP = 1.0         # between Metal5 plates of neighbouring capacitors
 CHANNEL_MARGIN = 0.5  # from a row's outline to its first track
-LO_LANES = ("lo_ip", "lo_in")  # lane order, bottom up, where the two overlap in a channel
-LO_TRUNK_OFFSET = 0.9  # lo_ip and lo_in trunks from the line between their amplifier groups
+LO_LANES = ("lo_in", "lo_ip")  # lane order, bottom up, where the two overlap in a channel
+LO_TRUNK_OFFSET = 0.9
+GATE_TRUNK_OFFSET = 2.7  # buffer gate trunks, two empty places outside the output trunks  # lo_ip and lo_in trunks from the line between their amplifier groups
 
 
 def snap(value):
@@ -717,7 +718,8 @@ def partner(net):
 
 
 def is_lo_net(net):
-    return net in ("lo_ip", "lo_in", "lo_qp", "lo_qn", "div_ip", "div_in", "div_qp", "div_qn", "lo_p", "lo_n")
+    return net in ("lo_ip", "lo_in", "lo_qp", "lo_qn", "div_ip", "div_in", "div_qp", "div_qn", "lo_p", "lo_n",
+                   "buf_ip_gate", "buf_in_gate", "buf_qp_gate", "buf_qn_gate")
 
 
 # Placement
@@ -882,7 +884,9 @@ def draw(rows):
         return not any(l0 <= high and low <= l1 and x0 <= x <= x1 for x0, x1, l0, l1 in occupied)
 
     def reserve(net, x, low, high):
-        occupied.append((x - TRUNK_PITCH + 0.01, x + TRUNK_PITCH - 0.01, low, high))
+        # An LO trunk keeps an empty place either side, so no other trunk runs beside it
+        keep = (2 if is_lo_net(net) else 1) * TRUNK_PITCH - 0.01
+        occupied.append((x - keep, x + keep, low, high))
         trunks[net] = x
 
     # Mirror pairs first, LO paths before the rest, then the nets with no partner
@@ -901,7 +905,8 @@ def draw(rows):
     amp_row = [r for r, row in enumerate(rows) if row.name == "amp"][0]
     amp_x = {net: [x for n, x, y, side in rows[amp_row].pins if n == net] for net in ("lo_ip", "lo_in")}
     split = (max(amp_x["lo_ip"]) + min(amp_x["lo_in"])) / 2
-    trunk_target = {"lo_ip": snap(split - LO_TRUNK_OFFSET), "lo_in": snap(split + LO_TRUNK_OFFSET)}
+    trunk_target = {"lo_ip": snap(split - LO_TRUNK_OFFSET), "lo_in": snap(split + LO_TRUNK_OFFSET),
+                    "buf_ip_gate": snap(split - GATE_TRUNK_OFFSET), "buf_in_gate": snap(split + GATE_TRUNK_OFFSET)}
     for net, other in pairs:
         low, high, centre = trunk_span(net)
         low2, high2, _ = trunk_span(other)
