@@ -563,8 +563,8 @@ def divider_block():
     low_pins += more
     low_box += box
     # A pair in one entry shares a track, the I net at the left and its Q partner at the right.
-    # ibias on top keeps the preset track in gate_side off the outputs.
-    caps_side_nets = [(ip, qp), None, (in_, qn), (tail_p, tail_n), ibias]
+    # The tails on top keep the preset and ibias tracks off the outputs' crossing tracks in gate_side.
+    caps_side_nets = [ibias, (ip, qp), None, (in_, qn), (tail_p, tail_n)]
     caps_side_y = snap(low_box.top + 0.6)
     gate_side_nets = [preset, tail_p, ip, None, in_, "vss", qn, None, qp, tail_n]
     gate_side_y = snap(caps_side_y + len(caps_side_nets) * BLOCK_PITCH + 0.2)
