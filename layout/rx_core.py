@@ -662,11 +662,19 @@ def divider_block():
                 block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
             if len(spans) == 2 and spans[0][1] + TRACK_GAP > spans[1][0]:
                 raise RuntimeError("divider block: %s shares a track with overlapping spans %s" % (name, entry))
+        # In gate_side the outputs cross each other on separate tracks. Every output's gate stub
+        # runs down to the lowest output track, so each crosses the same tracks over the same length.
+        outputs = (ip, in_, qp, qn)
+        floor = None
+        if name == "gate_side":
+            floor = min(track_y[(name, net)] for net in outputs)
         for net, x, y, side in channel_pins:
             if net not in flat:
                 raise RuntimeError("divider block: %s has no track for %s" % (name, net))
             yt = track_y[(name, net)]
             y_low, y_high = sorted((y, yt))
+            if floor is not None and net in outputs:
+                y_low = min(y_low, floor)
             block.add_box("Metal2", pya.DBox(x - WIRE / 2, y_low - 0.145, x + WIRE / 2, y_high + 0.145))
             block.add_box("Via2", via_box(x, yt))
     # Risers and exits
