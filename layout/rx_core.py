@@ -638,10 +638,51 @@ def divider_block():
         for name in names:
             riser_x.setdefault((name, net), []).append(snap(x))
 
+    # The two hold sources each run from their tail at one end of the row to their pair at the
+    # other, so they cannot share a track. They swap tracks in the middle of the block, the
+    # master's on a Metal4 jog and the slave's under it on Metal2, so each runs half its length
+    # on either track, as the mirror image of the other.
+    twists = {"drain_side": (master + "hold_source", slave + "hold_source")}
+    twist_y = {}
+    TWIST_JOG = -0.3      # free of exit risers at the height of drain_side
+    TWIST_CROSS = (-1.0, 0.7)
+
+    def draw_twist(name, first, second):
+        channel_pins = channels[name][0]
+        low, high = sorted((track_y[(name, first)], track_y[(name, second)]))
+        middle = snap((low + high) / 2)
+        twist_y.update({(first, False): low, (first, True): high, (second, False): high, (second, True): low})
+
+        def track(net, right, x_from, x_to):
+            xs = [x for n, x, y, side in channel_pins if n == net and (x > 0) == right]
+            if not xs:
+                raise RuntimeError("divider block: %s has nothing on one side of %s" % (name, net))
+            x_low, x_high = sorted((x_from, min(xs) if right else max(xs)))
+            x_low = min(x_low, min(xs)) - 0.2
+            x_high = max(x_high, max(xs)) + 0.2
+            yt = twist_y[(net, right)]
+            block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
+        # first: low track at the left, Metal4 jog, high track at the right
+        track(first, False, TWIST_JOG, TWIST_JOG)
+        track(first, True, TWIST_JOG, TWIST_JOG)
+        block.add_box("Metal4", pya.DBox(TWIST_JOG - WIRE / 2, low - 0.145, TWIST_JOG + WIRE / 2, high + 0.145))
+        block.add_box("Via3", via_box(TWIST_JOG, low))
+        block.add_box("Via3", via_box(TWIST_JOG, high))
+        # second: high track at the left, down to Metal2 between the tracks, low track at the right
+        left, right = TWIST_CROSS
+        track(second, False, left, left)
+        track(second, True, right, right)
+        block.add_box("Metal2", pya.DBox(left - WIRE / 2, middle - WIRE / 2, left + WIRE / 2, high + 0.145))
+        block.add_box("Metal2", pya.DBox(left - WIRE / 2, middle - WIRE / 2, right + WIRE / 2, middle + WIRE / 2))
+        block.add_box("Metal2", pya.DBox(right - WIRE / 2, low - 0.145, right + WIRE / 2, middle + WIRE / 2))
+        block.add_box("Via2", via_box(left, high))
+        block.add_box("Via2", via_box(right, low))
+
     # Tracks and the stubs to them
     track_y = {}
     for name, (channel_pins, nets, y0) in channels.items():
         flat = []
+        twist = twists.get(name)
         for index, entry in enumerate(nets):
             if entry is None:
                 # an empty track between two latch outputs of opposite phase
@@ -651,6 +692,8 @@ def divider_block():
             for net in (entry if isinstance(entry, tuple) else (entry,)):
                 flat.append(net)
                 track_y[(name, net)] = yt
+                if twist and net in twist:
+                    continue
                 xs = [x for n, x, y, side in channel_pins if n == net] + riser_x.get((name, net), [])
                 if not xs:
                     raise RuntimeError("divider block: %s has nothing on %s" % (name, net))
@@ -662,6 +705,8 @@ def divider_block():
                 block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
             if len(spans) == 2 and spans[0][1] + TRACK_GAP > spans[1][0]:
                 raise RuntimeError("divider block: %s shares a track with overlapping spans %s" % (name, entry))
+        if twist:
+            draw_twist(name, *twist)
         # In gate_side the outputs cross each other on separate tracks. Every output's gate stub
         # runs down to the lowest output track, so each crosses the same tracks over the same length.
         outputs = (ip, in_, qp, qn)
@@ -672,6 +717,8 @@ def divider_block():
             if net not in flat:
                 raise RuntimeError("divider block: %s has no track for %s" % (name, net))
             yt = track_y[(name, net)]
+            if twist and net in twist:
+                yt = twist_y[(net, x > 0)]
             y_low, y_high = sorted((y, yt))
             if floor is not None and net in outputs:
                 y_low = min(y_low, floor)
