@@ -566,7 +566,7 @@ def divider_block():
     # The tails on top keep the preset and ibias tracks off the outputs' crossing tracks in gate_side.
     caps_side_nets = [ibias, (ip, qp), None, (in_, qn), (tail_p, tail_n)]
     caps_side_y = snap(low_box.top + 0.6)
-    gate_side_nets = [preset, tail_p, ip, None, in_, "vss", qn, None, qp, tail_n]
+    gate_side_nets = [preset, (tail_p, tail_n), ip, None, in_, "vss", qn, None, qp]
     gate_side_y = snap(caps_side_y + len(caps_side_nets) * BLOCK_PITCH + 0.2)
     nmos_y = snap(gate_side_y + (len(gate_side_nets) - 1) * BLOCK_PITCH + 0.6 + 0.66)
     nmos_pins, nmos_box = put_row(block, left_nmos, nmos_left_x, nmos_y, ITEM_GAP)
@@ -585,9 +585,9 @@ def divider_block():
     pmos_pins += more
     block.add_box("NWell", left_pbox)
     block.add_box("NWell", right_pbox)
-    load_gates_nets = ["en", "vdd", load_n, load_p]
+    load_gates_nets = ["en", "vdd", (load_n, load_p)]
     load_gates_y = snap(max(left_pbox.top, right_pbox.top) + 0.5)
-    load_caps_nets = [load_n, load_bias, load_p]
+    load_caps_nets = [(load_n, load_p), load_bias]
     load_caps_y = snap(load_gates_y + len(load_gates_nets) * BLOCK_PITCH + 0.2)
     caps_high_y = snap(load_caps_y + (len(load_caps_nets) - 1) * BLOCK_PITCH + 0.6)
     high_pins, high_box = place_caps(high_left, high_left_x, [False, False], caps_high_y)

@@ -19,34 +19,46 @@ middle, with the I buffers on the left and the Q buffers mirrored on the right.
 | quad | switch quads in halves, A B C D D C B A | divider bias and start-up NMOS, buffer loads, RF replicas |
 | pmos | mixer loads and CMFB mirror | divider bias and start-up PMOS, buffer mirror diodes |
 | amp | | the 48 buffer amplifier devices, each buffer's twelve together, ip in, then qn qp mirrored |
-| res | CMFB input pair and tail, mixer rsil | buffer rsil |
+| res | CMFB input pair and tail, mixer rsil | buffer rsil, the ip and in load resistors back to back, likewise qp and qn |
 | caps_b | Miller capacitors | |
 | caps_c | sense capacitors | buffer load capacitors, start-up detector and load bias capacitors |
 | divider | | the divider block |
 
 ## Divider block
 
-`divider_block` draws the two latches, the four clock coupling capacitors, the four bias resistors, the presets
-and the four buffer input capacitors as one block, wired by hand net by net. Both latches share one NMOS row,
-master at the left and slave mirrored at the right. The two tail devices of each clocked line sit together at one
+`divider_block` draws the two latches, the four clock coupling capacitors, the four bias resistors, the presets,
+their dummies and the four buffer input capacitors as one block, wired by hand net by net. Both latches share one
+NMOS row, master at the left and slave at the right. The two tail devices of each clocked line sit together at one
 end (XM5 of the master with XM6 of the slave on tail_p at the left, their partners on tail_n at the right), and
 the sense and cross-coupled pairs sit in the middle, so each latch output reaches the other latch's sense gates
 within a few microns. The PMOS loads are flipped above the NMOS row with their drains facing it.
+
+The slave half is the exact mirror image of the master half about the block's middle line, with div_qp in the
+place of div_ip and div_qn in the place of div_in. The dummies XM26 to XM29 stand where the presets XM6 to XM9
+stand in the master half, and the right-hand resistors and capacitors are mirrored too. Where an I output and
+its Q partner never overlap, they share one track, div_ip at the left and div_qp at the right, so they see the
+same neighbours. Three places need more than that.
+
+| Where | What is drawn |
+|---|---|
+| gate_side | the outputs cross the middle to the other latch's gates, so they need four tracks. Every output's gate stub runs down to the lowest of the four, and each output crosses the other three and vss over the same length. |
+| drain_side | the two hold sources run from their tails at one end of the row to their pairs at the other. They swap tracks in the middle of the block, the master's on a Metal4 jog and the slave's under it on Metal2. |
+| exit risers | the risers that pass the outputs' track ends stand in pairs about the middle line, load_bias opposite en and vss opposite vdd. |
 
 | Level, bottom up | What it holds |
 |---|---|
 | clock_low | lo_p and lo_n on Metal3 under the tail capacitors |
 | caps_low | tail resistors XR1 and XR2, tail capacitors XC1 and XC2, the four buffer input capacitors |
 | caps_side, gate_side | tracks of the tails, the latch outputs, ib_div and the preset gate |
-| NMOS row | tail devices at the ends, hold and sense pairs in halves, presets XM6 and XM7 |
+| NMOS row | tail devices at the ends, hold and sense pairs in halves, presets XM6 and XM7, dummies XM26 and XM27 |
 | drain_side, load_side | tracks of the outputs, the sense and hold sources, vss and vdd |
-| PMOS row | latch loads in halves and presets XM8 and XM9, flipped |
+| PMOS row | latch loads in halves, presets XM8 and XM9 and dummies XM28 and XM29, flipped |
 | load_gates, load_caps | tracks of load_p, load_n, load_bias and en |
 | caps_high | load resistors XR3 and XR4 and load capacitors XC3 and XC4 |
 | clock_high | lo_p and lo_n on Metal3 over the load capacitors |
 
-Each level lists its nets in track order in the script, and an empty track separates two outputs of opposite
-phase. A net on several levels is joined by a Metal4 riser at an x given beside it. load_p and load_n never share
+Each level lists its nets in track order in the script, a pair in one entry sharing a track, and an empty track
+or a supply track separates two outputs of opposite phase. A net on several levels is joined by a Metal4 riser at an x given beside it. load_p and load_n never share
 a level with each other's capacitor, and only meet in load_gates and load_caps, two tracks apart.
 The nets that leave the block (ib_div, div_preset, div_load_bias, en, vdd, vss and the four buffer gates) drop
 on Metal4 risers in the middle of the block to Metal2 pads on its bottom edge. The ports div_ip, div_in, div_qp,
@@ -62,6 +74,16 @@ bias and start-up nets (ib_div, div_preset, div_load_bias, div_replica, div_enab
 div_pull_down, en) and vdd and vss. Metal5 and TopMetal1 carry only the MIM capacitors. Every trunk of the I
 side has its partner of the Q side at the mirrored position, LO nets first.
 
+The LO nets are placed by hand within the scheme.
+
+| Rule | Why |
+|---|---|
+| A net and its mirror partner take one track of a channel together, the I net at the left. | The Q side's track order is then the I side's, so lo_qp has lo_ip's neighbours. |
+| The trunks of lo_ip and lo_in stand 0.9 um either side of the line between the ip and in amplifier groups, the buffer gate trunks 2.7 um either side. | lo_ip and lo_in then run equal lengths to their groups, loads and quad. |
+| Every LO and buffer gate trunk keeps an empty place on either side. | buf_in_gate had run 100 um beside buf_in_load_gate, 20 fF that buf_ip_gate did not carry. |
+| Where lo_ip and lo_in run side by side (to the loads above the quad row and to the resistors below the res row), they take two lanes of their own above the channel's other tracks, lo_in below lo_ip, with an empty track below, between and above. | Side by side on the packed tracks they carried 8 fF to each other and lo_ip 5 fF more of mixer nets. |
+| The ip and in load resistors sit back to back. | Their output ends meet, so both lo nets end at the same place. |
+
 ## Matching
 
 | Structure | How it is drawn |
@@ -70,11 +92,11 @@ side has its partner of the Q side at the mirrored position, LO nets first.
 | Switch quads | each switch in two halves of 12 fingers, A B C D D C B A |
 | RF pairs | the four instances of each side interleaved, P N N P P N N P |
 | Buffer amplifiers | each buffer's twelve 2.5 um devices together in two halves of six with a well tap between them, the in group the mirror image of the ip group, the Q groups the mirror image of the I groups |
-| I against Q | mixer Q, the Q buffers and the slave latch are mirror images of mixer I, the I buffers and the master latch, with mirrored trunks and risers |
+| I against Q | mixer Q, the Q buffers and the slave latch are mirror images of mixer I, the I buffers and the master latch, with mirrored trunks, risers and track order |
+| Latch outputs | presets on the master outputs, matching dummies on the slave outputs in the mirrored places |
 
 Not done yet: dummies at the ends of the matched rows (they would need shorted devices in the
-schematic), common-centroid mixer loads (15 fingers do not split in two) and CMFB input pairs, and
-mirrored track order inside a channel, so partner nets can sit on different tracks of one channel.
+schematic), and common-centroid mixer loads (15 fingers do not split in two) and CMFB input pairs.
 
 ## Resistors
 
