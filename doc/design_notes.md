@@ -91,7 +91,7 @@ In a tt divider run from the forced state, the master's PMOS load on the low out
 | DRC found M3.b at the bottom edge of the divider block. | The Metal3 pads under the exit risers were 0.4 um wide at a 0.6 um pitch. | Pads 0.3 um wide and 0.6 um tall, which keep the Metal3 area rule. |
 | The latch outputs carried 7.6 fF of coupling between div_ip and div_in in the row layout and 11.8 fF in the first divider block (`signoff extract signoff/rx_core.toml rx_core`). | Opposite outputs ran on neighbouring tracks in every channel, and the coupling counts twice between nets of opposite phase. | An empty track between opposite outputs and risers 1.4 um apart brought it to 3.9 fF. |
 | The extracted chain had an I/Q phase error of -6.0 degrees at tt with no mismatch, against -0.25 on the schematic (`signoff sim signoff/whippet_rx.toml chain --corner tt --samples 0`, extracted). | The 48 buffer amplifier devices sat interleaved in one 90 um row, so the four buffers' output and gate tracks ran side by side over the whole row, with about 10 fF between each I output and a Q output and 11 fF between I and Q buffer gates. | Each buffer's twelve devices are grouped, the in group mirrors the ip group and Q mirrors I. lo_ip to lo_qn carried 33 to 42 fF with no I to Q coupling, and the same command gave -1.45 degrees and 22.67 dB at tt. The rest is in the rows below. |
-| With the groups, the extracted chain still had -1.45 degrees at tt, -0.65 at ss_hot and -2.01 at ff_cold (`signoff sim signoff/whippet_rx.toml chain --corner CORNER --samples 0`, extracted). | Only the master outputs carried the preset devices, div_ip and div_in carried 3 to 6 fF more wiring than div_qp and div_qn, and partner nets of a channel sat on different tracks, so lo_qp and lo_qn had other neighbours than lo_ip and lo_in. | The dummies XM26 to XM29 drawn as the mirror image of the presets, the slave half of the divider block the mirror image of the master half, and partner nets on one track. The same command gave -0.94 degrees at tt with the dummies and -0.51 with the shared tracks. |
+| With the groups, the extracted chain still had -1.45 degrees at tt, -0.65 at ss_hot and -2.01 at ff_cold (`signoff sim signoff/whippet_rx.toml chain --corner CORNER --samples 0`, extracted). | Only the master outputs carried the preset devices, div_ip and div_in carried 3 to 6 fF more wiring than div_qp and div_qn, and partner nets of a channel sat on different tracks, so lo_qp and lo_qn had other neighbours than lo_ip and lo_in. | The dummies XM26 to XM29 drawn as the mirror image of the presets, the slave half of the divider block the mirror image of the master half, and partner nets on one track. The same command gave -0.94 degrees at tt with the dummies and -0.51 with the shared tracks. With the rows below as well, it gives -0.43 at tt, -0.34 at ss_hot and -0.50 at ff_cold, and `signoff run signoff/rx_core.toml -j 2` divides by 1.99992 to 1.99995 at all five corners. |
 | lo_ip carried 41 fF against 33 fF on lo_in, and lo_qp 42 fF against 36 fF on lo_qn (`signoff extract signoff/rx_core.toml rx_core`). | lo_ip's trunk stood 34 um from its load and resistor, so its track ran beside mixer drain and gate nets, while lo_in's trunk stood beside its load. | The lo trunks either side of the amplifier groups, the load resistors back to back, and lanes of their own with empty tracks between where lo_ip and lo_in run side by side. The four lo nets carry 34.1 to 34.7 fF. |
 | buf_in_gate and buf_qn_gate carried 37.7 fF against 27.1 fF on buf_ip_gate and buf_qp_gate (`signoff extract signoff/rx_core.toml rx_core`). | Their trunks stood one place from the trunks of their buffers' load gates over about 100 um, 20 fF of coupling. | An empty place beside every LO and buffer gate trunk. The four buffer gates carry 23.0 to 25.1 fF. |
 | The master's hold source carried 18.1 fF against 16.6 fF on the slave's (`signoff extract signoff/rx_core.toml rx_core`). | Both run the whole width of the row on neighbouring tracks, so they had different neighbours. | The two swap tracks in the middle of the block, 17.3 fF each. |

@@ -59,7 +59,7 @@ same neighbours. Three places need more than that.
 
 Each level lists its nets in track order in the script, a pair in one entry sharing a track, and an empty track
 or a supply track separates two outputs of opposite phase. A net on several levels is joined by a Metal4 riser at an x given beside it. load_p and load_n never share
-a level with each other's capacitor, and only meet in load_gates and load_caps, two tracks apart.
+a level with each other's capacitor, and only meet end to end on the tracks they share in load_gates and load_caps.
 The nets that leave the block (ib_div, div_preset, div_load_bias, en, vdd, vss and the four buffer gates) drop
 on Metal4 risers in the middle of the block to Metal2 pads on its bottom edge. The ports div_ip, div_in, div_qp,
 div_qn, lo_p and lo_n are labelled inside the block.
@@ -126,23 +126,29 @@ The figures below are from `signoff run signoff/rx_core.toml -j 2` on the extrac
 | Check or figure | Result |
 |---|---|
 | DRC, LVS, extraction, spec | pass |
-| rx_core.area_um2 | 39117 (165.7 by 237.5 um in the script's outline) |
-| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.99992 to 1.99996, met at every corner and both frequencies |
+| rx_core.area_um2 | 39349 (165.7 by 238.9 um in the script's outline) |
+| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.99992 to 1.99995, met at every corner and both frequencies |
 
 Extracted wiring on the LO nets, from `signoff extract signoff/rx_core.toml rx_core` with coupling counted on
 both nets:
 
-| Net | Wiring (fF) | Net | Wiring (fF) |
-|---|---|---|---|
-| div_ip | 26.9 | div_qp | 23.4 |
-| div_in | 29.3 | div_qn | 24.7 |
-| lo_ip | 41.2 | lo_qp | 41.8 |
-| lo_in | 33.4 | lo_qn | 36.3 |
+| Net | Wiring (fF) | to vdd | to vss | Net | Wiring (fF) | to vdd | to vss |
+|---|---|---|---|---|---|---|---|
+| div_ip | 25.7 | 4.1 | 7.9 | div_qp | 25.2 | 4.3 | 7.9 |
+| div_in | 28.8 | 4.4 | 9.9 | div_qn | 29.1 | 4.4 | 10.2 |
+| buf_ip_gate | 23.2 | 3.5 | 9.3 | buf_qp_gate | 23.0 | 3.5 | 9.3 |
+| buf_in_gate | 25.1 | 3.6 | 11.3 | buf_qn_gate | 24.9 | 3.6 | 11.2 |
+| lo_ip | 34.7 | 10.7 | 13.2 | lo_qp | 34.5 | 10.6 | 13.0 |
+| lo_in | 34.3 | 10.6 | 12.5 | lo_qn | 34.1 | 10.6 | 12.5 |
 
-With the amplifier devices interleaved, lo_ip to lo_qn carried 55 to 60 fF, of which about 10 fF each between an
-I net and a Q net (lo_ip with lo_qp, lo_in with lo_qp and lo_qn), because the four buffers' output and gate
-tracks ran side by side over the whole 90 um row. Grouped, no LO net of the I side couples to one of the Q side,
-and the buffer gates lost their 11 fF of I to Q coupling as well.
+Each I net is within 0.5 fF of its Q partner. div_ip carries 4.3 fF to div_in and div_qp 4.1 fF to div_qn, and
+all couplings between an I net and a Q net add up to 2.9 fF, all of it in the divider block where the outputs
+cross to the other latch. lo_ip and lo_in carry 4.6 fF to each other and none to a Q net. The hold sources carry
+17.3 fF each, the tail lines 14.1 fF each and the load lines 11.1 and 11.0 fF.
+
+div_in and div_qn still carry about 3 fF more than div_ip and div_qp. They sit between vss and the hold sources
+in drain_side, where div_ip and div_qp sit between vss and the sense sources. This is the same on both sides and
+does not show as an I/Q error.
 
 The whole chain on the extracted core, from
 `signoff sim signoff/whippet_rx.toml chain --corner CORNER --samples 0 --out build/work/NAME -j 1`:
@@ -154,18 +160,32 @@ The whole chain on the extracted core, from
 | tt | grouped amplifiers, two rows of six under each mixer's quad | -2.16 | 22.65 |
 | ss_hot | grouped amplifiers, one row | -0.65 | 20.08 |
 | ff_cold | grouped amplifiers, one row | -2.01 | 20.13 |
-| tt, schematic | | -0.25 | 23.9 |
+| tt | slave dummies drawn, divider halves mirrored | -0.94 | 22.67 |
+| tt | and partner nets on one track | -0.51 | 22.67 |
+| tt | and the lo lanes, trunks and gate trunks | -0.53 | 22.70 |
+| tt | and the output stubs to one floor | -0.39 | 22.70 |
+| tt | and the hold sources swapped in the middle | -0.42 | 22.70 |
+| tt | and the tails and loads on shared tracks, as drawn | -0.43 | 22.70 |
+| ss_hot | as drawn | -0.34 | 20.33 |
+| ff_cold | as drawn | -0.50 | 20.17 |
+| tt, schematic, with the dummies | | 0.00 | 23.88 |
 
 The one-row grouping is the one drawn. The two-row variant put each buffer's outputs farther from its load
 device in the middle of the quad row and its gate trunk beside its output trunk.
 
+### LO phases
+
+The phases at the rx_core ports come from a copy of the tt chain run's folder (run.sp, cells.spice and the
+`.spiceinit`), with v(xdut.lo_ip) to v(xdut.lo_qn) and v(xdut.div_ip) to v(xdut.div_qn) saved and written, the
+transient cut to 20 ns and a DFT at 2.44 GHz over 29 periods from 8 ns. On the layout as drawn, the latch
+outputs give I leading Q by 89.70 degrees and the buffer outputs by 89.63 degrees, against a chain figure of
+-0.43. The divider therefore gives about 0.3 degree of the remaining error, the buffers 0.07 and the mixers the
+rest. div_ip and div_qp now match within 0.5 fF, so the rest of
+the divider's share is in the drawing of the clock path and the latch devices, not in the output wiring.
+
 ### Still open
 
-The chain's phase error at tt is still 1.2 degrees worse than the schematic's and 2.0 degrees off at ff_cold, and the conversion gain 1.2 dB
-lower. The remaining phase error is mostly the latch. div_ip and div_in carry 3 to 6 fF more wiring than
-div_qp and div_qn, and the presets XM6 to XM9 hang on div_ip and div_in only. Balancing them by circuit would take
-four dummy presets on the slave outputs, an NMOS w=0.5u l=0.13u with its drain on div_qn and one on div_qp, gate
-and source on vss, and a PMOS w=0.5u l=0.13u on each with gate and source on vdd, all off. That is a circuit
-change and is not made here. The buffer loads, bias resistors and load capacitors still sit in the middle rows
-and are wired by the channel scheme, so lo_ip and lo_in differ by 8 fF and lo_qp and lo_qn by 5.5 fF. The LO
-phases at the rx_core ports have not been measured on this layout.
+The chain's phase error with no mismatch is -0.43 degrees at tt, -0.34 at ss_hot and -0.50 at ff_cold, on the edge
+of the half degree the drawn LO path may add, and the conversion gain is 1.2 dB lower than the schematic's.
+ss_cold and ff_hot have not been run for the chain. lo_p and lo_n still cross on two tracks of clock_high, 20.0 and 19.9 fF. The
+divider's 0.3 degree has not been traced to a device or a net.
