@@ -39,6 +39,9 @@ TRACK_GAP = 0.4       # end-to-end space of two tracks on one line
 ITEM_GAP = 0.8        # between items of a row
 CAP_GAP = 1.0         # between Metal5 plates of neighbouring capacitors
 CHANNEL_MARGIN = 0.5  # from a row's outline to its first track
+LO_LANES = ("lo_in", "lo_ip")  # lane order, bottom up, where the two overlap in a channel
+LO_TRUNK_OFFSET = 0.9
+GATE_TRUNK_OFFSET = 2.7  # buffer gate trunks, two empty places outside the output trunks  # lo_ip and lo_in trunks from the line between their amplifier groups
 
 
 def snap(value):
@@ -459,7 +462,7 @@ def divider_block():
     CLOCK_CAP = 16                              # XC1 to XC4 w=l=16u
     BUFFER_CAP = 14                             # lo_buffer XC1 w=l=14u
     BIAS_R_L, BIAS_R_SEGMENTS = 72, 6           # XR1 to XR4 w=0.5u l=72u
-    PRESET_W, PRESET_L = 0.5, 0.13              # XM6 to XM9 w=0.5u l=0.13u
+    PRESET_W, PRESET_L = 0.5, 0.13              # XM6 to XM9 and dummies XM26 to XM29 w=0.5u l=0.13u
     SENSE_W, SENSE_L, SENSE_NG = 8, 0.2, 4      # latch XM1 XM2 w=8u l=0.2u ng=4
     HOLD_W, HOLD_L, HOLD_NG = 5, 0.2, 2         # latch XM3 XM4 w=5u l=0.2u ng=2
     TAIL_W, TAIL_L, TAIL_NG = 20, 0.2, 8        # latch XM5 XM6 w=20u l=0.2u ng=8
@@ -496,14 +499,21 @@ def divider_block():
     with_gate(slave_loads, load_p)
 
     # NMOS row: each tail line's two devices together at one end, pairs in the middle
+    # The slave half is the mirror image of the master half, its dummies XM26 and XM27
+    # in the places of the presets XM7 and XM6.
     presets = [mos(p + "M7", "nmos", PRESET_W, PRESET_L, 1, ip, "vss", "vss"),
                mos(p + "M6", "nmos", PRESET_W, PRESET_L, 1, in_, preset, "vss")]
+    dummies = [mos(p + "M26", "nmos", PRESET_W, PRESET_L, 1, qp, "vss", "vss"),
+               mos(p + "M27", "nmos", PRESET_W, PRESET_L, 1, qn, "vss", "vss")]
     left_nmos = [ptap(), tail(master, "M5", tail_p), tail(slave, "M6", tail_p)] + master_pairs + presets + [ptap()]
-    right_nmos = [ptap()] + mirrored([tail(slave, "M5", tail_n), tail(master, "M6", tail_n)] + slave_pairs) + [ptap()]
-    # PMOS row, flipped so the drains face the NMOS row
+    right_nmos = [ptap()] + mirrored([tail(slave, "M5", tail_n), tail(master, "M6", tail_n)]
+                                     + slave_pairs + dummies) + [ptap()]
+    # PMOS row, flipped so the drains face the NMOS row, dummies XM29 and XM28 in the places of XM9 and XM8
     left_pmos = [ntap(), mos(p + "M9", "pmos", PRESET_W, PRESET_L, 1, in_, "vdd", "vdd"),
                  mos(p + "M8", "pmos", PRESET_W, PRESET_L, 1, ip, "en", "vdd")] + master_loads + [ntap()]
-    right_pmos = [ntap()] + mirrored(slave_loads) + [ntap()]
+    right_pmos = [ntap()] + mirrored([mos(p + "M29", "pmos", PRESET_W, PRESET_L, 1, qn, "vdd", "vdd"),
+                                      mos(p + "M28", "pmos", PRESET_W, PRESET_L, 1, qp, "vdd", "vdd")]
+                                     + slave_loads) + [ntap()]
     # Capacitors and resistors
     r1 = resistor(p + "R1", BIAS_R_L, BIAS_R_SEGMENTS, tail_p, ibias)
     r2 = resistor(p + "R2", BIAS_R_L, BIAS_R_SEGMENTS, tail_n, ibias)
@@ -522,10 +532,10 @@ def divider_block():
     nmos_left_x = -MIDDLE_GAP / 2 - left_width
     nmos_right_x = MIDDLE_GAP / 2
     low_left = [r1, c1, buffer_caps[0], buffer_caps[1]]
-    low_right = [buffer_caps[2], buffer_caps[3], c2, r2]
+    low_right = mirrored([r2, c2, buffer_caps[3], buffer_caps[2]])
     low_left_x = -MIDDLE_GAP / 2 - row_width(low_left, CAP_GAP)
     high_left = [r4, c4]
-    high_right = [c3, r3]
+    high_right = mirrored([r3, c3])
     high_left_x = -MIDDLE_GAP / 2 - row_width(high_left, CAP_GAP)
     pmos_left_x = -MIDDLE_GAP / 2 - row_width(left_pmos, ITEM_GAP)
 
@@ -552,19 +562,22 @@ def divider_block():
     more, box = place_caps(low_right, MIDDLE_GAP / 2, flips_right, caps_low_y)
     low_pins += more
     low_box += box
-    caps_side_nets = [ibias, tail_p, in_, None, ip, qp, None, qn, tail_n]
+    # A pair in one entry shares a track, the I net at the left and its Q partner at the right.
+    # The tails on top keep the preset and ibias tracks off the outputs' crossing tracks in gate_side.
+    caps_side_nets = [ibias, (ip, qp), None, (in_, qn), (tail_p, tail_n)]
     caps_side_y = snap(low_box.top + 0.6)
-    gate_side_nets = [tail_p, ip, "vss", in_, preset, qn, None, qp, tail_n]
+    gate_side_nets = [preset, (tail_p, tail_n), ip, None, in_, "vss", qn, None, qp]
     gate_side_y = snap(caps_side_y + len(caps_side_nets) * BLOCK_PITCH + 0.2)
     nmos_y = snap(gate_side_y + (len(gate_side_nets) - 1) * BLOCK_PITCH + 0.6 + 0.66)
     nmos_pins, nmos_box = put_row(block, left_nmos, nmos_left_x, nmos_y, ITEM_GAP)
     more, box = put_row(block, right_nmos, nmos_right_x, nmos_y, ITEM_GAP)
     nmos_pins += more
     nmos_box += box
-    drain_side_nets = [master + "sense_source", ip, "vss", in_, master + "hold_source",
-                       slave + "hold_source", qn, None, qp, slave + "sense_source"]
+    # Each hold source runs from its tail at one end of the row to its pair at the other, so they cannot share.
+    drain_side_nets = [(master + "sense_source", slave + "sense_source"), (ip, qp), "vss", (in_, qn),
+                       master + "hold_source", slave + "hold_source"]
     drain_side_y = snap(nmos_box.top + 0.5)
-    load_side_nets = [ip, "vdd", in_, None, qn, None, qp]
+    load_side_nets = [(in_, qn), "vdd", (ip, qp)]
     load_side_y = snap(drain_side_y + len(drain_side_nets) * BLOCK_PITCH + 0.2)
     pmos_y = snap(load_side_y + (len(load_side_nets) - 1) * BLOCK_PITCH + 0.5 + 3.81)
     pmos_pins, left_pbox = put_row(block, left_pmos, pmos_left_x, pmos_y, ITEM_GAP, [True] * len(left_pmos))
@@ -572,9 +585,9 @@ def divider_block():
     pmos_pins += more
     block.add_box("NWell", left_pbox)
     block.add_box("NWell", right_pbox)
-    load_gates_nets = ["en", "vdd", load_n, load_p]
+    load_gates_nets = ["en", "vdd", (load_n, load_p)]
     load_gates_y = snap(max(left_pbox.top, right_pbox.top) + 0.5)
-    load_caps_nets = [load_n, load_bias, load_p]
+    load_caps_nets = [(load_n, load_p), load_bias]
     load_caps_y = snap(load_gates_y + len(load_gates_nets) * BLOCK_PITCH + 0.2)
     caps_high_y = snap(load_caps_y + (len(load_caps_nets) - 1) * BLOCK_PITCH + 0.6)
     high_pins, high_box = place_caps(high_left, high_left_x, [False, False], caps_high_y)
@@ -611,40 +624,104 @@ def divider_block():
         (tail_n, -(nmos_left_x + 6.0), ["caps_side", "gate_side"], False),
         (load_n, high_left_x + 4.0, ["load_gates", "load_caps"], False),
         (load_p, -(high_left_x + 4.0), ["load_gates", "load_caps"], False),
-        (ibias, -1.5, ["caps_side"], True),
+        # The risers that pass the outputs' track ends sit in mirrored pairs, load_bias with en
+        # and vss with vdd, so div_ip and div_qp see the same quiet lines.
+        (load_bias, -1.5, ["load_caps"], True),
         ("vss", -0.9, ["gate_side", "drain_side"], True),
-        (preset, -0.3, ["gate_side"], True),
-        ("vdd", 0.3, ["load_side", "load_gates"], True),
-        ("en", 0.9, ["load_gates"], True),
-        (load_bias, 1.5, ["load_caps"], True),
+        (ibias, -0.3, ["caps_side"], True),
+        (preset, 0.3, ["gate_side"], True),
+        ("vdd", 0.9, ["load_side", "load_gates"], True),
+        ("en", 1.5, ["load_gates"], True),
     ]
     riser_x = {}
     for net, x, names, leaves in risers:
         for name in names:
             riser_x.setdefault((name, net), []).append(snap(x))
 
+    # The two hold sources each run from their tail at one end of the row to their pair at the
+    # other, so they cannot share a track. They swap tracks in the middle of the block, the
+    # master's on a Metal4 jog and the slave's under it on Metal2, so each runs half its length
+    # on either track, as the mirror image of the other.
+    twists = {"drain_side": (master + "hold_source", slave + "hold_source")}
+    twist_y = {}
+    TWIST_JOG = -0.3      # free of exit risers at the height of drain_side
+    TWIST_CROSS = (-1.0, 0.7)
+
+    def draw_twist(name, first, second):
+        channel_pins = channels[name][0]
+        low, high = sorted((track_y[(name, first)], track_y[(name, second)]))
+        middle = snap((low + high) / 2)
+        twist_y.update({(first, False): low, (first, True): high, (second, False): high, (second, True): low})
+
+        def track(net, right, x_from, x_to):
+            xs = [x for n, x, y, side in channel_pins if n == net and (x > 0) == right]
+            if not xs:
+                raise RuntimeError("divider block: %s has nothing on one side of %s" % (name, net))
+            x_low, x_high = sorted((x_from, min(xs) if right else max(xs)))
+            x_low = min(x_low, min(xs)) - 0.2
+            x_high = max(x_high, max(xs)) + 0.2
+            yt = twist_y[(net, right)]
+            block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
+        # first: low track at the left, Metal4 jog, high track at the right
+        track(first, False, TWIST_JOG, TWIST_JOG)
+        track(first, True, TWIST_JOG, TWIST_JOG)
+        block.add_box("Metal4", pya.DBox(TWIST_JOG - WIRE / 2, low - 0.145, TWIST_JOG + WIRE / 2, high + 0.145))
+        block.add_box("Via3", via_box(TWIST_JOG, low))
+        block.add_box("Via3", via_box(TWIST_JOG, high))
+        # second: high track at the left, down to Metal2 between the tracks, low track at the right
+        left, right = TWIST_CROSS
+        track(second, False, left, left)
+        track(second, True, right, right)
+        block.add_box("Metal2", pya.DBox(left - WIRE / 2, middle - WIRE / 2, left + WIRE / 2, high + 0.145))
+        block.add_box("Metal2", pya.DBox(left - WIRE / 2, middle - WIRE / 2, right + WIRE / 2, middle + WIRE / 2))
+        block.add_box("Metal2", pya.DBox(right - WIRE / 2, low - 0.145, right + WIRE / 2, middle + WIRE / 2))
+        block.add_box("Via2", via_box(left, high))
+        block.add_box("Via2", via_box(right, low))
+
     # Tracks and the stubs to them
     track_y = {}
     for name, (channel_pins, nets, y0) in channels.items():
-        for index, net in enumerate(nets):
-            if net is None:
+        flat = []
+        twist = twists.get(name)
+        for index, entry in enumerate(nets):
+            if entry is None:
                 # an empty track between two latch outputs of opposite phase
                 continue
             yt = snap(y0 + index * BLOCK_PITCH)
-            track_y[(name, net)] = yt
-            xs = [x for n, x, y, side in channel_pins if n == net] + riser_x.get((name, net), [])
-            if not xs:
-                raise RuntimeError("divider block: %s has nothing on %s" % (name, net))
-            x_low, x_high = min(xs) - 0.2, max(xs) + 0.2
-            if x_high - x_low < 0.8:
-                middle = (x_low + x_high) / 2
-                x_low, x_high = middle - 0.4, middle + 0.4
-            block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
+            spans = []
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                flat.append(net)
+                track_y[(name, net)] = yt
+                if twist and net in twist:
+                    continue
+                xs = [x for n, x, y, side in channel_pins if n == net] + riser_x.get((name, net), [])
+                if not xs:
+                    raise RuntimeError("divider block: %s has nothing on %s" % (name, net))
+                x_low, x_high = min(xs) - 0.2, max(xs) + 0.2
+                if x_high - x_low < 0.8:
+                    middle = (x_low + x_high) / 2
+                    x_low, x_high = middle - 0.4, middle + 0.4
+                spans.append((snap(x_low), snap(x_high)))
+                block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
+            if len(spans) == 2 and spans[0][1] + TRACK_GAP > spans[1][0]:
+                raise RuntimeError("divider block: %s shares a track with overlapping spans %s" % (name, entry))
+        if twist:
+            draw_twist(name, *twist)
+        # In gate_side the outputs cross each other on separate tracks. Every output's gate stub
+        # runs down to the lowest output track, so each crosses the same tracks over the same length.
+        outputs = (ip, in_, qp, qn)
+        floor = None
+        if name == "gate_side":
+            floor = min(track_y[(name, net)] for net in outputs)
         for net, x, y, side in channel_pins:
-            if net not in nets:
+            if net not in flat:
                 raise RuntimeError("divider block: %s has no track for %s" % (name, net))
             yt = track_y[(name, net)]
+            if twist and net in twist:
+                yt = twist_y[(net, x > 0)]
             y_low, y_high = sorted((y, yt))
+            if floor is not None and net in outputs:
+                y_low = min(y_low, floor)
             block.add_box("Metal2", pya.DBox(x - WIRE / 2, y_low - 0.145, x + WIRE / 2, y_high + 0.145))
             block.add_box("Via2", via_box(x, yt))
     # Risers and exits
@@ -696,7 +773,8 @@ def partner(net):
 
 
 def is_lo_net(net):
-    return net in ("lo_ip", "lo_in", "lo_qp", "lo_qn", "div_ip", "div_in", "div_qp", "div_qn", "lo_p", "lo_n")
+    return net in ("lo_ip", "lo_in", "lo_qp", "lo_qn", "div_ip", "div_in", "div_qp", "div_qn", "lo_p", "lo_n",
+                   "buf_ip_gate", "buf_in_gate", "buf_qp_gate", "buf_qn_gate")
 
 
 # Placement
@@ -770,6 +848,12 @@ def build():
         right = [i for b in (buf_qp, buf_qn) for i in b[key]]
         return [tap()] + left + middle + mirrored(right + [tap()])
 
+    # Load resistors back to back, so lo_ip and lo_in end beside each other
+    def resistors(first, second):
+        bias_first, load_first = first["res"]
+        bias_second, load_second = second["res"]
+        return [bias_first] + mirrored([load_first]) + [load_second, bias_second]
+
     # The buffer input capacitors sit in the row under the latches and the
     # RF coupling capacitors under the RF pairs, which keeps the latch outputs
     # and the RF gates short.
@@ -781,7 +865,9 @@ def build():
             mirrored(mixer_q["quad"])),
         Row("pmos", "p", mixer_i["pmos"], centre("pmos", divider["pmos"], ntap), mirrored(mixer_q["pmos"])),
         Row("amp", "p", [], amplifier_array(buffers), []),
-        Row("res", "n", mixer_i["res"], centre("res", [], ptap), mirrored(mixer_q["res"])),
+        Row("res", "n", mixer_i["res"],
+            [ptap()] + resistors(buf_ip, buf_in) + mirrored(resistors(buf_qp, buf_qn) + [ptap()]),
+            mirrored(mixer_q["res"])),
         Row("caps_b", "c", mixer_i["caps_b"], [], mirrored(mixer_q["caps_b"])),
         Row("caps_c", "c", mixer_i["caps_c"],
             [buf_ip["caps"][0], buf_in["caps"][0]] + divider["detect_caps"] + mirrored([buf_qp["caps"][0], buf_qn["caps"][0]]),
@@ -853,7 +939,9 @@ def draw(rows):
         return not any(l0 <= high and low <= l1 and x0 <= x <= x1 for x0, x1, l0, l1 in occupied)
 
     def reserve(net, x, low, high):
-        occupied.append((x - TRUNK_PITCH + 0.01, x + TRUNK_PITCH - 0.01, low, high))
+        # An LO trunk keeps an empty place either side, so no other trunk runs beside it
+        keep = (2 if is_lo_net(net) else 1) * TRUNK_PITCH - 0.01
+        occupied.append((x - keep, x + keep, low, high))
         trunks[net] = x
 
     # Mirror pairs first, LO paths before the rest, then the nets with no partner
@@ -867,9 +955,24 @@ def draw(rows):
         else:
             singles.append(net)
     pairs.sort(key=lambda pair: (0 if is_lo_net(pair[0]) else 1, pair[0]))
+    # The I buffers' output trunks stand either side of the line between the ip and in
+    # amplifier groups, so lo_ip and lo_in reach the groups, loads and quad over equal lengths.
+    amp_row = [r for r, row in enumerate(rows) if row.name == "amp"][0]
+    amp_x = {net: [x for n, x, y, side in rows[amp_row].pins if n == net] for net in ("lo_ip", "lo_in")}
+    split = (max(amp_x["lo_ip"]) + min(amp_x["lo_in"])) / 2
+    trunk_target = {"lo_ip": snap(split - LO_TRUNK_OFFSET), "lo_in": snap(split + LO_TRUNK_OFFSET),
+                    "buf_ip_gate": snap(split - GATE_TRUNK_OFFSET), "buf_in_gate": snap(split + GATE_TRUNK_OFFSET)}
     for net, other in pairs:
         low, high, centre = trunk_span(net)
         low2, high2, _ = trunk_span(other)
+        if net in trunk_target:
+            x = trunk_target[net]
+            x2 = snap(width - x)
+            if not (free(x, low, high) and free(x2, low2, high2)):
+                raise RuntimeError("trunk place for %s taken" % net)
+            reserve(net, x, low, high)
+            reserve(other, x2, low2, high2)
+            continue
         start = round((centre - axis) / TRUNK_PITCH)
         for step in range(0, 4000):
             k = start + (step + 1) // 2 * (1 if step % 2 else -1)
@@ -909,19 +1012,49 @@ def draw(rows):
                 middle = (x_low + x_high) / 2
                 x_low, x_high = middle - 0.4, middle + 0.4
             spans.append((snap(x_low), snap(x_high), net))
-        spans.sort()
-        ends = []
+        # Mirror partners take one track together, so the Q side's track order is the I side's
+        span_of = {net: (x_low, x_high) for x_low, x_high, net in spans}
+        groups, seen = [], set()
+        for x_low, x_high, net in sorted(spans):
+            if net in seen:
+                continue
+            group = [net]
+            other = partner(net)
+            if other != net and other in span_of:
+                a, b = sorted((span_of[net], span_of[other]))
+                if a[1] + TRACK_GAP <= b[0]:
+                    group.append(other)
+            seen.update(group)
+            groups.append(group)
+        # Where lo_ip and lo_in run side by side they take lanes of their own above the rest,
+        # each with an empty track on either side, so neither couples to the other or to a mixer net.
+        lanes = []
+        if "lo_ip" in span_of and "lo_in" in span_of:
+            a, b = sorted((span_of["lo_ip"], span_of["lo_in"]))
+            if a[1] + TRACK_GAP > b[0]:
+                lanes = [group for net in LO_LANES for group in groups if net in group]
+                groups = [group for group in groups if group not in lanes]
+        used = []   # for each track, the spans on it
         placed = []
-        for x_low, x_high, net in spans:
-            for index, end in enumerate(ends):
-                if end + TRACK_GAP <= x_low:
-                    ends[index] = x_high
-                    break
-            else:
-                index = len(ends)
-                ends.append(x_high)
-            placed.append((net, x_low, x_high, index))
-        tracks[channel] = (placed, len(ends))
+
+        def fits(index, x_low, x_high):
+            return all(x_high + TRACK_GAP <= a or b + TRACK_GAP <= x_low for a, b in used[index])
+        for group in groups:
+            index = 0
+            while index < len(used) and not all(fits(index, *span_of[net]) for net in group):
+                index += 1
+            if index == len(used):
+                used.append([])
+            for net in group:
+                used[index].append(span_of[net])
+                placed.append((net, span_of[net][0], span_of[net][1], index))
+        for group in lanes:
+            used += [[], [span_of[net] for net in group]]
+            for net in group:
+                placed.append((net, span_of[net][0], span_of[net][1], len(used) - 1))
+        if lanes:
+            used.append([])
+        tracks[channel] = (placed, len(used))
 
     # Y placement, bottom up
     y = 0.0
