@@ -251,7 +251,8 @@ def divider_items():
     DETECT_N_W, DETECT_N_L = 0.5, 0.2           # XM11 w=0.5u l=0.2u
     DETECT_CAP = 8                              # XC5 w=l=8u
     KICK_W, KICK_L = 1, 0.13                    # XM14 XM15 w=1u l=0.13u
-    REPLICA_P_W, REPLICA_L = 0.4, 0.13          # XM16 w=0.4u l=0.13u
+    REPLICA_P_W, REPLICA_P_L = 0.8, 0.26        # XM16 w=0.8u l=0.26u
+    REPLICA_L = 0.13                            # XM19, XM21 to XM25 l=0.13u
     FOLLOWER_W = 0.5                            # XM19 w=0.5u l=0.13u
     SWITCH_W = 1                                # XM21 to XM24 w=1u l=0.13u
     RESET_P_W = 0.5                             # XM25 w=0.5u l=0.13u
@@ -282,7 +283,7 @@ def divider_items():
         mos(p + "M12", "pmos", INV_P_W, INV_L, 1, ready_bar, preset, "vdd"),
         mos(p + "M14", "pmos", KICK_W, KICK_L, 1, kick, enable_bar, "vdd"),
         mos(p + "M15", "pmos", KICK_W, KICK_L, 1, ibias, ready_bar, kick),
-        mos(p + "M16", "pmos", REPLICA_P_W, REPLICA_L, 1, replica, load_bias, "vdd"),
+        mos(p + "M16", "pmos", REPLICA_P_W, REPLICA_P_L, 1, replica, load_bias, "vdd"),
         mos(p + "M21", "pmos", SWITCH_W, REPLICA_L, 1, load_bias, en, "vdd"),
         mos(p + "M25", "pmos", RESET_P_W, REPLICA_L, 1, preset, en, "vdd"),
         ntap(),
@@ -466,7 +467,7 @@ def divider_block():
     SENSE_W, SENSE_L, SENSE_NG = 8, 0.2, 4      # latch XM1 XM2 w=8u l=0.2u ng=4
     HOLD_W, HOLD_L, HOLD_NG = 5, 0.2, 2         # latch XM3 XM4 w=5u l=0.2u ng=2
     TAIL_W, TAIL_L, TAIL_NG = 20, 0.2, 8        # latch XM5 XM6 w=20u l=0.2u ng=8
-    LOAD_W, LOAD_L, LOAD_NG = 7, 0.13, 2        # latch XM7 XM8 w=7u l=0.13u ng=2
+    LOAD_W, LOAD_L, LOAD_NG = 14, 0.26, 2       # latch XM7 XM8 w=14u l=0.26u ng=2
     p = "div_"
     ip, in_, qp, qn = "div_ip", "div_in", "div_qp", "div_qn"
     tail_p, tail_n, load_p, load_n = p + "tail_p", p + "tail_n", p + "load_p", p + "load_n"
