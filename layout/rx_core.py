@@ -467,7 +467,7 @@ def divider_block():
     SENSE_W, SENSE_L, SENSE_NG = 8, 0.2, 4      # latch XM1 XM2 w=8u l=0.2u ng=4
     HOLD_W, HOLD_L, HOLD_NG = 5, 0.2, 2         # latch XM3 XM4 w=5u l=0.2u ng=2
     TAIL_W, TAIL_L, TAIL_NG = 20, 0.2, 8        # latch XM5 XM6 w=20u l=0.2u ng=8
-    LOAD_W, LOAD_L, LOAD_NG = 14, 0.26, 2       # latch XM7 XM8 w=14u l=0.26u ng=2
+    LOAD_W, LOAD_L, LOAD_NG = 14, 0.26, 4       # latch XM7 XM8 w=14u l=0.26u ng=4
     p = "div_"
     ip, in_, qp, qn = "div_ip", "div_in", "div_qp", "div_qn"
     tail_p, tail_n, load_p, load_n = p + "tail_p", p + "tail_n", p + "load_p", p + "load_n"

@@ -74,6 +74,7 @@ window; no such source is in the design.
 | Open, load area (2): 14/0.26 um loads with a 0.8/0.26 um replica. The chain run as above gives a worst draw of 2.52 degrees at ff_cold (draw 1) and 1.70 degrees at ff_hot (draw 2). `signoff sim signoff/whippet_rx.toml divider --schematic` at all five corners meets every full drive row, 3.6 to 6.0 GHz included, but `divide_half_drive` at ss_hot and 4.8 GHz gives a ratio of 1.78 (1.9994 at 4.96 GHz, 1.9998 to 2.0000 at the other corners). The same chain run at tt and ss_hot gives a worst draw of 1.33 and 1.16 degrees. | Four times the gate area halves the loads' mismatch, but ff_cold draw 5 stays at -2.15 degrees, so its error comes from other devices and no load size brings every corner within 2.0 degrees. The loads put about four times the gate capacitance on the clock-coupled load lines, which weakens the clock on the load gates at half drive, where ss_hot at 4.8 GHz already needs 0.07 V. | Not taken, it misses `divide_half_drive` at ss_hot. |
 | Open, load area (3): 12/0.22 um loads with a 0.69/0.22 um replica. The chain run at ff_cold gives a worst draw of 2.81 degrees (draw 1). `divide_half_drive` at ss_hot gives 3.31 at 4.8 GHz and 1.90 at 4.96 GHz. | As in the row above. | Not taken. The design keeps the 7/0.13 um loads and the 0.4/0.13 um replica. A larger coupling capacitor on the load lines, or a load bias that leaves more overdrive at ff, is the next step. |
 | Taken: 14/0.26 um loads with a 0.8/0.26 um replica and the 16 um load-line capacitors. Of the three load areas above, only this one meets the specification's 3 degrees at ff_cold, and it costs the project row `divide_half_drive` at ss_hot and 4.8 GHz. 20 um and 24 um load-line capacitors (384 to 860 fF) were tried with it (`signoff sim signoff/whippet_rx.toml divider --schematic --corner ss_hot --at f_lo=4.8e9,4.96e9 --at lo_amp=0.1`) and gave 1.934 and 1.937 at 4.8 GHz, so the larger capacitor is not the lever and the 16 um one stays. | At half drive and ss_hot the larger loads' gate capacitance weakens the clock on the load lines, and the latch runs near its own free-running rate at 4.8 GHz. | Binding row first. `divide_half_drive` stands in `signoff/pending` with its best figure, 1.934 at ss_hot and 4.8 GHz with 20 um capacitors, and 1.78 with the 16 um ones kept. |
+| On the drawn core, the 14/0.26 um loads with two fingers cut the conversion gain at ss_hot to 17.6 dB, against 20.3 dB with the 7/0.13 um loads (`signoff sim signoff/whippet_rx.toml chain --corner ss_hot --samples 0`, extracted). | Not traced in full. The gain follows the divider loads' drain area: 12/0.22 um loads gave 19.2 dB and the same 14/0.26 um loads in four fingers, whose inner drains are shared, 18.7 dB (same command, extracted). | Four fingers. 12/0.22 um loads would give more gain but let power-up at ff_hot wait 81 ns on the balanced state (`startup --schematic --at state=0,7`). With four fingers power-up at ff_hot takes 76 ns and a re-enable 61 ns, against 19.5 and 4.1 ns with two fingers, so start-up at ff_hot again waits on round-off. |
 | With the 14/0.26 um loads, power-up at ff_hot settled in 97.8 ns and a re-enable in 83.4 ns (`signoff sim signoff/whippet_rx.toml startup --schematic --corner ff_hot,ss_hot,ff_cold --at state=0,7`). | The 4 um NMOS-line kick overshoots at ff, as in the open row above. | A 2 um NMOS-line kick. States 0 and 7 now settle in 19.5 to 29.4 ns and 4.1 to 13.9 ns at all five corners (same command at all five corners). |
 
 The region of the divider's PMOS loads was read at all five corners at 4.88 GHz with the replica bias, in `doc/records/divider_load_region.txt`. At every corner both of the master's loads are in triode at the clock peak, while their gates are low and the latch senses. At the trough, while the latch holds, the load on the low output is in saturation and the load on the high output, which carries almost no current, stays in triode. The specification asks for exactly this.
