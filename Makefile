@@ -37,7 +37,7 @@ layout-png: layout
 SENSITIVITY_CORES ?= 3
 SENSITIVITY_SWEEP = signoff sim $(CONFIG) divider --corner tt,ss_hot,ss_cold,ff_cold,ff_hot \
 	--at f_lo=3.6e9,4.2e9,4.8e9,5.4e9,6.0e9 --at lo_amp=0.05,0.07,0.1,0.14,0.2 \
-	--out build/sensitivity -j $(SENSITIVITY_CORES)
+	--schematic --out build/sensitivity -j $(SENSITIVITY_CORES)
 sensitivity:
 	-$(SENSITIVITY_SWEEP)
 	(echo "# make sensitivity: $(SENSITIVITY_SWEEP)"; \

@@ -45,7 +45,7 @@ def chain_plot():
                                                     ("if_q", "Q (if_qp - if_qn)")], 1e3, 0.8)
     axis.axvspan(10, 60, color="0.92", zorder=0)
     save(figure, axis, "time (ns)", "differential IF (mV)",
-         "Whole chain at tt, RF 2.46 GHz at 2 mV, LO 4.88 GHz (schematic)", "chain_tt.png")
+         "Whole chain at tt, RF 2.46 GHz at 2 mV, LO 4.88 GHz (extracted core)", "chain_tt.png")
 
 
 def startup_plot():
@@ -56,13 +56,13 @@ def startup_plot():
     axis.axvline(15, color="0.5", linestyle="--", linewidth=0.8)
     axis.text(15.5, -0.75, "en rises", fontsize=8)
     save(figure, axis, "time (ns)", "latch output (V)",
-         "Divider power-up at tt, supply ramp 0 to 5 ns (schematic)", "startup_tt.png")
+         "Divider power-up at tt, supply ramp 0 to 5 ns (extracted core)", "startup_tt.png")
 
 
 def match_plot():
-    """Input match at the four corners"""
+    """Input match at the five corners"""
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"):
         data = read_columns(RUNS / f"lna_ac/{corner}/s11.dat", ["pin_re", "pin_im", "source"],
                             scale="frequency")
         pin = data["pin_re"] + 1j * data["pin_im"]

@@ -76,7 +76,8 @@ and its speed at ss_hot, as `doc/design_notes.md` describes.
 | `en` | in | High enables. Low turns every mirror off and presets the divider. |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, -20 to 85 C. |
 
-The core cell `rx_core` also brings out `lna_out`, the bias lines, the common-mode reference `vcm`, the four
+The core cell `rx_core` also brings out `lna_out`, the bias lines (`ib_mix`, `ib_div` and `ib_buf`, which the four
+buffers share), the common-mode reference `vcm`, the four
 divider latch outputs (`div_ip`, `div_in`, `div_qp`, `div_qn`) and the four buffered LO phases (`lo_ip`, `lo_in`,
 `lo_qp`, `lo_qn`). The benches force and probe the latch outputs at these pins, so the same decks serve the
 extracted core.
@@ -86,36 +87,47 @@ extracted core.
 | Folder | Content |
 |---|---|
 | `circuits/` | One SPICE subcircuit a block: `whippet_rx` (top), `lna`, `coil`, `bias`, `rx_core`, `divider`, `latch`, `lo_buffer`, `mixer`, `cmfb_amp` |
-| `benches/` | ngspice decks `chain`, `divider`, `startup`, `lna_ac`, `cmfb_step`, and the IF-stage load `if_stage` |
+| `benches/` | ngspice decks `chain`, `divider`, `startup`, `lna_ac`, `cmfb_step`, `core` (rx_core alone), and the IF-stage load `if_stage` |
 | `whippet_rx/` | Measurements that the benches call as post scripts: sine fits, stability factor, divider crossings, settling and overshoot |
-| `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
+| `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | The KLayout script that draws `rx_core` and the one that renders its picture, described in `doc/rx_core_layout.md` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The two sign-off configurations, the locked limits, the crossing corners of `make crossings` and the pending list |
 | `doc/` | The design review, the design notes, the recorded runs outside CI, and the plots with their generator `doc/plots.py` (`pip install -r doc/requirements.txt`, then `python3 doc/plots.py` after a whole run) |
 
 ## Running it
 
-You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and `signoff`. `signoff` is a tool the
-project needs but does not contain: it judges each figure against the specification's limits, and only a last
-line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+You need ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and `signoff`. `signoff` is a tool
+the project needs but does not contain: it judges each figure against the specification's limits, and only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
-The main job runs the whole chain at the typical corner and prints its figures:
+The main job runs the whole chain at the typical corner on the extracted core and prints its figures:
 
 ```
+make layout
 make chain
 ```
 
-The test command, which CI runs, first tests the measurements with pytest and then runs `signoff run` on the
-whole configuration:
+The test command, which CI runs, tests the measurements with pytest, draws the core, and then runs
+`signoff run` on both configurations: `signoff/whippet_rx.toml` (every row of the whole receiver, with the drawn
+core extracted) and `signoff/rx_core.toml` (DRC, LVS, extraction and the divider of the drawn core alone):
 
 ```
 make test
 ```
 
 `.ci/run` installs the Python packages (numpy, scikit-rf, pytest) in `build/venv` and then runs `make test`.
-scipy is not imported by the project's own code, but it comes in as a dependency of scikit-rf. The recorded
-runs outside CI are `make chain-ss-cold` and `make chain-mismatch`.
+scipy is not imported by the project's own code, but it comes in as a dependency of scikit-rf.
+
+The runs too long for CI are make targets, and their output is kept in `doc/records/` with the command that
+made it.
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make chain-mismatch` | the chain with 32 fixed-seed draws at tt | `chain_mismatch_tt.txt` |
+| `make chain-probes` | the chain on the schematic at tt and ss_cold with the buffer current and RF drain probes | `chain_probes.txt` |
+| `make sensitivity` | the least LO drive that divides from 3.6 to 6.0 GHz at the five corners, on the schematic | `sensitivity.txt` |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges, on the schematic | `crossings.txt` |
 
 ## CPU time
 
