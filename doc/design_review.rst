@@ -25,8 +25,8 @@ First review
      - blocks conversion_gain
      - PMOS common-source LO buffers with diode-connected NMOS loads, so the switch-gate DC is an NMOS Vgs that
        tracks the switch threshold. A tailless RF pair at L of 0.26 um.
-     - ``chain`` prints ``rf_drain_min_v``, 0.308 V at tt in the whole run and 0.239 V at ss_cold in the
-       recorded ``make chain-ss-cold`` run, ``doc/records/chain_ss_cold.txt``.
+     - ``chain`` with ``probes=1`` on the schematic prints ``rf_drain_min_v``, 0.320 V at tt and 0.246 V at
+       ss_cold in the recorded ``make chain-probes`` run, ``doc/records/chain_probes.txt``.
    * - R2
      - The CMFB loop has two high-impedance poles and 45 to 70 dB of loop gain, so it crosses over near 1 to 3 GHz
        with 5 to 10 degrees of margin.
