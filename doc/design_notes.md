@@ -64,7 +64,7 @@ window; no such source is in the design.
 | What failed | Cause | Fix |
 |---|---|---|
 | At ff_hot (ff, 1.32 V, 85 C) the latches decayed to the balanced state. The `divider` bench found no I crossing at 4.8 and 4.88 GHz, two at 4.96 GHz, and a ratio of 1.58 at 5.4 GHz. | The load gates sat at vss, so the loads' triode resistance fell with the supply and the hold loop gain fell below one. | A replica bias for the load gates, see the next rows. Every `divider` row now passes at ff_hot, 3.6 to 6.0 GHz included. |
-| A fixed load-gate bias could not serve every corner (scratch). 0.2 V divided at ff_hot, but at ss_hot and 4.96 GHz the ratio was 5.52 with 0.2 V, 3.69 with 0.1 V and 2.33 with 0.03 V. | With 5 um loads ss_hot was at its speed limit with the gates at vss, so it had no room for any bias. | 7 um loads, which at ss_hot still divide at 4.96 GHz with 0.12 V on their gates (scratch), and a replica whose bias tracks the corner. A 0.4 um PMOS replica load at 40 uA, with an NMOS follower from its drain to the load gates, sets 0.333 V at ff_hot, 0.320 V at ff_cold and 0.148 V at tt. At ss_hot and ss_cold the loop runs out of headroom and the follower sink holds the gates at 0.020 and 0.014 V. Figures from the load-region run in `doc/records/divider_load_region.txt`. |
+| A fixed load-gate bias could not serve every corner (scratch). 0.2 V divided at ff_hot, but at ss_hot and 4.96 GHz the ratio was 5.52 with 0.2 V, 3.69 with 0.1 V and 2.33 with 0.03 V. | With 5 um loads ss_hot was at its speed limit with the gates at vss, so it had no room for any bias. | 7 um loads, which at ss_hot still divide at 4.96 GHz with 0.12 V on their gates (scratch), and a replica whose bias tracks the corner. A 0.4 um PMOS replica load at 40 uA, with an NMOS follower from its drain to the load gates, set 0.333 V at ff_hot, 0.320 V at ff_cold and 0.148 V at tt. At ss_hot and ss_cold the loop runs out of headroom and the follower sink held the gates at 0.020 and 0.014 V. These figures are from the first load-region run with the 7 um loads. With the 14/0.26 um loads and the 0.8/0.26 um replica taken later, `doc/records/divider_load_region.txt` gives 0.313 V at ff_hot, 0.327 V at ff_cold, 0.166 V at tt, 0.039 V at ss_hot and 0.050 V at ss_cold. |
 | With a 0.3 um replica (0.28 V at ff_hot) the divider decayed to balanced at ff_hot at half LO drive (0.1 V on each side), at 4.8 and 4.96 GHz. | The weaker clock on the load gates leaves the loads stronger in hold, and the hold gain fell below one. | The 0.4 um replica. At ff_hot a fixed 0.35 V bias divided at half drive and 0.45 V did not (ratio 3.17), and at full drive 0.45 V missed 6.0 GHz (scratch), so 0.34 V sits inside that window. See the open I/Q phase row below, which this bias costs. |
 | At half LO drive the ratio was 2.32 to 2.45 at ss_hot, 2.58 at 4.96 GHz at ss_cold, and 1.00 at ff_cold. | The latches had no speed margin at ss with 5 um loads, and too much hold gain against a weak clock at ff_cold. | The 7 um loads and the replica bias. `divide_half_drive` (run `divider` at all five corners) now gives 1.9997 to 2.0000. |
 | A re-enable after a 10 ns disable settled in 53 ns at tt and 82 ns at ss_hot. | The divider's tail line drained only through its mirror diode, so the preset detector and the kick restarted late, and the bias network's kick delay discharged only through its 20 kohm. | Switches clear the tail line and set the preset while `en` is low, and a switch clears the kick delay. Start-up state 7 now settles in 5.5 ns at tt, 13.1 ns at ss_hot and 12.1 ns at ss_cold (run `startup` at all five corners). |
