@@ -41,8 +41,8 @@ SENSITIVITY_SWEEP = signoff sim $(CONFIG) divider --corner tt,ss_hot,ss_cold,ff_
 sensitivity:
 	-$(SENSITIVITY_SWEEP)
 	(echo "# make sensitivity: $(SENSITIVITY_SWEEP)"; \
-	 echo "# schematic, then $(PYTHON) doc/sensitivity.py build/sensitivity/spec/values.csv"; \
-	 $(PYTHON) doc/sensitivity.py build/sensitivity/spec/values.csv) > doc/records/sensitivity.txt
+	 echo "# schematic, then $(PYTHON) doc/sensitivity.py build/sensitivity/spec"; \
+	 $(PYTHON) doc/sensitivity.py build/sensitivity/spec) > doc/records/sensitivity.txt
 
 # Each block's shortest bench at the crossings of the specification's ranges, on the schematic
 # The crossing corners live in signoff/crossings.toml. Misses are part of the record, so make goes on.

@@ -1,54 +1,52 @@
 """Divider drive sensitivity table
 
-Reads the spec/values.csv of a divider run swept over f_lo and lo_amp and prints, for each
+Reads the run folders of a divider run swept over f_lo and lo_amp and prints, for each
 corner and LO frequency, the least LO amplitude from which every larger amplitude of the
 grid divides by two with I leading Q.
 """
 import argparse
-import csv
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-RATIO_ROWS = ("divide_by_two", "division_range", "divide_half_drive")
-LEAD_ROWS = ("i_leads_q",)
 RATIO_LIMITS = (1.99, 2.01)
 LEAD_LIMITS = (60.0, 120.0)
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+RUN_NAME = re.compile(r"^(?P<corner>\w+?)_f_lo_(?P<f_lo>[0-9.e+]+)_lo_amp_(?P<lo_amp>[0-9.e+-]+)$")
+FIGURE = re.compile(r"^(?P<name>ratio|i_lead_deg) = (?P<value>\S+)$")
 
 
-def parse_where(where):
-    """Corner name and parameters from a 'corner name=value ...' field."""
-    fields = where.split()
-    params = {}
-    for field in fields[1:]:
-        name, _, value = field.partition("=")
-        params[name] = float(value)
-    return fields[0], params
+def read_run(folder):
+    """Pass or fail of one run from its post log.
+
+    A post that found too few crossings reports no ratio, and that run does not divide.
+    A run with no post log at all did not finish, which is an error, not a miss."""
+    log = folder / "post.log"
+    if not log.is_file():
+        raise SystemExit(f"{folder}: no post log, the run did not finish")
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match["name"]] = float(match["value"])
+    if "ratio" not in figures or "i_lead_deg" not in figures:
+        return False
+    return (RATIO_LIMITS[0] <= figures["ratio"] <= RATIO_LIMITS[1]
+            and LEAD_LIMITS[0] <= figures["i_lead_deg"] <= LEAD_LIMITS[1])
 
 
-def read_runs(path):
-    """Pass or fail of each (corner, f_lo, lo_amp) run, from ratio and lead rows."""
-    ratios, leads = {}, {}
-    with open(path, newline="") as handle:
-        for line in csv.DictReader(handle):
-            corner, params = parse_where(line["where"])
-            if "f_lo" not in params or "lo_amp" not in params:
-                continue
-            key = (corner, params["f_lo"], params["lo_amp"])
-            value = float(line["value"]) if line["value"] else float("nan")
-            if line["row"] in RATIO_ROWS:
-                ratios[key] = value
-            elif line["row"] in LEAD_ROWS:
-                leads[key] = value
-    if not ratios:
-        raise SystemExit(f"{path}: no divider ratio swept over f_lo and lo_amp")
+def read_runs(spec):
+    """Pass or fail of each (corner, f_lo, lo_amp) run under spec/divider."""
     passed = {}
-    for key, ratio in ratios.items():
-        ok = RATIO_LIMITS[0] <= ratio <= RATIO_LIMITS[1]
-        if key in leads:
-            ok = ok and LEAD_LIMITS[0] <= leads[key] <= LEAD_LIMITS[1]
-        passed[key] = ok
+    for folder in sorted((spec / "divider").iterdir()):
+        match = RUN_NAME.match(folder.name)
+        if not match or not folder.is_dir():
+            continue
+        key = (match["corner"], float(match["f_lo"]), float(match["lo_amp"]))
+        passed[key] = read_run(folder)
+    if not passed:
+        raise SystemExit(f"{spec}: no divider run swept over f_lo and lo_amp")
     return passed
 
 
@@ -70,11 +68,11 @@ def least_amplitudes(passed, amplitudes):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("values", type=Path, help="spec/values.csv of the swept divider run")
+    parser.add_argument("spec", type=Path, help="spec folder of the swept divider run")
     options = parser.parse_args(arguments)
 
-    print(f"# reading {options.values}", file=sys.stderr)
-    passed = read_runs(options.values)
+    print(f"# reading {options.spec}", file=sys.stderr)
+    passed = read_runs(options.spec)
     amplitudes = sorted({amplitude for _, _, amplitude in passed})
     frequencies = sorted({frequency for _, frequency, _ in passed})
     corners = [corner for corner in CORNERS if any(key[0] == corner for key in passed)]
