@@ -139,17 +139,21 @@ commit unless a recorded run is named.
      - At ff, 1.32 V and 85 C the latches decay to the balanced state, because the PMOS load gates sit at vss
        and the loads' triode resistance falls with the supply until the hold loop gain is below one.
      - blocks every divider and chain row
-     - A replica load bias: a 0.4 um PMOS replica load at twice the tail mirror current and an NMOS follower
-       set the load gates from 0.33 V at ff to vss at ss, and the loads are 7 um wide to keep their speed at
-       ss_hot.
+     - A replica load bias: a 0.8/0.26 um PMOS replica load at twice the tail mirror current and an NMOS
+       follower set the load gates from about 0.32 V at ff to within 50 mV of vss at ss. The loads are
+       14/0.26 um in four fingers, wide enough for speed at ss_hot and large enough in area that their
+       threshold mismatch at the low overdrive of ff keeps the I/Q phase within its limit.
      - The locked corner ``ff_hot`` on every row. FIGURE_T1
    * - T2
      - At half the LO drive the divider failed at ss_hot, ss_cold and ff_cold.
      - risks divide_by_two after extraction
-     - The same load bias and wider loads.
+     - The same load bias. With the 7/0.13 um loads of the first fix the half-drive row was met at every
+       corner, but those loads missed the I/Q phase limit at ff_cold, and the 14/0.26 um loads taken for it
+       miss half drive at ss_hot and 4.8 GHz. The binding row was put first, and the half-drive row stands
+       in ``signoff/pending`` with its best figure.
      - The project row ``divide_half_drive`` (0.1 V on each side at 4.8 and 4.96 GHz, every corner), and the
-       recorded ``make sensitivity`` run in ``doc/records/sensitivity.txt``: 0.05 V on each side divides from
-       4.8 GHz up at every corner but ss_hot, which needs 0.07 V at 4.8 GHz (schematic). FIGURE_T2
+       recorded ``make sensitivity`` run in ``doc/records/sensitivity.txt`` (schematic): at 4.8 GHz the least drive
+       is 0.05 V on each side at tt and the fast corners, 0.1 V at ss_cold and 0.14 V at ss_hot. FIGURE_T2
    * - T3
      - A re-enable after a 10 ns disable settled in 53 ns at tt and 82 ns at ss_hot, because the tail line, the
        preset detector and the bias network's kick delay did not reset on a short disable.

@@ -81,7 +81,7 @@ The region of the divider's PMOS loads was read at all five corners at 4.88 GHz 
 
 With a stand-in for the drawn core's wiring, 30 fF from each latch output and 25 fF from each clock-coupled tail and load line to vss (cparasitic, in a scratch copy of `circuits/divider.sp`), the schematic still divides by two at ss_hot. `signoff sim signoff/whippet_rx.toml divider --schematic --corner ss_hot --at f_lo=4.8e9,4.88e9,4.96e9` gives a ratio of 1.9999 to 2.0000 with I leading Q by 89.9 to 90.0 degrees, at full drive and at the 0.1 V of `divide_half_drive`. The other corners were not run with this load.
 
-The least LO drive that divides from 3.6 to 6.0 GHz at each corner is in `doc/records/sensitivity.txt`, made by `make sensitivity`. From 4.8 GHz up it is 0.05 V on each side at every corner but ss_hot, which needs 0.07 V at 4.8 GHz. The slow corners need more drive at the bottom of the range, up to 0.14 V at 3.6 GHz at ss_hot.
+The least LO drive that divides from 3.6 to 6.0 GHz at each corner is in `doc/records/sensitivity.txt`, made by `make sensitivity` on the schematic. With the 7/0.13 um loads it was 0.05 V on each side from 4.8 GHz up at every corner but ss_hot, which needed 0.07 V at 4.8 GHz. With the 14/0.26 um loads taken for the I/Q phase it is still 0.05 V at tt, ff_cold and ff_hot from 4.2 GHz up, but ss_hot needs 0.14 V and ss_cold 0.1 V at 4.8 GHz, and ss_hot needs the full 0.2 V at 3.6 GHz. The specified drive is 0.2 V.
 
 In a tt divider run from the forced state, the master's PMOS load on the low output is in triode while its gate is low (sensing) and in saturation while its gate is high (latching), as the specification asks. This was read from one LO period at 8 ns with a threshold of 0.45 V. It was not checked at the other corners.
 
