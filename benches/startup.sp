@@ -32,6 +32,9 @@ xif_q if_qp if_qn 0 if_stage
 .ic v(xdut.div_ip)={latch_i+split_i/2} v(xdut.div_in)={latch_i-split_i/2}
 .ic v(xdut.div_qp)={latch_q+split_q/2} v(xdut.div_qn)={latch_q-split_q/2}
 
+* Use KLU, because the default solver lost the 1 mV start state in gmin stepping on the extracted core at ss_cold
+.option klu
+
 .control
 set num_threads=1
 
