@@ -3,9 +3,9 @@ Design review
 
 The plan of whippet-rx was reviewed by reading only, against the specification and its locked limits, before any
 circuit was drawn. Each finding below was fixed in the plan and is covered by a bench or a recorded run. A second
-reading of the plan found three more cases, listed after the first table. The figures are from the schematic, in
-the whole ``signoff run signoff/whippet_rx.toml`` of the CI run on a clean clone of this commit, unless a recorded
-run is named.
+reading of the plan found three more cases, listed after the first table. The figures come from the drawn core
+extracted, with the LNA and bias on schematic, in the whole ``signoff run signoff/whippet_rx.toml`` of the
+clean-clone CI run named in the README, unless a recorded run is named. The LNA rows are schematic runs.
 
 First review
 ------------
@@ -53,20 +53,21 @@ First review
        budget built on idle current is low by up to 3 mA.
      - risks supply_current
      - The buffers are budgeted at their driven average, and the chain bench prints their current on its own.
-     - ``chain`` prints ``buffer_current_ma``. 1.81 mA for the four buffers at tt, in a supply current of 11.21 mA.
+     - ``chain`` with ``probes=1`` prints ``buffer_current_ma``, 1.89 mA for the four buffers at tt on the schematic
+       (``doc/records/chain_probes.txt``). The supply current is 11.42 mA at tt on the extracted core.
    * - R6
      - I against Q is the difference of two mixers, and the gm error of a short RF device does not fall with width
        at fixed current.
      - risks iq_gain_imbalance
-     - RF devices at L of 0.26 um, each built from four separate instances. 8 mismatch draws, each at four corners.
-     - ``chain`` with 8 samples at each corner. Phase error -1.71 to 1.90 degrees and gain imbalance -0.24 to
-       0.10 dB over the 8 draws at tt, kept also as the recorded ``make chain`` run in ``doc/records/chain_tt.txt``.
+     - RF devices at L of 0.26 um, each built from four separate instances. 8 mismatch draws, each at five corners.
+     - ``chain`` with 8 samples at each corner. Phase error -0.91 to 1.21 degrees and gain imbalance -0.24 to
+       0.09 dB over the 8 draws at tt, and the recorded 32-draw run ``make chain-mismatch``.
    * - R7
      - A 50 ohm port on lna_out shunts the tank, so one two-port run cannot give S11 and noise figure with the
        mixers as load.
      - risks s11, noise_figure
      - ``lna_ac`` takes S11 and noise with port 2 removed, and K from a two-port run with port 2 AC-coupled.
-     - ``lna_ac``. S11 -26.9 dB, noise figure 2.08 dB and K 75.0 at tt.
+     - ``lna_ac``. S11 -27.0 dB, noise figure 2.08 dB and K 74.8 at tt.
    * - R8
      - The LNA gain ends at lna_out and the mixer gain starts at the RF gate, so the coupling divider is in
        neither block figure and the model misses by up to 1.8 dB.

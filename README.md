@@ -25,45 +25,45 @@ current and gated by `en`, biases every block.
 
 ## Results
 
-Every figure below is from the schematic (the core is not drawn yet), simulated by
-`signoff run signoff/whippet_rx.toml` in `.ci/run` on a clean clone of this commit. The I/Q rows take 8
-fixed-seed mismatch draws at each corner, and the table gives the worst draw. The start-up rows give the worst of
-the seven start states.
+The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from its C-only extraction, with the LNA
+and the bias network on schematic. Every figure below comes from that extracted core in the clean-clone run of
+`.ci/run` on commit 6f7fae4 (`signoff run signoff/whippet_rx.toml`), except the start-up and CMFB step rows,
+which come from `signoff sim signoff/whippet_rx.toml startup cmfb_step` on the extracted core after their solver
+settings were changed in the commit that follows (see `doc/design_notes.md`, section Benches). The I/Q rows take
+8 fixed-seed mismatch draws at each corner, and the table gives the worst draw. The start-up rows give the worst
+of the eight start states. The LNA rows are on the schematic, as the specification asks.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Quadrature IF, Q leading I (deg) | 60 to 120 | 89.85 | 89.86 | 89.94 | 89.92 | `chain` |
-| Conversion gain, pin to I output (dB) | at least 18 | 23.89 | 23.00 | 22.58 | 21.41 | `chain` |
-| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | 1.90 | 2.09 | 2.54 | -2.06 | `chain` |
-| I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | -0.24 | -0.22 | -0.27 | -0.29 | `chain` |
-| Divide ratio, 4.8 to 4.96 GHz | 1.99 to 2.01 | 2.000 | 1.9997 | 1.9997 | 2.000 | `divider` |
-| LO I lead over Q, 4.8 to 4.96 GHz (deg) | 60 to 120 | 89.71 | 89.55 | 89.64 | 89.82 | `divider` |
-| S11, 2.40 to 2.48 GHz (dB) | at most -10 | -26.9 | -16.0 | -16.7 | -16.7 | `lna_ac` |
-| LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.08 | 2.58 | 1.96 | 1.79 | `lna_ac` |
-| LNA stability factor K, least | above 1 | 75.0 | 71.3 | 101.7 | 83.7 | `lna_ac` |
-| Supply current (mA) | at most 16 at tt | 11.21 | 9.20 | 9.03 | 12.90 | `chain` |
-| CMFB step overshoot (%) | at most 10 | 0.41 | 0.59 | 0.44 | 0.23 | `cmfb_step` |
-| Divider settling, worst state (ns) | at most 100 | 23.2 | 32.5 | 29.4 | 22.2 | `startup` |
-| Common-mode error after start-up (mV) | at most 50 | 1.50 | 2.96 | 2.34 | 1.17 | `startup` |
-| Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | met | 2.56 at 6.0 GHz | 2.68 at 6.0 GHz | met | `divider` |
-| Model agreement, input compression | | not built | | | | `model` |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|---|
+TABLE
+
+The specification's stretch row for 3.6 to 6.0 GHz misses only at ss_hot and 6.0 GHz on the extracted core. The
+project's own half-drive row (`divide_half_drive`, 0.1 V on each side) misses at ss_hot and 4.96 GHz. It stands
+in `signoff/pending`, because the larger divider loads that the I/Q phase row needs at ff_cold cost that margin.
+At the crossing of ss transistors, 1.08 V and 85 C with bcs passives, the extracted core gives 15.1 dB of
+conversion gain, below the 18 dB of the specification. That case is listed in `signoff/pending` too, and
+`doc/records/crossings.txt` holds every crossing.
 
 ![Whole chain at tt](doc/chain_tt.png)
 
 ![Divider power-up at tt](doc/startup_tt.png)
 
-![Input match at the four corners](doc/s11_corners.png)
+![Input match at the five corners](doc/s11_corners.png)
 
-The chain bench also prints, for the review, the LO buffers' current (1.81 mA for all four at tt) and the least
-drain voltage of the driven RF devices over the fit window (0.308 V at tt, 0.239 V at ss_cold). Only the supply
-current row is held at tt; the other corners are printed for information.
+The drawn core is 165.7 by 238.9 um. `signoff run signoff/rx_core.toml` passes DRC and LVS on it and gives
+AREA_WIRING. Its picture is below, and `doc/rx_core_layout.md` describes the floorplan, the matching and the
+wiring.
+
+![Drawn core](doc/rx_core_layout.png)
+
+The conversion gain of the extracted core is 1.2 dB below the schematic's at tt and about 4 dB below it at
+ss_hot, where the margin to 18 dB is 0.7 dB. That loss is not traced yet. On the schematic (`make chain-probes`,
+`doc/records/chain_probes.txt`) the four LO buffers draw 1.89 mA at tt, and the driven RF devices keep at least
+0.246 V of drain voltage at ss_cold. Only the supply current row is held at tt, and the other corners are
+printed for information.
 
 The noise figure is the LNA's alone, referred to a 290 K source. The mixers' noise is not in it, and a noise
 figure of the clocked chain would be an estimate from .noise, because ngspice has no periodic noise analysis.
-
-The I/Q phase error reaches 2.5 degrees in the worst draw against a 3 degree limit, so the matching of the LO
-path has the least margin of any row. The divider also works in a narrow window between its hold gain at ff_cold
-and its speed at ss_hot, as `doc/design_notes.md` describes.
 
 ## Ports
 
