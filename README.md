@@ -29,13 +29,27 @@ The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from it
 and the bias network on schematic. Every figure below comes from that extracted core in the clean-clone run of
 `.ci/run` on commit 6f7fae4 (`signoff run signoff/whippet_rx.toml`), except the start-up and CMFB step rows,
 which come from `signoff sim signoff/whippet_rx.toml startup cmfb_step` on the extracted core after their solver
-settings were changed in the commit that follows (see `doc/design_notes.md`, section Benches). The I/Q rows take
+settings were changed in commit fdf8842 (see `doc/design_notes.md`, section Benches). The I/Q rows take
 8 fixed-seed mismatch draws at each corner, and the table gives the worst draw. The start-up rows give the worst
 of the eight start states. The LNA rows are on the schematic, as the specification asks.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-TABLE
+| Quadrature IF, Q leading I (deg) | 60 to 120 | 89.59 | 89.68 | 89.65 | 89.48 | 89.59 | `chain` |
+| Conversion gain, pin to I output (dB) | at least 18 | 22.67 | 18.66 | 21.37 | 20.18 | 21.64 | `chain` |
+| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | 1.21 | 0.49 | 0.96 | 2.18 | 1.64 | `chain` |
+| I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | -0.24 | 0.23 | -0.20 | -0.31 | -0.24 | `chain` |
+| Divide ratio, 4.8 to 4.96 GHz | 1.99 to 2.01 | 2.0000 | 1.9999 | 1.9999 | 2.0000 | 2.0000 | `divider` |
+| LO I lead over Q, 4.8 to 4.96 GHz (deg) | 60 to 120 | 89.92 | 88.98 | 89.57 | 90.19 | 90.03 | `divider` |
+| Divide ratio at half drive (project row) | 1.99 to 2.01 | 2.0000 | 1.2709 | 1.9999 | 2.0000 | 2.0003 | `divider` |
+| S11, 2.40 to 2.48 GHz (dB) | at most -10 | -27.0 | -16.0 | -16.8 | -16.7 | -16.4 | `lna_ac` |
+| LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.08 | 2.58 | 1.96 | 1.79 | 2.32 | `lna_ac` |
+| LNA stability factor K, least | above 1 | 74.8 | 71.3 | 101.5 | 83.5 | 56.4 | `lna_ac` |
+| Supply current (mA) | at most 16 at tt | 11.42 | | | | | `chain` |
+| CMFB step overshoot (%) | at most 10 | - | - | - | - | - | `cmfb_step` |
+| Divider settling, worst state (ns) | at most 100 | - | - | - | - | - | `startup` |
+| Common-mode error after start-up (mV) | at most 50 | - | - | - | - | - | `startup` |
+| Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 1.9999 | 0.9991 | 1.9999 | 1.9999 | 1.9994 | `divider` |
 
 The specification's stretch row for 3.6 to 6.0 GHz misses only at ss_hot and 6.0 GHz on the extracted core. The
 project's own half-drive row (`divide_half_drive`, 0.1 V on each side) misses at ss_hot and 4.96 GHz. It stands
@@ -51,7 +65,7 @@ conversion gain, below the 18 dB of the specification. That case is listed in `s
 ![Input match at the five corners](doc/s11_corners.png)
 
 The drawn core is 165.7 by 238.9 um. `signoff run signoff/rx_core.toml` passes DRC and LVS on it and gives
-AREA_WIRING. Its picture is below, and `doc/rx_core_layout.md` describes the floorplan, the matching and the
+`rx_core.area_um2` = 39349 and `rx_core.wiring_fF` = 1663 in the same clean-clone run. Its picture is below, and `doc/rx_core_layout.md` describes the floorplan, the matching and the
 wiring.
 
 ![Drawn core](doc/rx_core_layout.png)
@@ -131,17 +145,18 @@ made it.
 
 ## CPU time
 
-Measured on this machine (8 cores, one ngspice thread a run) with `signoff sim ... --corner tt` for each bench
-and with the whole CI run, on the schematic.
+Read on this machine (8 cores, one ngspice thread a run) from single runs while the core was drawn, and from the
+clean-clone CI run. The transient benches run on the extracted core,
+whose netlist holds every finger as its own device, and take several times as long as on the schematic.
 
-| Run | Simulated time | CPU time of one run |
+| Run | Simulated time | Wall time of one run, extracted core |
 |---|---|---|
-| `chain` | 60 ns | 45 s |
-| `divider` | 12 ns | 16 s |
-| `startup`, state 0 (power-up) | 110 ns | about 66 s |
-| `startup`, states 1 to 6 | 25 ns | about 17 s |
-| `lna_ac` | AC, noise and S-parameters | 3.5 s |
-| `cmfb_step` | 40 ns | 27 s |
-| Whole `.ci/run` on a clean clone (pytest, then 36 chain, 28 divider, 28 start-up and 8 short runs) | | 53 to 57 CPU minutes, 7.1 to 7.7 minutes on 8 cores, over two clean-clone runs |
+| `chain` | 60 ns | about 2 to 2.5 min |
+| `divider` | 12 ns | about 1 min |
+| `startup`, states 0 and 7 | 110 and 120 ns | about 4 to 8 min |
+| `startup`, states 1 to 6 | 25 ns | about 1 min |
+| `lna_ac` | AC, noise and S-parameters | a few seconds (schematic) |
+| `cmfb_step` | 40 ns | about 2 to 3 min |
+| Whole `.ci/run` on a clean clone of commit 6f7fae4, empty HOME | | 455 CPU minutes, 82 minutes on 8 cores while other runs shared the machine |
 
-The whole top runs at about 0.75 CPU s per simulated ns, well under the 3 s of the plan.
+The whole CI run is well over the 30 minutes that the plan aimed at, and within the 120 minutes that CI allows.

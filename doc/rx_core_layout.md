@@ -120,14 +120,20 @@ schematic together, then run `make layout` and `signoff run signoff/rx_core.toml
 
 ## Results
 
-The figures below are from `signoff run signoff/rx_core.toml -j 2` on the extracted layout, all five corners at
-4.8 and 4.96 GHz.
+The figures below are from `signoff run signoff/rx_core.toml` in the clean-clone CI run of commit 6f7fae4, on
+the extracted layout with the 14/0.26 um divider loads in four fingers, all five corners at 4.8 and 4.96 GHz.
+The per-net figures after it were read before those loads were drawn, with the 7/0.13 um loads, and were not
+read again.
 
 | Check or figure | Result |
 |---|---|
-| DRC, LVS, extraction, spec | pass |
+| DRC, LVS, extraction, spec, planted layout fault | pass |
 | rx_core.area_um2 | 39349 (165.7 by 238.9 um in the script's outline) |
-| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.99992 to 1.99995, met at every corner and both frequencies |
+| rx_core.wiring_fF | 1663 |
+| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | worst 1.99993, met at every corner and both frequencies |
+
+The core is larger than the architecture's budget of 200 by 150 um (30000 um2). The mixer rows keep an empty
+middle, and the divider block is a row of its own on top. Packing those rows was not tried.
 
 Extracted wiring on the LO nets, from `signoff extract signoff/rx_core.toml rx_core` with coupling counted on
 both nets:
