@@ -144,7 +144,9 @@ commit unless a recorded run is named.
        follower set the load gates from about 0.32 V at ff to within 50 mV of vss at ss. The loads are
        14/0.26 um in four fingers, wide enough for speed at ss_hot and large enough in area that their
        threshold mismatch at the low overdrive of ff keeps the I/Q phase within its limit.
-     - The locked corner ``ff_hot`` on every row. FIGURE_T1
+     - The locked corner ``ff_hot`` on every row. On the extracted core at ff_hot the divider
+       gives 2.0000 from 4.8 to 4.96 GHz, the chain 21.64 dB, and the worst of 8 draws 1.64 degrees of I/Q
+       phase error.
    * - T2
      - At half the LO drive the divider failed at ss_hot, ss_cold and ff_cold.
      - risks divide_by_two after extraction
@@ -154,7 +156,8 @@ commit unless a recorded run is named.
        in ``signoff/pending`` with its best figure.
      - The project row ``divide_half_drive`` (0.1 V on each side at 4.8 and 4.96 GHz, every corner), and the
        recorded ``make sensitivity`` run in ``doc/records/sensitivity.txt`` (schematic): at 4.8 GHz the least drive
-       is 0.05 V on each side at tt and the fast corners, 0.1 V at ss_cold and 0.14 V at ss_hot. FIGURE_T2
+       is 0.05 V on each side at tt and the fast corners, 0.1 V at ss_cold and 0.14 V at ss_hot. On the extracted core the row is met at
+       every corner but ss_hot at 4.96 GHz (ratio 1.271), and it stands in ``signoff/pending``.
    * - T3
      - A re-enable after a 10 ns disable settled in 53 ns at tt and 82 ns at ss_hot, because the tail line, the
        preset detector and the bias network's kick delay did not reset on a short disable.
@@ -169,7 +172,9 @@ commit unless a recorded run is named.
        single 30 um amplifier. The four buffers now share one bias line, and each amplifier is twelve separate
        2.5 um devices. The section "I/Q phase spread" of ``doc/design_notes.md`` says how this was found.
      - The 8-draw rows at every corner, and the recorded 32-draw run ``make chain-mismatch`` in
-       ``doc/records/chain_mismatch_tt.txt``. FIGURE_T4
+       ``doc/records/chain_mismatch_tt.txt``. Worst of 8 draws on the extracted core:
+       1.21, 0.49, 0.96, 2.18 and 1.64 degrees at tt, ss_hot, ss_cold, ff_cold and ff_hot. The 32-draw record
+       was made on the schematic before the divider changes and was not run again.
    * - T5
      - The load region of the divider's PMOS loads had been read at tt only.
      - minor
