@@ -38,7 +38,8 @@ xif_q if_qp if_qn 0 if_stage
 .ic v(div_ip)={latch_i+latch_split/2} v(div_in)={latch_i-latch_split/2}
 .ic v(div_qp)={latch_q+latch_split/2} v(div_qn)={latch_q-latch_split/2}
 
-* Keep the default solver, because with KLU the extracted core stopped on a too small timestep at the last point at tt
+* KLU halves the run time on the extracted core; the noise bench keeps the default solver
+.option klu
 
 .control
 set num_threads=1

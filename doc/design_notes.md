@@ -46,7 +46,7 @@ at the corner named.
 |---|---|---|
 | The CMFB loop gain read above 0 dB at GHz in a block AC run. | A series voltage injected into the sense node is not valid once the amplifier's input capacitance is comparable to the sense resistors. | The loop was broken with an inductor and capacitor, with a dummy amplifier loading the sense node. |
 | The post of `cmfb_step` rejected its record. | ngspice writes the final time point twice. | The reader drops repeated time points and keeps the last, and still fails on a falling time axis. |
-| On the extracted core, `cmfb_step` at tt stopped on 'timestep too small' at 40 ns, its last point, with KLU, in the clean-clone CI run. | Not traced. The same deck with the default solver finishes (overshoot 0.41 %). | `cmfb_step` keeps the default solver. |
+| On the extracted core, `cmfb_step` at tt stopped on 'timestep too small' at 40 ns, its last point, with KLU, in the clean-clone CI run. | Not traced. With the default solver tt finishes (overshoot 0.41 %), but ss_hot and ss_cold stop the same way at their last point (`signoff sim signoff/whippet_rx.toml startup cmfb_step --out build/work/verify -j 8`), and so does ss_hot when the run is extended to 40.2 ns. | Not mended. The bench keeps KLU, with which four of the five corners finish, and the row stands in `signoff/pending`. |
 | On the extracted core, `startup` state 5 at ss_cold began balanced, without its 1 mV split, in the same CI run, and its post failed. | The default solver's operating point with the forced states fell into true gmin stepping and lost the forced state. | `startup` uses KLU, with which the same run starts from the 1 mV state (settling 1.71 ns). |
 | The `divider`, `startup` and `chain` benches took about seven times as long on the extracted core as on the schematic. | Magic extracts every finger as its own device, so rx_core holds about 630 devices and 1,400 capacitors. | KLU in the transient benches halves a divider run (91 s to 50 s at tt). |
 
