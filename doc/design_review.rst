@@ -32,7 +32,8 @@ First review
        with 5 to 10 degrees of margin.
      - blocks cmfb_stability
      - Long-channel NMOS input pair and cap_cmim compensation in each mixer.
-     - ``cmfb_step`` at every corner. Overshoot 0.41 % at tt, at most 0.59 % over the four corners.
+     - ``cmfb_step`` at every corner. Overshoot at most 0.66 % (ss_hot) on the extracted core. The run at tt
+       stops at its last point and stands in ``signoff/pending``.
    * - R3
      - The symmetric divider loop solves to its balanced state, and round-off needs 7 to 29 ns to leave it, longer
        than the divider run and the chain's settling.
@@ -40,14 +41,15 @@ First review
      - The divider and chain benches start from a forced latch state. While ``en`` is low one latch is preset by a
        small switch with a matched dummy. The start-up bench keeps power-up, the four latch states and two
        near-balanced states.
-     - ``startup`` states 0 to 6. All seven states settle at every corner, the slowest in 23.2 ns at tt (power-up) and 32.5 ns at ss_hot.
+     - ``startup`` states 0 to 7. All eight states settle at every corner on the extracted core, the slowest
+       in 35.1 ns (ss_hot, power-up).
    * - R4
      - A common-mode current step settles to 1/(1 + T0) of its open-loop size, so overshoot against that final
        change reads hundreds of percent whatever the margin.
      - blocks cmfb_stability
      - ``cmfb_step`` steps the common-mode reference by 10 mV through a series source at rx_core's port and
        measures against the output common mode's own final change.
-     - ``cmfb_step``. Overshoot 0.41 % at tt against its own final change.
+     - ``cmfb_step``. Overshoot 0.66 % at ss_hot against its own final change, on the extracted core.
    * - R5
      - A class-A buffer driven by the divider draws 1.5 to 2.7 times its idle current on average, so the supply
        budget built on idle current is low by up to 3 mA.
@@ -163,7 +165,9 @@ commit unless a recorded run is named.
        preset detector and the bias network's kick delay did not reset on a short disable.
      - risks divider_startup
      - Switches clear the tail line, set the preset and clear the kick delay while ``en`` is low.
-     - The locked start-up state 7, whose post fails unless ``en`` really falls and rises. FIGURE_T3
+     - The locked start-up state 7, whose post fails unless ``en`` really falls and rises. On the extracted core the worst settling
+       over states 0 to 7 is 22.0, 35.1, 31.6, 20.5 and 20.8 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot
+       (``signoff sim signoff/whippet_rx.toml startup``), and state 7 alone 7.0 ns at tt and 20.1 ns at ss_hot.
    * - T4
      - The I/Q phase error had a sigma near 1.15 degrees over 8 draws at tt and a worst draw of 2.54 degrees
        at ss_cold, leaving little room for the layout.

@@ -27,9 +27,10 @@ current and gated by `en`, biases every block.
 
 The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from its C-only extraction, with the LNA
 and the bias network on schematic. Every figure below comes from that extracted core in the clean-clone run of
-`.ci/run` on commit 6f7fae4 (`signoff run signoff/whippet_rx.toml`), except the start-up and CMFB step rows,
-which come from `signoff sim signoff/whippet_rx.toml startup cmfb_step` on the extracted core after their solver
-settings were changed in commit fdf8842 (see `doc/design_notes.md`, section Benches). The I/Q rows take
+`.ci/run` on commit 6f7fae4 (`signoff run signoff/whippet_rx.toml`), except the start-up rows, which come from
+`signoff sim signoff/whippet_rx.toml startup cmfb_step --out build/work/verify -j 8` on the extracted core after
+the start-up bench was given KLU (see `doc/design_notes.md`, section Benches). In both runs the CMFB step at tt
+stopped on a too small timestep at its last point, so that row stands in `signoff/pending`. The I/Q rows take
 8 fixed-seed mismatch draws at each corner, and the table gives the worst draw. The start-up rows give the worst
 of the eight start states. The LNA rows are on the schematic, as the specification asks.
 
@@ -46,9 +47,9 @@ of the eight start states. The LNA rows are on the schematic, as the specificati
 | LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.08 | 2.58 | 1.96 | 1.79 | 2.32 | `lna_ac` |
 | LNA stability factor K, least | above 1 | 74.8 | 71.3 | 101.5 | 83.5 | 56.4 | `lna_ac` |
 | Supply current (mA) | at most 16 at tt | 11.42 | | | | | `chain` |
-| CMFB step overshoot (%) | at most 10 | - | - | - | - | - | `cmfb_step` |
-| Divider settling, worst state (ns) | at most 100 | - | - | - | - | - | `startup` |
-| Common-mode error after start-up (mV) | at most 50 | - | - | - | - | - | `startup` |
+| CMFB step overshoot (%) | at most 10 | stops at 40 ns | 0.66 | 0.49 | 0.21 | 0.35 | `cmfb_step` |
+| Divider settling, worst state (ns) | at most 100 | 22.0 | 35.1 | 31.6 | 20.5 | 20.8 | `startup` |
+| Common-mode error after start-up (mV) | at most 50 | 1.76 | 3.94 | 2.83 | 1.30 | 1.25 | `startup` |
 | Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 1.9999 | 0.9991 | 1.9999 | 1.9999 | 1.9994 | `divider` |
 
 The specification's stretch row for 3.6 to 6.0 GHz misses only at ss_hot and 6.0 GHz on the extracted core. The
