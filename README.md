@@ -29,8 +29,9 @@ The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from it
 and the bias network on schematic. Every figure below comes from that extracted core in the clean-clone run of
 `.ci/run` on commit 6f7fae4 (`signoff run signoff/whippet_rx.toml`), except the start-up rows, which come from
 `signoff sim signoff/whippet_rx.toml startup cmfb_step --out build/work/verify -j 8` on the extracted core after
-the start-up bench was given KLU (see `doc/design_notes.md`, section Benches). In both runs the CMFB step at tt
-stopped on a too small timestep at its last point, so that row stands in `signoff/pending`. The I/Q rows take
+the start-up bench was given KLU (see `doc/design_notes.md`, section Benches). The CMFB step on the extracted
+core stops on a too small timestep at its last point, at tt with KLU in the first run and at ss_hot and ss_cold
+with the default solver in the second, so that row stands in `signoff/pending`. The table gives the first run's. The I/Q rows take
 8 fixed-seed mismatch draws at each corner, and the table gives the worst draw. The start-up rows give the worst
 of the eight start states. The LNA rows are on the schematic, as the specification asks.
 
