@@ -31,8 +31,8 @@ and the bias network on schematic. Every figure below comes from that extracted 
 `signoff sim signoff/whippet_rx.toml startup cmfb_step --out build/work/verify -j 8` on the extracted core after
 the start-up bench was given KLU (see `doc/design_notes.md`, section Benches). The CMFB step on the extracted
 core stops on a too small timestep at its last point, at tt with KLU in the first run and at ss_hot and ss_cold
-with the default solver in the second, so that row stands in `signoff/pending`. The table gives the first run's. The I/Q rows take
-8 fixed-seed mismatch draws at each corner, and the table gives the worst draw. The start-up rows give the worst
+with the default solver in the second, so that row stands in `signoff/pending`. The table gives the first run's.
+The I/Q rows take 8 fixed-seed mismatch draws at each corner, and the table gives the worst draw. The start-up rows give the worst
 of the eight start states. The LNA rows are on the schematic, as the specification asks.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
@@ -52,8 +52,9 @@ of the eight start states. The LNA rows are on the schematic, as the specificati
 | Divider settling, worst state (ns) | at most 100 | 22.0 | 35.1 | 31.6 | 20.5 | 20.8 | `startup` |
 | Common-mode error after start-up (mV) | at most 50 | 1.76 | 3.94 | 2.83 | 1.30 | 1.25 | `startup` |
 | Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 1.9999 | 0.9991 | 1.9999 | 1.9999 | 1.9994 | `divider` |
+| Model agreement, input compression | | not built | | | | | `model` |
 
-The specification's stretch row for 3.6 to 6.0 GHz misses only at ss_hot and 6.0 GHz on the extracted core. The
+The specification's stretch row for 3.6 to 6.0 GHz misses only at ss_hot, at 5.4 and 6.0 GHz, on the extracted core. The
 project's own half-drive row (`divide_half_drive`, 0.1 V on each side) misses at ss_hot and 4.96 GHz. It stands
 in `signoff/pending`, because the larger divider loads that the I/Q phase row needs at ff_cold cost that margin.
 At the crossing of ss transistors, 1.08 V and 85 C with bcs passives, the extracted core gives 15.1 dB of
