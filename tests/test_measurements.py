@@ -90,6 +90,12 @@ def test_post_fails_on_an_empty_run_folder(tmp_path):
     assert main(["chain", "--dir", str(tmp_path)]) == 1
 
 
+def test_chain_post_fails_on_an_unknown_probes_setting(tmp_path, capsys):
+    (tmp_path / "chain.params").write_text("f_rf 2.46e9\nf_lo 4.88e9\nstart 1e-8\nstop 6e-8\nstate 1\nprobes 2\n")
+    assert main(["chain", "--dir", str(tmp_path)]) == 1
+    assert "probes is 2" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("values", [[0.2, -0.4, 0.1], [0.1, -0.4, 0.2]])
 def test_worst_in_either_order(values):
     assert largest(values) == 0.2

@@ -54,6 +54,8 @@ def first_state(folder, bench, data, state):
 
 def chain(folder):
     params = read_params(folder, "chain", ["f_rf", "f_lo", "start", "stop", "state", "probes"])
+    if params["probes"] not in (0, 1):
+        raise MeasurementError(f"probes is {params['probes']:g}, it must be 0 or 1")
     data = read_columns(Path(folder) / "chain.dat",
                         ["pin", "if_i", "if_q", "supply", "latch_i", "latch_q"])
     first_state(folder, "chain", data, params["state"])
