@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png
+.PHONY: model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png
 
 # Main job: the whole chain at the typical corner
 chain:
@@ -58,6 +58,11 @@ crossings:
 	 echo "## chain"; $(CROSSINGS_SIM) --out build/crossings/chain chain; \
 	 echo "## startup --at state=0,7"; $(CROSSINGS_SIM) --out build/crossings/startup startup --at state=0,7; \
 	 true) 2>&1 | tee doc/records/crossings.txt
+
+# Real-number model under Icarus
+model:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/whippet_rx.vvp model/whippet_rx.sv model/whippet_rx_tb.sv
 
 pytest:
 	$(PYTHON) -m pytest -q tests

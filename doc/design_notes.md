@@ -193,3 +193,9 @@ divides by two with I leading Q by 89.8 to 90.0 degrees from 4.8 to 4.96 GHz at 
 Over 32 draws at tt (`make chain-mismatch`, recorded in `doc/records/chain_mismatch_tt.txt`, schematic) the phase
 error has a sigma of 0.70 degrees with a worst draw of 1.42 degrees, and the gain imbalance a sigma of 0.088 dB
 with a worst draw of -0.21 dB.
+
+## Real-number model
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Read with `%f`, `+lna_gain=abc` gave a gain of 0 and `+lna_gain=1.5x` gave 1.5, with only a warning from vvp. | Icarus's `%f` conversion in `$value$plusargs` reads what it can and does not fail. | Every plusarg is read as text and taken only when `$sscanf` finds exactly one number in it, otherwise vvp stops with a non-zero exit. `tests/test_model.py` covers both cases. |
