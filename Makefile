@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png
+.PHONY: chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png datasheet datasheet-tables
 
 # Main job: the whole chain at the typical corner
 chain:
@@ -58,6 +58,16 @@ crossings:
 	 echo "## chain"; $(CROSSINGS_SIM) --out build/crossings/chain chain; \
 	 echo "## startup --at state=0,7"; $(CROSSINGS_SIM) --out build/crossings/startup startup --at state=0,7; \
 	 true) 2>&1 | tee doc/records/crossings.txt
+
+# Datasheet plots and tables from the last whole run
+# Plots need matplotlib from doc/requirements.txt. A plot whose run is missing fails the target.
+SPEC ?= build/signoff/whippet_rx/spec
+RUN ?=
+datasheet:
+	$(PYTHON) doc/plots.py $(SPEC)
+
+datasheet-tables:
+	$(PYTHON) doc/datasheet_tables.py $(SPEC) $(if $(RUN),--run '$(RUN)') --update doc/datasheet.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -61,6 +61,9 @@ At the crossing of ss transistors, 1.08 V and 85 C with bcs passives, the extrac
 conversion gain, below the 18 dB of the specification. That case is listed in `signoff/pending` too, and
 `doc/records/crossings.txt` holds every crossing.
 
+The datasheet, with the electrical characteristics, the ports and their levels and every plot, is
+[whippet-rx datasheet](doc/datasheet.md), remade by `make datasheet` and `make datasheet-tables`.
+
 `doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 6f7fae4.
 
 ![Whole chain at tt](doc/chain_tt.png)

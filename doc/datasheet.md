@@ -1,0 +1,239 @@
+# whippet-rx datasheet
+
+whippet-rx is a 2.4 GHz zero-IF quadrature downconverter IP for an IEEE 802.15.4 receiver in IHP SG13G2, built
+from its sg13_lv MOS devices, rsil resistors and cap_cmim capacitors. You feed it the antenna signal at `rf_in`
+and a differential LO at twice the channel frequency, and it gives you I and Q outputs at zero IF. A single-ended cascode LNA with inductive degeneration drives one RF gate of each
+of two double-balanced Gilbert mixers. A dynamic-load divide-by-two turns the 4.8 to 4.96 GHz LO into four
+phases, and four PMOS common-source buffers with diode-connected NMOS loads carry them to the mixer switches.
+Each mixer holds its output common mode at vdd/2 with its own CMFB amplifier. A mirror bias network, fed from
+a 20 uA reference current and gated by `en`, biases every block.
+
+```
+             Lg      +-------+  lna_out  +---------+  if_ip/if_in
+ rf_in o--||--UUU--->|  lna  |--+------->| mixer I |------------->  I
+   (DC block)        | Ls,Ld |  |        +----^----+
+                     +-------+  |             | lo_ip/lo_in (2.44 GHz)
+                                |        +----+-----+      +-----------+
+                                |        | lo_buffer| x4   |  divider  |<--o lo_p
+                                |        +----+-----+<-----| two dyn.  |<--o lo_n
+                                |             | lo_qp/lo_qn | latches   |  (4.88 GHz,
+                                |        +----v----+       +-----------+   50 ohm)
+                                +------->| mixer Q |------------->  Q
+                                         +---------+  if_qp/if_qn
+   iref o--> [ bias ] --> every block          en o--> [ bias ]
+   |<---------- schematic -------->|<------- core rx_core ----------->|
+```
+
+The core cell `rx_core` (divider, LO buffers and both mixers) is drawn, and its figures below come from its
+C-only extraction. The LNA, its three coils and the bias network are simulated on schematic. The coils are
+lumped models with a Q of 10 and sit outside the drawn core.
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| `rf_in` | in | -50 dBm available (2 mV peak behind 50 ohm) in the gain runs, up to the input 1 dB compression point | Antenna side, from a 50 ohm source. AC-coupled inside. |
+| `lo_p`, `lo_n` | in | 200 mV peak on each side (400 mV differential) behind 50 ohm, 4.8 to 4.96 GHz | Differential LO at twice the channel frequency. AC-coupled inside. |
+| `if_ip`, `if_in`, `if_qp`, `if_qn` | out | Common mode vdd/2, held by each mixer's CMFB | Zero-IF outputs. Each pair is loaded by the next IF stage, 0.25 pF to vss on each side and 20 kohm between them. |
+| `iref` | in | 20 uA sunk into the IP | Reference current for every mirror. |
+| `en` | in | High at vdd, low at vss | High enables. Low turns every mirror off and presets the divider. |
+| `vdd`, `vss` | supply | 1.08 to 1.32 V | Supply and ground. |
+
+The upper end of the RF input range is the input 1 dB compression point, which comes from the model (see
+Electrical characteristics). The specification asks for at least -25 dBm there.
+
+## Operating conditions
+
+| Condition | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| LO frequency at `lo_p`, `lo_n` | 4.8 | 4.88 | 4.96 | GHz |
+| LO amplitude, each side behind 50 ohm | | 200 | | mV peak |
+| Reference current at `iref` | | 20 | | uA |
+| RF channel | 2.40 | | 2.48 | GHz |
+
+The five corners cover this range. They are tt, ss_hot (ss, 1.08 V, 85 C, wcs passives), ss_cold (ss, 1.08 V,
+-20 C, wcs), ff_cold (ff, 1.32 V, -20 C, bcs) and ff_hot (ff, 1.32 V, 85 C, bcs).
+
+The divider divides with less than the specified LO drive, but not everywhere. The sensitivity curve under
+Plots gives the least drive that divides on the schematic. At half the drive (100 mV on each side) the extracted
+core misses at ss_hot and 4.96 GHz, so you should give it the full 200 mV.
+
+### Enable and start-up
+
+Raise `en` only once the supply and the reference current are up. While `en` is low every mirror is off and one
+divider latch is preset, so the divider always starts from a known state and gives I leading Q.
+
+In the clean-clone run of `.ci/run` on commit 6f7fae4 (`signoff run signoff/whippet_rx.toml`, extracted core),
+the divider settled to I leading Q at most 35.1 ns after the supply ramp began, at ss_hot in the power-up
+state, with `en` rising 15 ns after that ramp. After a 10 ns disable it settled at most 20.1 ns after `en` rose
+again, also at ss_hot. These figures are read from the per-run logs of the `startup` bench, because the run
+gave no value for the row itself. One of its 40 runs (ss_cold, state 5) stopped in its post script on its
+first point, and the start-up rows therefore stand empty in the tables below.
+
+The LNA bias settles about 1 us after `en` rises, because the 20 uA replica charges the LNA's gate network of
+about 12 pF on its own. This is the design estimate written in the LNA's schematic and was not simulated, since
+the start-up runs end 95 ns after `en`. You should therefore allow about 1 us from `en` until the conversion
+gain has settled.
+
+## Electrical characteristics
+
+Each figure is the least (Min), typical (tt) and greatest (Max) over the five corners and, for the I/Q rows,
+over the fixed-seed mismatch draws at each corner. The Source column says whether the figure comes from the
+extracted core, the schematic or the model. The limits are the specification's, except the half-drive row, which
+is the project's own margin row.
+
+<!-- BEGIN characteristics, generated by doc/datasheet_tables.py -->
+The tables below were generated by `doc/datasheet_tables.py` from the run of `.ci/run` on a clean clone of commit 6f7fae4 (`signoff run signoff/whippet_rx.toml` and `signoff run signoff/rx_core.toml`). Run the generator again rather than editing them. In a row marked extracted core, the LNA and the bias network are on schematic.
+
+### Receive chain
+
+| Parameter | Limit | Min | Typical (tt) | Max | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Quadrature IF, Q leading I, tt | 60 to 120 | 89.59 (tt) | 89.59 | 89.59 (tt) | deg | extracted core | `chain` |
+| Quadrature IF, Q leading I | 60 to 120 | 89.48 (ff_cold) | 89.59 | 89.68 (ss_hot) | deg | extracted core | `chain` |
+| Conversion gain, rf_in to differential I output, RF 2.46 GHz, LO 2.44 GHz | at least 18 | 18.66 (ss_hot) | 22.67 | 22.67 (tt) | dB | extracted core | `chain` |
+| I/Q phase error with mismatch, untrimmed | -3 to 3 | -1.97 (ff_cold, draw 7) | -0.91 to 1.21 | 2.18 (ff_cold, draw 4) | deg | extracted core | `chain` |
+| I/Q gain imbalance with mismatch, untrimmed | -0.5 to 0.5 | -0.31 (ff_cold, draw 2) | -0.24 to 0.09 | 0.23 (ss_hot, draw 6) | dB | extracted core | `chain` |
+| Supply current, reference current included, tt | at most 16 | 11.42 (tt) | 11.42 | 11.42 (tt) | mA | extracted core | `chain` |
+
+### LNA
+
+| Parameter | Limit | Min | Typical (tt) | Max | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| S11, worst from 2.40 to 2.48 GHz, mixers as load | at most -10 | -27.0 (tt) | -27.0 | -16.0 (ss_hot) | dB | schematic LNA, extracted core as load | `lna_ac` |
+| LNA noise figure at 2.44 GHz, 290 K source | at most 4.5 | 1.79 (ff_cold) | 2.08 | 2.58 (ss_hot) | dB | schematic LNA, extracted core as load | `lna_ac` |
+| Stability factor K, least from 0.1 to 10 GHz | above 1 | 56.4 (ff_hot) | 74.8 | 101.5 (ss_cold) |  | schematic LNA, extracted core as load | `lna_ac` |
+
+### LO divider
+
+| Parameter | Limit | Min | Typical (tt) | Max | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Divide ratio, 4.8 to 4.96 GHz, 200 mV on each side | 1.99 to 2.01 | 1.9999 (ss_hot, 4.80 GHz) | 2.0000 | 2.0000 (ff_cold, 4.88 GHz) |  | extracted core | `divider` |
+| LO I leading Q, 4.8 to 4.96 GHz | 60 to 120 | 88.98 (ss_hot, 4.96 GHz) | 89.92 to 89.96 | 90.27 (ff_cold, 4.96 GHz) | deg | extracted core | `divider` |
+| Divide ratio of rx_core alone, 4.8 and 4.96 GHz | 1.99 to 2.01 | 1.9999 (ss_hot, 4.80 GHz) | 2.0000 | 2.0000 (ff_cold, 4.96 GHz) |  | extracted core alone | `core` |
+| Divide ratio at half drive, 100 mV on each side (project row) | 1.99 to 2.01 | 1.2709 (ss_hot, 4.96 GHz, 0.1 V) | 2.0000 | 2.0004 (ss_hot, 4.80 GHz, 0.1 V) |  | extracted core | `divider` |
+| Divide ratio, 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 0.9991 (ss_hot, 6.00 GHz) | 1.9999 to 2.0000 | 2.0000 (ff_cold, 5.40 GHz) |  | extracted core | `divider` |
+
+### Start-up and common mode
+
+| Parameter | Limit | Min | Typical (tt) | Max | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Output common-mode step overshoot | at most 10 | not in this run | | | % | | `cmfb_step` |
+| Divider settling after power-up, a forced state or a re-enable, worst state | at most 100 | not in this run | | | ns | | `startup` |
+| Output common-mode error at the end of start-up | at most 50 | not in this run | | | mV | | `startup` |
+
+### Model
+
+| Parameter | Limit | Min | Typical (tt) | Max | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Model against transistors, conversion gain error | at most 1 | not in this run | | | dB | | `model` |
+| Input 1 dB compression point (stretch) | at least -25 | not in this run | | | dBm | | `model` |
+
+The I/Q rows hold 8 fixed-seed mismatch draws at each corner. Min and max are taken over every corner and draw, and the location of each is given in parentheses.
+
+<!-- END characteristics, generated by doc/datasheet_tables.py -->
+
+In this run the CMFB step bench stopped on a too small timestep at tt at 40 ns, so its row gave no value. The
+four other corners gave overshoots of 0.21 % (ff_cold) to 0.66 % (ss_hot) in their per-run logs, on the
+extracted core. The model rows wait for the model bench, which is not part of this run.
+
+The half-drive row misses at ss_hot and 4.96 GHz, and the stretch division row misses at ss_hot at 5.4 and
+6.0 GHz, both on the extracted core. The noise figure is the LNA's alone, referred to a 290 K source. The
+conversion gain is a voltage gain from the `rf_in` pin to the differential I output, with RF at 2.46 GHz,
+2 mV peak behind 50 ohm, and LO at 4.88 GHz.
+
+## Noise cascade
+
+The noise figure of the whole receiver follows from Friis's formula, F = F1 + (F2 - 1) / G1, in which the
+mixers' noise factor F2 is divided by the LNA's available power gain G1, so that a high LNA gain hides the
+mixers' noise. The model bench takes the LNA's gain and noise figure from its `.noise` run and the mixers' gain
+from lna_out, coupling capacitor included. The mixers' noise figure is an estimate from `.noise` with the LO
+frozen, because ngspice has no periodic noise analysis and its devices are silent in transient. That estimate
+misses the noise that the switching folds down from the LO harmonics, so the true cascade noise figure is
+somewhat higher than the one below.
+
+<!-- BEGIN cascade, generated by doc/datasheet_tables.py -->
+The table below was generated by `doc/datasheet_tables.py` from the run of `.ci/run` on a clean clone of commit 6f7fae4 (`signoff run signoff/whippet_rx.toml` and `signoff run signoff/rx_core.toml`). Run the generator again rather than editing it.
+
+The cascade figures are not in this run. The run holds no `model/CORNER/cascade.txt` from the model bench.
+
+<!-- END cascade, generated by doc/datasheet_tables.py -->
+
+## Comparison with published receivers
+
+The table below puts whippet-rx beside the two receivers with a divide-by-two LO of the master's thesis
+"2.4/5.8-GHz Low-Power Low-Noise CMOS Direct Conversion Receivers" (National Chiao Tung University, 2010). The
+first is the low-current mixer with a divide-by-two of section 3.8 (results in section 3.8.6) and the second the
+receiver with a divide-by-two and flicker-noise improvement of section 3.9 (results, and the 2.4 GHz receiver
+comparison, in section 3.9.5). Their figures are measured on silicon, while those of whippet-rx are simulated,
+from the clean-clone run of `.ci/run` on commit 6f7fae4 on the extracted core with the LNA on schematic.
+
+| Figure | whippet-rx (simulated) | Thesis section 3.8, mixer (measured) | Thesis section 3.9, receiver (measured) |
+|---|---|---|---|
+| Blocks | LNA, divider, LO buffers, two mixers | Mixers, divider, LO buffers | LNA, mixers, divider, LO buffers, VGA |
+| Process | IHP SG13G2, 130 nm, MOS only | 0.18 um CMOS | 0.18 um CMOS |
+| Supply (V) | 1.08 to 1.32 | 1.8 | 1.8 |
+| Current (mA) | 11.42 at tt | 9.2 | 20 |
+| Power (mW) | 13.7 at tt, 1.2 V | about 16.6 | 36 |
+| Conversion gain (dB) | 18.66 to 22.67, voltage gain to the I output | 22 | 43, at the highest VGA gain |
+| Noise figure (dB) | LNA alone 1.79 to 2.58, cascade not in this run | 17 (floor), 30 at 100 kHz | 3.7 (floor), 10.8 at 100 kHz |
+| IIP3 (dBm) | not simulated | -5.5 | -28 |
+| 1 dB compression (dBm) | input, from the model, not in this run | -6, output | -40, input |
+| I/Q imbalance | 0.31 dB and 2.18 deg, worst of 8 draws at 5 corners | 0.1 dB and 0.1 deg | 0.32 dB and 0.07 deg |
+| RF (GHz) | 2.40 to 2.48 | 2.4 | 2.1 to 2.4 |
+| LO input | 4.8 to 4.96 GHz, 200 mV on each side | not given in the text | not given in the text |
+
+The thesis gives the section 3.8 mixer's current but not its power, so its power above is 9.2 mA at 1.8 V.
+whippet-rx's I/Q imbalance is untrimmed and includes mismatch draws, while the thesis gives one measured part.
+
+## Plots
+
+Every plot is drawn by `doc/plots.py` (`make datasheet`) from the run folder named below.
+
+| Plot | File | Drawn from | Netlist |
+|---|---|---|---|
+| Whole chain at tt | `chain_tt.png` | `chain/tt` of the clean-clone run of commit 6f7fae4 | extracted core |
+| Divider power-up at tt | `startup_tt.png` | `startup/tt_state_0` of the same run | extracted core |
+| Input match at the five corners | `s11_corners.png` | `lna_ac/CORNER` of the same run | schematic LNA |
+| LNA match and noise figure | `lna_corners.png` | `lna_ac/CORNER` of the same run | schematic LNA |
+| Model gain compression | `model_compression.png` | `model/tt/sweep.dat` and the transistor points recorded for the model | model and extracted core |
+| Divider sensitivity | `divider_sensitivity.png` | the sensitivity record of `make sensitivity` | schematic |
+| I/Q error of every draw | `iq_draws.png` | `values.csv` of the clean-clone run of commit 6f7fae4 | extracted core |
+| Drawn core | `rx_core_layout.png` | `make layout-png` | layout |
+
+In that run the LNA's input match and noise figure held across the band at every corner, with S11 below
+-16 dB and the noise figure below 2.6 dB.
+
+![LNA match and noise figure at the five corners](lna_corners.png)
+
+The model's gain compression is drawn once the model bench has run. That run is not in this draft, so
+`model_compression.png` does not exist yet.
+
+![Model gain compression at tt](model_compression.png)
+
+The divider's sensitivity curve gives the least LO amplitude, on each side behind 50 ohm, that divides by two
+with I leading Q at every larger amplitude of the grid (50, 70, 100, 140 and 200 mV). It comes from the
+schematic, and the extracted core needs more at ss_hot, as the half-drive and stretch rows show. The grey band
+is the specified LO range.
+
+![Divider input sensitivity](divider_sensitivity.png)
+
+The I/Q error of every draw at every corner sits inside the specification's box of 3 degrees and 0.5 dB.
+
+![I/Q error of every draw](iq_draws.png)
+
+The whole chain at tt, and the divider's power-up at tt, are shown below.
+
+![Whole chain at tt](chain_tt.png)
+
+![Divider power-up at tt](startup_tt.png)
+
+## Layout
+
+The drawn core is 165.7 by 238.9 um. In the clean-clone run of commit 6f7fae4, `signoff run
+signoff/rx_core.toml` passed DRC and LVS on it and gave an area of 39349 square um and 1663 fF of extracted
+wiring capacitance.
+
+![Drawn core](rx_core_layout.png)
