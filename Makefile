@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png
+.PHONY: model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png datasheet datasheet-tables
 
 # Main job: the whole chain at the typical corner
 chain:
@@ -63,6 +63,16 @@ crossings:
 model:
 	mkdir -p build/model
 	iverilog -g2012 -o build/model/whippet_rx.vvp model/whippet_rx.sv model/whippet_rx_tb.sv
+
+# Datasheet plots and tables from the last whole run
+# Plots need matplotlib from doc/requirements.txt. A plot whose run is missing fails the target.
+SPEC ?= build/signoff/whippet_rx/spec
+RUN ?=
+datasheet:
+	$(PYTHON) doc/plots.py $(SPEC)
+
+datasheet-tables:
+	$(PYTHON) doc/datasheet_tables.py $(SPEC) $(if $(RUN),--run '$(RUN)') --update doc/datasheet.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests
