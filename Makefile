@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png datasheet datasheet-tables
+.PHONY: lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png datasheet datasheet-tables
 
 # Main job: the whole chain at the typical corner
 chain:
@@ -22,6 +22,12 @@ chain-probes:
 # 32 fixed-seed draws, recorded in doc/records/chain_mismatch_tt.txt
 chain-mismatch:
 	signoff sim $(CONFIG) chain --corner tt --samples 32 -j $(JOBS)
+
+# Time from en until the LNA gain has settled, on the schematic
+ENABLE_SIM = signoff sim doc/records/enable.toml lna_enable --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic --out build/lna_enable -j $(JOBS)
+lna-enable:
+	(echo "# make lna-enable, schematic, $$(date -u +%Y-%m-%d)"; echo "# $(ENABLE_SIM)"; \
+	 $(ENABLE_SIM); true) 2>&1 | tee doc/records/lna_enable.txt
 
 # Drawn core: the GDS, and the picture for the datasheet
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -45,9 +51,9 @@ sensitivity:
 	 $(PYTHON) doc/sensitivity.py build/sensitivity/spec) > doc/records/sensitivity.txt
 
 # Each block's shortest bench at the crossings of the specification's ranges, on the schematic
-# The crossing corners live in signoff/crossings.toml. Misses are part of the record, so make goes on.
+# The crossing corners live in doc/records/crossings.toml. Misses are part of the record, so make goes on.
 CROSSINGS := ss_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,sf_cold_high,sf_hot_high,fs_cold_low,fs_hot_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs
-CROSSINGS_SIM = signoff sim signoff/crossings.toml --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS)
+CROSSINGS_SIM = signoff sim doc/records/crossings.toml --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS)
 crossings:
 	mkdir -p build/crossings
 	(echo "# make crossings, schematic, $$(date -u +%Y-%m-%d)"; \

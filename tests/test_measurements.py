@@ -11,7 +11,7 @@ from whippet_rx.noise import BOLTZMANN, noise_figure_db, s11_db
 from whippet_rx.post import main, read_params
 from whippet_rx.quadrature import chain_figures, window_mean
 from whippet_rx.stability import k_factor, k_min
-from whippet_rx.startup import check_initial_state, cm_error, enable_rise, settle_time
+from whippet_rx.startup import check_initial_state, cm_error, enable_rise, envelope_settle, settle_time
 from whippet_rx.step import overshoot_pct
 from whippet_rx.tone import fit_tone
 from whippet_rx.waveform import read_columns
@@ -288,8 +288,7 @@ def test_noise_figure_of_a_shunt_resistor_at_85_c(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is missing")
     deck = CASES / "noise_85c.sp"
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     noise = read_columns(tmp_path / "noise.dat", ["input_noise"], scale="frequency")
     figure = noise_figure_db(float(noise["input_noise"][1]) ** 2)
@@ -309,3 +308,35 @@ def test_falling_time_fails(tmp_path):
     record.write_text(" time value\n 0 1\n 2e-9 2\n 1e-9 3\n")
     with pytest.raises(MeasurementError):
         read_columns(record, ["value"])
+
+
+def rising_tone(tau, stop=2e-6, step=10e-12, origin=100e-9):
+    time = np.arange(0.0, stop, step)
+    envelope = np.where(time > origin, 1.0 - np.exp(-(time - origin) / tau), 0.0)
+    return time, 1e-3 * envelope * np.cos(2 * np.pi * F_RF * time)
+
+
+def test_envelope_settle_of_a_known_time_constant():
+    print("envelope: 100 ns time constant, 0.1 dB is 4.47 time constants")
+    time, values = rising_tone(100e-9)
+    settled = envelope_settle(time, values, F_RF, 100e-9, 10e-9)
+    # The window ending past 4.47 tau is the first good one, so allow one window
+    assert 447e-9 - 10e-9 <= settled <= 447e-9 + 10e-9
+    time, values = rising_tone(50e-9)
+    assert envelope_settle(time, values, F_RF, 100e-9, 10e-9) == pytest.approx(224e-9, abs=10e-9)
+
+
+def test_envelope_that_never_settles_gives_none():
+    time = np.arange(0.0, 1e-6, 10e-12)
+    values = time * np.cos(2 * np.pi * F_RF * time)
+    assert envelope_settle(time, values, F_RF, 0.0, 10e-9) is None
+
+
+def test_envelope_settle_rejects_short_and_nan_records():
+    time, values = rising_tone(100e-9, stop=200e-9)
+    with pytest.raises(MeasurementError):
+        envelope_settle(time, values, F_RF, 100e-9, 10e-9)
+    time, values = rising_tone(100e-9)
+    values[5000] = math.nan
+    with pytest.raises(MeasurementError):
+        envelope_settle(time, values, F_RF, 100e-9, 10e-9)

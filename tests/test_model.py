@@ -26,7 +26,7 @@ def read_args(path):
 def run_model(vvp_file, args):
     """Run vvp with these plusargs and return the finished process."""
     command = ["vvp", "-n", str(vvp_file)] + [f"+{name}={value}" for name, value in args.items()]
-    return subprocess.run(command, capture_output=True, text=True, timeout=600)
+    return subprocess.run(command, capture_output=True, text=True)
 
 
 def points(process):

@@ -11,11 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
-from .crossings import divider_figures
+from .crossings import divider_figures, rising_crossings
 from .noise import noise_figure_db, s11_db
 from .quadrature import chain_figures, window_mean, window_min
 from .stability import k_min
-from .startup import REENABLE_STATES, check_initial_state, cm_error, enable_rise, settle_time
+from .startup import (REENABLE_STATES, check_initial_state, cm_error, enable_rise, envelope_settle,
+                      settle_time)
 from .step import overshoot_pct
 from .waveform import read_columns
 from .worst import largest, least
@@ -164,8 +165,22 @@ def cmfb_step(folder):
     report("overshoot_pct", largest(overshoots))
 
 
+def lna_enable(folder):
+    params = read_params(folder, "lna_enable", ["f_rf", "window"])
+    data = read_columns(Path(folder) / "lna_enable.dat", ["lna_out", "enable"])
+    time = data["time"]
+    rises = rising_crossings(time, data["enable"], 0.5 * float(np.max(data["enable"])))
+    if rises.size == 0:
+        raise MeasurementError("enable never rose")
+    print(f"# lna_enable: en rose at {rises[0] * 1e9:.2f} ns")
+    settled = envelope_settle(time, data["lna_out"], params["f_rf"], rises[0], params["window"])
+    if settled is None:
+        raise MeasurementError(f"the LNA gain did not settle within {(time[-1] - rises[0]) * 1e9:.0f} ns")
+    report("gain_settle_ns", 1e9 * settled)
+
+
 BENCHES = {"chain": chain, "divider": divider, "core": core, "startup": startup, "lna_ac": lna_ac,
-           "cmfb_step": cmfb_step}
+           "cmfb_step": cmfb_step, "lna_enable": lna_enable}
 
 
 def main(arguments=None):

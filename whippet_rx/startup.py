@@ -3,7 +3,7 @@ import numpy as np
 
 from . import MeasurementError
 from .crossings import mean_period, rising_crossings
-from .tone import wrap_deg
+from .tone import fit_tone, wrap_deg
 
 # Latch states: sign of the I (master) and Q (slave) differential outputs
 FORCED_STATES = {1: (1, 1), 2: (1, -1), 3: (-1, 1), 4: (-1, -1)}
@@ -109,3 +109,30 @@ def cm_error(time, outputs, reference, span):
         common = 0.5 * (np.asarray(positive) + np.asarray(negative))
         errors.append(abs(float(np.mean(common[tail])) - reference_mean))
     return max(errors)
+
+
+def envelope_settle(time, values, frequency, origin, window, tolerance_db=0.1, least_windows=10):
+    """Time after origin from which the tone's amplitude stays within tolerance of its last value.
+
+    The tone is fitted in consecutive windows from origin to the end of the record, and the
+    last window is the settled amplitude. Returns None when fewer than least_windows windows
+    at the end are within tolerance.
+    """
+    time = np.asarray(time, dtype=float)
+    if window <= 0 or origin < time[0] or origin + (least_windows + 1) * window > time[-1]:
+        raise MeasurementError(f"the record from {origin * 1e9:.1f} ns holds fewer than "
+                               f"{least_windows + 1} windows of {window * 1e9:.1f} ns")
+    count = int((time[-1] - origin) // window)
+    starts = origin + window * np.arange(count)
+    amplitudes = np.array([fit_tone(time, values, frequency, start, start + window).amplitude
+                           for start in starts])
+    if amplitudes[-1] <= 0:
+        raise MeasurementError("the tone has no amplitude at the end of the record")
+
+    # Find the last window off the final amplitude
+    error_db = np.abs(20.0 * np.log10(np.maximum(amplitudes, 1e-300) / amplitudes[-1]))
+    bad = np.nonzero(error_db > tolerance_db)[0]
+    first_good = 0 if bad.size == 0 else bad[-1] + 1
+    if count - first_good < least_windows:
+        return None
+    return float(starts[first_good] - origin)

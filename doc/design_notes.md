@@ -199,3 +199,6 @@ with a worst draw of -0.21 dB.
 | What failed | Cause | Fix |
 |---|---|---|
 | Read with `%f`, `+lna_gain=abc` gave a gain of 0 and `+lna_gain=1.5x` gave 1.5, with only a warning from vvp. | Icarus's `%f` conversion in `$value$plusargs` reads what it can and does not fail. | Every plusarg is read as text and taken only when `$sscanf` finds exactly one number in it, otherwise vvp stops with a non-zero exit. `tests/test_model.py` covers both cases. |
+| The model bench stopped on its first transients, which logged 'singular matrix'. | The bench failed on that text, but the warning comes from the operating point of every run of the extracted core and is cleared by gmin stepping, as in the chain bench. | The bench fails on ngspice errors, aborted runs and 'timestep too small', and on a missing or unreadable record, and no longer on that warning. |
+| The mixer noise run with the LO frozen found the latches balanced, not in the state that `.nodeset` asked for. | With a still clock the divider has no latched operating point, so the operating point settles at the balanced one. | The noise deck holds the four latch outputs through switched sources at the balanced level plus or minus 0.25 V. The sources are noiseless, and they short only the divider's own noise, which is LO phase noise. |
+| The mixer noise run wrote no spectra after its first noise analysis. | ngspice numbers its plots across analysis types, so the spectra were not in noise1, noise3 and so on. | Each spectrum is written right after its analysis, from the plot before the current one (`setplot previous`). |
