@@ -53,8 +53,11 @@ alterparam latch_q = $&balanced_q
 reset
 
 * Step the reference
+* End the run half a step off the 4 ps grid. The summed steps drift about 1e-21 s below the
+* grid, so an end time on it can leave a last step of that size, which does not converge.
 save v(if_ip) v(if_in) v(if_qp) v(if_qn)
-tran 4p $&stop
+let end_time = stop + 2e-12
+tran 4p $&end_time
 
 * Write the record for the post script
 let cm_i = (v(if_ip) + v(if_in)) / 2

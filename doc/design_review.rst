@@ -32,8 +32,7 @@ First review
        with 5 to 10 degrees of margin.
      - blocks cmfb_stability
      - Long-channel NMOS input pair and cap_cmim compensation in each mixer.
-     - ``cmfb_step`` at every corner. Overshoot at most 0.66 % (ss_hot) on the extracted core. The run at tt
-       stops at its last point and stands in ``signoff/pending``.
+     - ``cmfb_step`` at every corner. Overshoot at most 0.66 % (ss_hot) on the extracted core.
    * - R3
      - The symmetric divider loop solves to its balanced state, and round-off needs 7 to 29 ns to leave it, longer
        than the divider run and the chain's settling.

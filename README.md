@@ -29,9 +29,9 @@ The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from it
 and the bias network on schematic. Every figure below comes from that extracted core in the clean-clone run of
 `.ci/run` on commit 6f7fae4 (`signoff run signoff/whippet_rx.toml`), except the start-up rows, which come from
 `signoff sim signoff/whippet_rx.toml startup cmfb_step --out build/work/verify -j 8` on the extracted core after
-the start-up bench was given KLU (see `doc/design_notes.md`, section Benches). The CMFB step on the extracted
-core stops on a too small timestep at its last point, at tt with KLU in the first run and at ss_hot and ss_cold
-with the default solver in the second, so that row stands in `signoff/pending`. The table gives the first run's.
+the start-up bench was given KLU (see `doc/design_notes.md`, section Benches), and the CMFB step rows, which come
+from `signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/cmfb -j 3`
+on the extracted core after the bench was made to end off its 4 ps time grid (same section).
 The I/Q rows take 8 fixed-seed mismatch draws at each corner, and the table gives the worst draw. The start-up rows give the worst
 of the eight start states. The LNA rows are on the schematic, as the specification asks.
 
@@ -48,7 +48,7 @@ of the eight start states. The LNA rows are on the schematic, as the specificati
 | LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.08 | 2.58 | 1.96 | 1.79 | 2.32 | `lna_ac` |
 | LNA stability factor K, least | above 1 | 74.8 | 71.3 | 101.5 | 83.5 | 56.4 | `lna_ac` |
 | Supply current (mA) | at most 16 at tt | 11.42 | | | | | `chain` |
-| CMFB step overshoot (%) | at most 10 | stops at 40 ns | 0.66 | 0.49 | 0.21 | 0.35 | `cmfb_step` |
+| CMFB step overshoot (%) | at most 10 | 0.41 | 0.66 | 0.49 | 0.21 | 0.35 | `cmfb_step` |
 | Divider settling, worst state (ns) | at most 100 | 22.0 | 35.1 | 31.6 | 20.5 | 20.8 | `startup` |
 | Common-mode error after start-up (mV) | at most 50 | 1.76 | 3.94 | 2.83 | 1.30 | 1.25 | `startup` |
 | Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 1.9999 | 0.9991 | 1.9999 | 1.9999 | 1.9994 | `divider` |
