@@ -47,7 +47,7 @@ at the corner named.
 | The CMFB loop gain read above 0 dB at GHz in a block AC run. | A series voltage injected into the sense node is not valid once the amplifier's input capacitance is comparable to the sense resistors. | The loop was broken with an inductor and capacitor, with a dummy amplifier loading the sense node. |
 | The post of `cmfb_step` rejected its record. | ngspice writes the final time point twice. | The reader drops repeated time points and keeps the last, and still fails on a falling time axis. |
 | On the extracted core, `cmfb_step` at tt stopped on 'timestep too small' at 40 ns, its last point, with KLU, in the clean-clone CI run. | Not traced in the first two attempts. With the default solver tt finished (overshoot 0.41 %), but ss_hot and ss_cold stopped the same way at their last point (`signoff sim signoff/whippet_rx.toml startup cmfb_step --out build/work/verify -j 8`), and so did ss_hot when the run was extended to 40.2 ns. | Not mended by the choice of solver. The bench kept KLU, with which four of the five corners finished. The next row traces and mends it. |
-| Rerun on the extracted core with KLU, `cmfb_step` stopped again at tt at 40 ns, with a step of 5e-24 s and trouble at `ven#branch` (`signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold --out build/work/base -j 3`), and a scratch copy of the ss_hot deck with the default solver stopped the same way at `vstep#branch`. | Every step after the reference step is held at the 4 ps maximum, so the time points lie on a 4 ps grid, and their floating-point sum drifts below it. A print of the time vector in scratch copies of the tt deck with KLU and the ss_hot deck with the default solver put the last accepted point 1.26e-21 s short of 40 ns, which is more than the round-off that ngspice accepts as the end time. ngspice then forces a last step of that size onto the end point. Over so short a step the round-off in the extracted core's node charges gives source branch currents above the current tolerance, so Newton iteration does not converge, the step is cut to the minimum of 4e-23 s (1e-11 of the 4 ps maximum) and again, and the run stops. Whether a run stops depends on the sign and size of the drift, which every rejected step moves, so it came and went with solver and corner. 40.2 ns is also on the grid, which is why the longer run stopped too. | The bench ends 2 ps past the stop (40.002 ns), half a step off the grid, so the last step is about 2 ps. `signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/cmfb -j 3` finishes at all five corners on the extracted core with KLU, with an overshoot of 0.41, 0.66, 0.49, 0.21 and 0.35 %. Scratch copies of the tt, ss_hot and ss_cold decks with the default solver also finish, at 0.41, 0.66 and 0.49 %. |
+| Rerun on the extracted core with KLU, `cmfb_step` stopped again at tt at 40 ns, with a step of 5e-24 s and trouble at `ven#branch` (`signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold --out build/work/base -j 3`), and a scratch copy of the ss_hot deck with the default solver stopped the same way at `vstep#branch`. | Every step after the reference step is held at the 4 ps maximum, so the time points lie on a 4 ps grid, and their floating-point sum drifts below it. A print of the time vector in scratch copies of the tt deck with KLU and the ss_hot deck with the default solver put the last accepted point 1.26e-21 s short of 40 ns, which is more than the round-off that ngspice accepts as the end time. ngspice then forces a last step of that size onto the end point. Over so short a step the round-off in the extracted core's node charges gives source branch currents above the current tolerance, so Newton iteration does not converge, the step is cut to the minimum of 4e-23 s (1e-11 of the 4 ps maximum) and again, and the run stops. Whether a run stops depends on the sign and size of the drift, which every rejected step moves, so it came and went with solver and corner. 40.2 ns is also on the grid, which is why the longer run stopped too. The `chain` bench is not exposed in the same way, because its time points sit 0.88 ps off its 4 ps grid and its last step is 2.88 ps (`signoff sim signoff/whippet_rx.toml chain --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --out build/work/chain -j 3` finishes at all five corners on the extracted core). | The bench ends 2 ps past the stop (40.002 ns), half a step off the grid, so the last step is about 2 ps. `signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/cmfb -j 3` finishes at all five corners on the extracted core with KLU, with an overshoot of 0.41, 0.66, 0.49, 0.21 and 0.35 %. Scratch copies of the tt, ss_hot and ss_cold decks with the default solver also finish, at 0.41, 0.66 and 0.49 %. |
 | On the extracted core, `startup` state 5 at ss_cold began balanced, without its 1 mV split, in the same CI run, and its post failed. | The default solver's operating point with the forced states fell into true gmin stepping and lost the forced state. | `startup` uses KLU, with which the same run starts from the 1 mV state (settling 1.71 ns). |
 | The `divider`, `startup` and `chain` benches took about seven times as long on the extracted core as on the schematic. | Magic extracts every finger as its own device, so rx_core holds about 630 devices and 1,400 capacitors. | KLU in the transient benches halves a divider run (91 s to 50 s at tt). |
 
