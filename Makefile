@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png datasheet datasheet-tables
+.PHONY: model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png datasheet datasheet-tables
 
 # Main job: the whole chain at the typical corner
 chain:
@@ -22,6 +22,17 @@ chain-probes:
 # 32 fixed-seed draws, recorded in doc/records/chain_mismatch_tt.txt
 chain-mismatch:
 	signoff sim $(CONFIG) chain --corner tt --samples 32 -j $(JOBS)
+
+# Transistor chain at two large inputs near the model's compression point, at tt
+# -24 and -21 dBm available, against the model sweep of a whole run
+MODEL_RUN ?= build/signoff/whippet_rx/spec
+COMPRESSION_SIM = signoff sim $(CONFIG) chain --corner tt --samples 0 --at rf_amp=0.0399052,0.0563677 --out build/model_compression -j 2
+model-compression:
+	-$(COMPRESSION_SIM)
+	(echo "# make model-compression, extracted core, $$(date -u +%Y-%m-%d)"; echo "# $(COMPRESSION_SIM)"; \
+	 echo "# then $(PYTHON) doc/compression_record.py build/model_compression/spec $(MODEL_RUN)/model/tt/sweep.dat"; \
+	 $(PYTHON) doc/compression_record.py build/model_compression/spec $(MODEL_RUN)/model/tt/sweep.dat) \
+	 > doc/records/model_compression.txt
 
 # Time from en until the LNA gain has settled, on the schematic
 ENABLE_SIM = signoff sim doc/records/enable.toml lna_enable --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic --out build/lna_enable -j $(JOBS)

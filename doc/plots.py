@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from whippet_rx import MeasurementError  # noqa: E402
+from whippet_rx.model_params import compression_point  # noqa: E402
 from whippet_rx.noise import noise_figure_db, s11_db  # noqa: E402
 from whippet_rx.waveform import read_columns  # noqa: E402
 
@@ -143,18 +144,12 @@ def compression_plot(points_path):
               label="transistors, tt", markersize=5, fillstyle="none")
 
     # Mark the 1 dB point of the model
-    # The first sweep point stands for the small-signal gain.
-    gain, power = data["gain_db"], data["input_dbm"]
-    below = np.nonzero(gain <= gain[0] - 1.0)[0]
-    if below.size and below[0] > 0:
-        index = below[0]
-        fraction = (gain[index - 1] - (gain[0] - 1.0)) / (gain[index - 1] - gain[index])
-        compression = power[index - 1] + fraction * (power[index] - power[index - 1])
-        axis.axvline(compression, color="0.5", linestyle=":", linewidth=0.8)
-        axis.text(compression - 0.5, gain[0] - 6, f"model P1dB {compression:.1f} dBm", fontsize=8,
-                  ha="right")
+    compression = compression_point(data["input_dbm"], data["gain_db"])
+    axis.axvline(compression, color="0.5", linestyle=":", linewidth=0.8)
+    axis.text(compression - 0.5, data["gain_db"][0] - 6, f"model P1dB {compression:.1f} dBm",
+              fontsize=8, ha="right")
     axis.axvline(-25, color="0.5", linestyle="--", linewidth=0.8)
-    axis.text(-24.5, gain[0] - 9, "-25 dBm", fontsize=8)
+    axis.text(-24.5, data["gain_db"][0] - 9, "-25 dBm", fontsize=8)
     save(figure, axis, "input power (dBm)", "conversion gain (dB)",
          "Gain compression, model and transistors at tt", "model_compression.png")
 
