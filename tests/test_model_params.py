@@ -7,7 +7,7 @@ import pytest
 from whippet_rx import MeasurementError
 from whippet_rx.model_bench import main
 from whippet_rx.model_params import (available_dbm, cascade_density, compression, compression_point,
-                                     gain_before_pole, noise_figure_from_density, pole_frequency,
+                                     gain_before_pole, gain_error, noise_figure_from_density, pole_frequency,
                                      read_points, tanh_gain)
 
 
@@ -144,3 +144,11 @@ def test_bench_without_its_run_folder_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert main([]) == 2
     assert "not given" in capsys.readouterr().err
+
+
+def test_gain_error_is_a_magnitude_in_either_order():
+    # A model 4 dB under the transistors must read as 4 dB, not -4 dB
+    assert gain_error(18.7, 22.7) == pytest.approx(4.0)
+    assert gain_error(22.7, 18.7) == pytest.approx(4.0)
+    with pytest.raises(MeasurementError):
+        gain_error(math.nan, 22.7)

@@ -1,9 +1,7 @@
 """Model bench
 
-Run as the command of the `model` bench. It simulates the blocks at the corner that
-signoff sets, turns the runs into the model's parameters, runs the SystemVerilog model
-under Icarus, runs the whole chain on transistors for comparison, and prints
-`gain_error_db` and `p1db_dbm`. Any failed simulation or model run exits non-zero.
+Run as `python3 -m whippet_rx.model_bench`, the command of the `model` bench, which
+signoff starts in the project root with the SIGNOFF_ variables set.
 """
 import argparse
 import math
@@ -17,7 +15,7 @@ import numpy as np
 
 from . import MeasurementError
 from .model_params import (available_dbm, cascade_density, compression, compression_point,
-                           gain_before_pole, noise_figure_from_density, pole_frequency,
+                           gain_before_pole, gain_error, noise_figure_from_density, pole_frequency,
                            read_points)
 from .noise import noise_figure_db
 from .post import read_params
@@ -236,7 +234,8 @@ def measure(root, folder, header, netlist, vdd):
         print(f"# model: {key} {value:.4f}")
     print(f"# model: gain {model_gain:.3f} dB from the model, {chain.conversion_gain_db:.3f} dB "
           f"from the transistors at {start_dbm:.1f} dBm")
-    return abs(model_gain - chain.conversion_gain_db), compression_point(points[:, 0], points[:, 1])
+    return (gain_error(model_gain, chain.conversion_gain_db),
+            compression_point(points[:, 0], points[:, 1]))
 
 
 def main(arguments=None):

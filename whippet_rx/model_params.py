@@ -144,3 +144,10 @@ def compression_point(power_dbm, gain_db):
                                f"{power_dbm[-1]:g} dBm, the sweep ends before compression")
     index = beyond[0]
     return float(np.interp(1.0, drop[index - 1:index + 1], power_dbm[index - 1:index + 1]))
+
+
+def gain_error(model_db, transistor_db):
+    """Magnitude of the model's conversion gain minus the transistors', so either sign counts."""
+    if not (math.isfinite(model_db) and math.isfinite(transistor_db)):
+        raise MeasurementError("a conversion gain is not a finite number")
+    return abs(model_db - transistor_db)

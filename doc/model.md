@@ -71,3 +71,34 @@ against the exact 21.1261 dB, and a Q lead of 94.998 degrees against 95. The res
 since a 60 ns settle at a 1 ps step gives 95.000 degrees. `tests/test_model.py` checks the small-signal gain,
 imbalance and phase, the tanh compression of each stage, repeatable noise, and the failures on bad plusargs. It
 compiles the model into its own temporary folder and needs `iverilog` and `vvp` on PATH.
+
+## Where the parameters come from
+
+The `model` bench (`python3 -m whippet_rx.model_bench`, a command bench in `signoff/whippet_rx.toml`) makes
+every parameter at the corner that signoff sets, from the blocks as they are simulated in the other benches:
+the LNA and the bias network on schematic and `rx_core` from its C-only extraction. Nothing is typed in. Each
+deck runs in its own folder under the bench's run folder.
+
+| Parameter | Run | Deck |
+|---|---|---|
+| `pin_ratio`, `lna_gain` | AC from the source to the pin and to lna_out at `f_rf`, with the mixers as load and the LO at DC | `benches/model_lna.sp` |
+| `lna_limit` | Transients of the same circuit at -50 and -22 dBm available, fitted at `f_rf` | `benches/model_lna_tran.sp` |
+| `mixer_gain`, `imbalance_db`, `phase_error_deg` | Transient of the whole receiver with the RF fed as a current into lna_out and the LNA input on 50 ohm, so the mixers see the LNA's own output impedance and their coupling capacitors. The gain is taken from lna_out to the I output. | `benches/model_mixer.sp` |
+| `mixer_limit` | The same transient with lna_out driven as hard as at -22 dBm | `benches/model_mixer.sp` |
+| `if_pole` | The I output impedance with the LO frozen, where it falls 3 dB | `benches/model_mixer_noise.sp` |
+| `noise_density` | .noise of the LNA referred to the source, and the mixers' output noise with the LO frozen in each of two opposite states, referred to the source through the mixer and LNA gains | `benches/model_lna.sp`, `benches/model_mixer_noise.sp` |
+
+The mixer gain from the transient already holds the IF pole's loss at 20 MHz, so the bench divides that loss out
+before it hands `mixer_gain` to the model. Each limit comes from the gain drop between the two transients,
+solved for the limit of a tanh whose fundamental drops by as much (`whippet_rx/model_params.py`).
+
+The mixer noise is an estimate, because ngspice has no periodic noise analysis. With the LO frozen, the RF
+devices' noise reaches the output directly instead of being folded from the LO harmonics, and the divider's
+phase noise is left out. Treat the cascade noise figure in `cascade.txt` the same way.
+
+The bench then runs the chain bench's own deck (`benches/chain.sp`) at -50 dBm for the transistors' conversion
+gain, runs the model from -50 to +5 dBm in 0.5 dB steps, and prints `gain_error_db`, the magnitude of the
+model's gain at -50 dBm minus the transistors', and `p1db_dbm`, where the model's gain has fallen 1 dB. It
+leaves `sweep.dat` (the model's gain against input power) and `cascade.txt` (the block gains and noise and the
+Friis cascade) in its run folder for the datasheet. Any failed simulation, unreadable record or failed model run
+stops the bench with a non-zero exit.
