@@ -19,10 +19,10 @@ ibuf ib_buf 0 80u
 vcm_source vcm 0 {vdd/2}
 
 * Hold lna_out as the LNA tank does
-* 1.8 nH with a Q of 10, 2.0 pF and the 250 ohm damping rsil, all to vdd
+* 1.8 nH with a Q of 10, 2.0 pF and the 270 ohm damping rsil, all to vdd
 xtank_coil vdd lna_out coil l=1.8n
 xtank_cap lna_out vdd cap_cmim w=36.47u l=36.47u
-xtank_damp lna_out vdd 0 rsil w=2u l=35.31u b=0
+xtank_damp lna_out vdd 0 rsil w=2u l=77.68u b=0
 
 * Drive the LO differentially through 50 ohm each
 vlo_p lo_source_p 0 sin(0 {lo_amp} {f_lo} 0 0 0)

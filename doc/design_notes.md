@@ -106,6 +106,12 @@ In a tt divider run from the forced state, the master's PMOS load on the low out
 | buf_in_gate and buf_qn_gate carried 37.7 fF against 27.1 fF on buf_ip_gate and buf_qp_gate (`signoff extract signoff/rx_core.toml rx_core`). | Their trunks stood one place from the trunks of their buffers' load gates over about 100 um, 20 fF of coupling. | An empty place beside every LO and buffer gate trunk. The four buffer gates carry 23.0 to 25.1 fF. |
 | The master's hold source carried 18.1 fF against 16.6 fF on the slave's (`signoff extract signoff/rx_core.toml rx_core`). | Both run the whole width of the row on neighbouring tracks, so they had different neighbours. | The two swap tracks in the middle of the block, 17.3 fF each. |
 
+## Gain at ss_hot on the drawn core
+
+| What failed | Cause | Fix |
+|---|---|---|
+| At the crossing of ss transistors, 1.08 V and 85 C with bcs passives the chain on the extracted core gave 15.09 dB against the specification's 18 dB, and at ss_hot it gave 18.66 dB against 23.21 dB on the schematic (`signoff sim doc/records/crossings.toml chain --corner ss_hot_bcs --samples 0` and `signoff sim signoff/whippet_rx.toml chain --corner ss_hot --samples 0`, with and without `--schematic`). | In copies of the chain deck that save rx_core's labelled latch outputs and LO phases, the divider's differential swing at ss_hot is 0.257 V on the extracted core against 0.456 V on the schematic, and the LO at the switch gates falls in proportion, 0.197 V against 0.350 V. The latch outputs carry 26 to 30 fF of wiring. On the schematic at ss_hot, 35 fF on each LO net or 55 fF on each RF drain node, as extracted, cost only 0.6 dB each. The model bench agrees: its mixer gain from lna_out is 2.7 dB at ss_hot against 7.0 dB at tt. | First attempt, the LO buffers' current at 1.5 times: 16.45 dB at ss_hot and 12.97 dB at the crossing, worse, because the larger Vgs of the buffer diodes lifts the switch gates. At 0.75 times: 19.21 and 15.66 dB. Second attempt, the divider's current (`ib_div`) at 1.5 times: 19.42 and 15.80 dB, and at 2 times 19.79 and 16.41 dB. Third attempt, the LNA's damping resistor (rsil, 2 um wide) from 35.31 to 49.4 um with the divider at 2 times: 18.00 dB at the crossing, and 63.5 um: 19.03 dB, but the half-drive row then failed at tt, ss_cold and ff_hot. 63.5 um with the divider at 1.5 times gave 18.42 dB at the crossing, but then power-up at ff_hot settled in 107.0 ns and a re-enable in 92.4 ns (`startup --corner ff_hot --at state=0,7`), against the 100 ns limit. Kept: the divider at its own 20 uA and 77.68 um of damping resistor, 274 ohm against the 127 ohm before (70.62 um gave 18.11 dB), 18.45 dB at the crossing, with S11 at most -15.9 dB, a noise figure of at most 2.40 dB and K at least 38.3 at tt, ss_hot and ff_hot (`lna_ac`). All chain figures are on the extracted core. The divider's swing loss itself is not mended, and a shorter route from the latch outputs to the buffers is the next step. |
+
 ## I/Q phase spread
 
 Over the 8 fixed-seed draws, the I/Q phase error of the first schematic had a sigma of 1.16 degrees at tt and a
