@@ -75,11 +75,13 @@ GROUPS = [
 ]
 
 CASCADE_LINES = [
-    ("lna_gain_db", "LNA gain, rf_in to lna_out", "dB"),
+    ("lna_gain_db", "LNA voltage gain, rf_in pin to lna_out", "dB"),
     ("lna_nf_db", "LNA noise figure", "dB"),
-    ("mixer_gain_db", "Mixer gain, lna_out to I output", "dB"),
-    ("mixer_nf_db", "Mixer noise figure, estimate with the LO frozen", "dB"),
-    ("cascade_nf_db", "Cascade noise figure (Friis)", "dB"),
+    ("mixer_gain_db", "Mixer voltage gain, lna_out to the I output at 20 MHz", "dB"),
+    ("mixer_noise_nv", "Mixer noise at lna_out, estimate with the LO frozen", "nV/sqrt(Hz)"),
+    ("mixer_nf_db", "Mixer noise figure from the lna_out impedance, estimate", "dB"),
+    ("cascade_nf_db", "Cascade noise figure (Friis), estimate", "dB"),
+    ("if_pole_mhz", "IF pole of the output load, LO frozen", "MHz"),
     ("conversion_gain_db", "Conversion gain of the transistors", "dB"),
     ("model_gain_db", "Conversion gain of the model", "dB"),
 ]
@@ -203,13 +205,11 @@ def read_cascade(path):
         line = line.split("#")[0].strip()
         if not line:
             continue
-        match = re.match(r"^(\w+)\s*(?:=|\s)\s*(\S+)", line)
-        if not match:
-            continue
+        match = re.fullmatch(r"(\w+)\s+(\S+)", line)
         try:
             figures[match[1]] = float(match[2])
-        except ValueError:
-            continue
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"{path}: unparsed line '{line}'") from error
     return figures
 
 

@@ -79,20 +79,28 @@ class Bench:
         return folder
 
 
+def at_frequency(columns, name, frequency):
+    """One column of a frequency sweep, interpolated at a frequency inside it."""
+    axis = columns["frequency"]
+    if not axis[0] <= frequency <= axis[-1]:
+        raise MeasurementError(f"the sweep from {axis[0]:g} to {axis[-1]:g} Hz does not reach {frequency:g} Hz")
+    return float(np.interp(frequency, axis, columns[name]))
+
+
 def lna_small_signal(bench):
     """Pin ratio, LNA gain, added noise and lna_out impedance at the RF frequency."""
     folder = bench.simulate("lna", "benches/model_lna.sp", f_rf=F_RF)
     gain = read_columns(folder / "model_lna_gain.dat", ["pin_re", "pin_im", "out_re", "out_im"],
                         scale="frequency")
-    pin = complex(gain["pin_re"][0], gain["pin_im"][0])
-    out = complex(gain["out_re"][0], gain["out_im"][0])
+    pin = complex(at_frequency(gain, "pin_re", F_RF), at_frequency(gain, "pin_im", F_RF))
+    out = complex(at_frequency(gain, "out_re", F_RF), at_frequency(gain, "out_im", F_RF))
     noise = read_columns(folder / "model_lna_noise.dat", ["input_noise"], scale="frequency")
     impedance = read_columns(folder / "model_lna_zout.dat", ["zout_re", "zout_im"], scale="frequency")
     if abs(pin) == 0:
         raise MeasurementError("lna: the pin carries no signal")
     return {"pin_ratio": abs(pin), "lna_gain": abs(out / pin),
-            "lna_noise": float(noise["input_noise"][0]),
-            "zout": complex(impedance["zout_re"][0], impedance["zout_im"][0])}
+            "lna_noise": at_frequency(noise, "input_noise", F_RF),
+            "zout": complex(at_frequency(impedance, "zout_re", F_RF), at_frequency(impedance, "zout_im", F_RF))}
 
 
 def lna_tone_gain(bench, name, amplitude):
@@ -122,17 +130,23 @@ def mixer_noise(bench, f_if):
     states = (folder / "model_mixer_noise.states")
     if not states.is_file():
         raise MeasurementError("mixer_noise: the latch states were not written")
-    for line in states.read_text().splitlines():
+    lines = states.read_text().splitlines()
+    if [line.split()[0] for line in lines if line.split()] != ["state_1", "state_4"]:
+        raise MeasurementError("mixer_noise: the latch states file does not hold states 1 and 4")
+    for line in lines:
         fields = line.split()
         sign = -1.0 if fields[0] == "state_4" else 1.0
-        latch_i, latch_q = float(fields[1]), float(fields[2])
+        try:
+            latch_i, latch_q = float(fields[1]), float(fields[2])
+        except (IndexError, ValueError) as error:
+            raise MeasurementError(f"mixer_noise: unparsed latch state line '{line}'") from error
         if sign * latch_i < 0.1 or sign * latch_q < 0.1:
             raise MeasurementError(f"mixer_noise: {fields[0]} did not hold its latch state "
                                    f"(I {latch_i:.3f} V, Q {latch_q:.3f} V)")
     densities = {}
     for side in ("i", "q"):
-        power = [read_columns(folder / f"model_mixer_noise_{side}_{state}.dat", [f"noise_{side}"],
-                              scale="frequency")[f"noise_{side}"][0] ** 2 for state in (1, 4)]
+        power = [at_frequency(read_columns(folder / f"model_mixer_noise_{side}_{state}.dat", [f"noise_{side}"],
+                                           scale="frequency"), f"noise_{side}", f_if) ** 2 for state in (1, 4)]
         densities[side] = math.sqrt(sum(power) / len(power))
     load = read_columns(folder / "model_mixer_pole.dat", ["zload"], scale="frequency")
     return densities, pole_frequency(load["frequency"], load["zload"])

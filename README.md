@@ -109,13 +109,13 @@ extracted core.
 | Folder | Content |
 |---|---|
 | `circuits/` | One SPICE subcircuit a block: `whippet_rx` (top), `lna`, `coil`, `bias`, `rx_core`, `divider`, `latch`, `lo_buffer`, `mixer`, `cmfb_amp` |
-| `benches/` | ngspice decks `chain`, `divider`, `startup`, `lna_ac`, `cmfb_step`, `core` (rx_core alone), and the IF-stage load `if_stage` |
-| `whippet_rx/` | Measurements that the benches call as post scripts: sine fits, stability factor, divider crossings, settling and overshoot |
-| `model/` | The real-number model `whippet_rx_model` and its power-sweep testbench `whippet_rx_tb`, for Icarus |
+| `benches/` | ngspice decks `chain`, `divider`, `startup`, `lna_ac`, `cmfb_step`, `core` (rx_core alone), the model bench's block decks `model_lna`, `model_lna_tran`, `model_mixer` and `model_mixer_noise`, the LNA enable run `lna_enable`, and the IF-stage load `if_stage` |
+| `whippet_rx/` | Measurements that the benches call as post scripts (sine fits, stability factor, divider crossings, settling and overshoot), and the model bench `model_bench` with the extraction of the model's parameters `model_params` |
+| `model/` | The real-number model `whippet_rx_model` and its power-sweep testbench `whippet_rx_tb`, for Icarus, described in `doc/model.md` |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | The KLayout script that draws `rx_core` and the one that renders its picture, described in `doc/rx_core_layout.md` |
-| `signoff/` | The two sign-off configurations, the locked limits, the crossing corners of `make crossings` and the pending list |
-| `doc/` | The design review, the design notes, the recorded runs outside CI, and the plots with their generator `doc/plots.py` (`pip install -r doc/requirements.txt`, then `python3 doc/plots.py` after a whole run) |
+| `signoff/` | The two sign-off configurations, the locked limits and the pending list |
+| `doc/` | The datasheet, the model's description, the design review, the design notes, the recorded runs outside CI with the configurations that made them (`doc/records/`), and the plots and datasheet tables with their generators `doc/plots.py` and `doc/datasheet_tables.py` (`pip install -r doc/requirements.txt`, then `make datasheet` after a whole run) |
 
 ## Running it
 
@@ -151,6 +151,8 @@ made it.
 | `make chain-probes` | the chain on the schematic at tt and ss_cold with the buffer current and RF drain probes | `chain_probes.txt` |
 | `make sensitivity` | the least LO drive that divides from 3.6 to 6.0 GHz at the five corners, on the schematic | `sensitivity.txt` |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges, on the schematic | `crossings.txt` |
+| `make model-compression` | the chain at tt at -24 and -21 dBm available, beside the model sweep of a whole run | `model_compression.txt` |
+| `make lna-enable` | the LNA and bias network from the rise of `en`, at the five corners, on the schematic | `lna_enable.txt` |
 
 ## CPU time
 
