@@ -61,20 +61,22 @@ First review
        at fixed current.
      - risks iq_gain_imbalance
      - RF devices at L of 0.26 um, each built from four separate instances. 8 mismatch draws, each at five corners.
-     - ``chain`` with 8 samples at each corner. Phase error -0.91 to 1.21 degrees and gain imbalance -0.24 to
+     - ``chain`` with 8 samples at each corner. Phase error -0.91 to 1.23 degrees and gain imbalance -0.24 to
        0.09 dB over the 8 draws at tt, and the recorded 32-draw run ``make chain-mismatch``.
    * - R7
      - A 50 ohm port on lna_out shunts the tank, so one two-port run cannot give S11 and noise figure with the
        mixers as load.
      - risks s11, noise_figure
      - ``lna_ac`` takes S11 and noise with port 2 removed, and K from a two-port run with port 2 AC-coupled.
-     - ``lna_ac``. S11 -27.0 dB, noise figure 2.08 dB and K 74.8 at tt.
+     - ``lna_ac``. S11 -25.9 dB, noise figure 1.91 dB and K 50.7 at tt.
    * - R8
      - The LNA gain ends at lna_out and the mixer gain starts at the RF gate, so the coupling divider is in
        neither block figure and the model misses by up to 1.8 dB.
      - risks model_agreement
-     - The model takes the mixer gain from lna_out, coupling capacitor included.
-     - The model bench, not built yet. It stands in ``signoff/pending``.
+     - The model takes the mixer gain from lna_out, coupling capacitor included, in a transient of the whole
+       receiver with the RF fed as a current into lna_out, so the mixers see the LNA's own output impedance.
+     - ``model`` at every corner. The model's conversion gain is within 0.029 dB of the transistors' at tt and
+       0.045 dB at worst (ss_cold).
    * - R9
      - The CPU budget implied 6 minutes for a 120 ns start-up run and about 330 CPU minutes for CI.
      - minor
@@ -99,9 +101,9 @@ Second review
        reference, or a model 4 dB under the transistors, would read as a negative figure and pass.
      - risks cmfb_startup, model_agreement
      - ``cm_error_mv`` is the larger magnitude of the I and Q mixers' output common-mode errors. The model's
-       ``gain_error_db`` is to be a magnitude too.
-     - ``tests/test_measurements.py`` feeds errors of either sign with the worse mixer in either position. The
-       model is not built yet.
+       ``gain_error_db`` is the magnitude of the model's conversion gain minus the transistors'.
+     - ``tests/test_measurements.py`` feeds errors of either sign with the worse mixer in either position, and
+       ``tests/test_model_params.py`` a model 4 dB under and 4 dB over the transistors.
    * - S2
      - Benches force latch nodes and measure LO phases inside rx_core. Once the core is extracted those names can
        vanish, ngspice only warns about an ``.ic`` on a missing node, and every start-up state would run from the
@@ -125,8 +127,8 @@ Review of the first schematic
 
 The first whole schematic was run at the crossings of the specification's ranges, at half the LO drive and
 through a re-enable while powered. The findings below were repaired before and while the core was drawn.
-Figures marked extracted come from the drawn core with the LNA and bias on schematic, in the CI run of this
-commit unless a recorded run is named.
+Figures marked extracted come from the drawn core with the LNA and bias on schematic, in the clean-clone CI run
+named in the README unless a recorded run is named.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +148,7 @@ commit unless a recorded run is named.
        14/0.26 um in four fingers, wide enough for speed at ss_hot and large enough in area that their
        threshold mismatch at the low overdrive of ff keeps the I/Q phase within its limit.
      - The locked corner ``ff_hot`` on every row. On the extracted core at ff_hot the divider
-       gives 2.0000 from 4.8 to 4.96 GHz, the chain 21.64 dB, and the worst of 8 draws 1.64 degrees of I/Q
+       gives 2.0000 from 4.8 to 4.96 GHz, the chain 25.02 dB, and the worst of 8 draws 1.66 degrees of I/Q
        phase error.
    * - T2
      - At half the LO drive the divider failed at ss_hot, ss_cold and ff_cold.
@@ -176,11 +178,38 @@ commit unless a recorded run is named.
        2.5 um devices. The section "I/Q phase spread" of ``doc/design_notes.md`` says how this was found.
      - The 8-draw rows at every corner, and the recorded 32-draw run ``make chain-mismatch`` in
        ``doc/records/chain_mismatch_tt.txt``. Worst of 8 draws on the extracted core:
-       1.21, 0.49, 0.96, 2.18 and 1.64 degrees at tt, ss_hot, ss_cold, ff_cold and ff_hot. The 32-draw record
-       was made on the schematic before the divider changes and was not run again.
+       1.23, 0.50, 0.96, 2.19 and 1.66 degrees at tt, ss_hot, ss_cold, ff_cold and ff_hot.
    * - T5
      - The load region of the divider's PMOS loads had been read at tt only.
      - minor
      - Read again at all five corners with the replica bias.
      - ``doc/records/divider_load_region.txt`` (schematic): at every corner both loads are in triode while
        the latch senses, and the load on the low output is saturated while it holds.
+
+Crossings of the drawn core
+---------------------------
+
+The extracted core was run at four crossings of the specification's ranges with the recorded
+``signoff sim doc/records/crossings.toml chain`` runs in ``doc/records/crossings.txt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss, 1.08 V and 85 C with bcs passives the chain gave 15.09 dB. The wiring on the drawn divider's
+       latch outputs halves its swing at ss_hot, 0.26 V against 0.46 V on the schematic, and the LO at the
+       switches falls with it.
+     - blocks conversion_gain at an allowed operating point
+     - The LNA's damping resistor from 127 to 274 ohm. Raising the divider's current helped but slowed the
+       start-up at ff_hot past 100 ns, and raising the buffers' current lowered the gain. The divider's swing
+       loss itself is not mended. ``doc/design_notes.md``, section Gain at ss_hot on the drawn core, holds the
+       attempts.
+     - The recorded crossing runs, 18.45 dB at that crossing on the extracted core, and 21.44 dB at ss_hot in
+       the CI run. The input compression point from the model falls to -24.9 dBm at tt and ss_hot, just inside
+       its stretch row.

@@ -26,45 +26,52 @@ current and gated by `en`, biases every block.
 ## Results
 
 The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from its C-only extraction, with the LNA
-and the bias network on schematic. Every figure below comes from that extracted core in the clean-clone run of
-`.ci/run` on commit 6f7fae4 (`signoff run signoff/whippet_rx.toml`), except the start-up rows, which come from
-`signoff sim signoff/whippet_rx.toml startup cmfb_step --out build/work/verify -j 8` on the extracted core after
-the start-up bench was given KLU (see `doc/design_notes.md`, section Benches), and the CMFB step rows, which come
-from `signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/cmfb -j 3`
-on the extracted core after the bench was made to end off its 4 ps time grid (same section).
-The I/Q rows take 8 fixed-seed mismatch draws at each corner, and the table gives the worst draw. The start-up rows give the worst
-of the eight start states. The LNA rows are on the schematic, as the specification asks.
+and the bias network on schematic. Every figure below comes from the clean-clone run of `.ci/run` on commit
+1aacd16 (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
+draws at each corner, and the table gives the worst draw. The start-up rows give the worst of the eight start
+states. The LNA rows are on the schematic, as the specification asks. The model rows come from the
+real-number model, whose parameters the `model` bench takes from block runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Quadrature IF, Q leading I (deg) | 60 to 120 | 89.59 | 89.68 | 89.65 | 89.48 | 89.59 | `chain` |
-| Conversion gain, pin to I output (dB) | at least 18 | 22.67 | 18.66 | 21.37 | 20.18 | 21.64 | `chain` |
-| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | 1.21 | 0.49 | 0.96 | 2.18 | 1.64 | `chain` |
+| Quadrature IF, Q leading I (deg) | 60 to 120 | 89.59 | 89.68 | 89.65 | 89.47 | 89.59 | `chain` |
+| Conversion gain, pin to I output (dB) | at least 18 | 26.35 | 21.44 | 24.71 | 24.07 | 25.02 | `chain` |
+| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | 1.23 | 0.50 | 0.96 | 2.19 | 1.66 | `chain` |
 | I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | -0.24 | 0.23 | -0.20 | -0.31 | -0.24 | `chain` |
 | Divide ratio, 4.8 to 4.96 GHz | 1.99 to 2.01 | 2.0000 | 1.9999 | 1.9999 | 2.0000 | 2.0000 | `divider` |
-| LO I lead over Q, 4.8 to 4.96 GHz (deg) | 60 to 120 | 89.92 | 88.98 | 89.57 | 90.19 | 90.03 | `divider` |
+| LO I lead over Q, 4.8 to 4.96 GHz, farthest from 90 (deg) | 60 to 120 | 89.92 | 88.98 | 89.57 | 90.27 | 90.09 | `divider` |
 | Divide ratio at half drive (project row) | 1.99 to 2.01 | 2.0000 | 1.2709 | 1.9999 | 2.0000 | 2.0003 | `divider` |
-| S11, 2.40 to 2.48 GHz (dB) | at most -10 | -27.0 | -16.0 | -16.8 | -16.7 | -16.4 | `lna_ac` |
-| LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.08 | 2.58 | 1.96 | 1.79 | 2.32 | `lna_ac` |
-| LNA stability factor K, least | above 1 | 74.8 | 71.3 | 101.5 | 83.5 | 56.4 | `lna_ac` |
+| S11, 2.40 to 2.48 GHz (dB) | at most -10 | -25.9 | -15.9 | -16.6 | -16.9 | -16.6 | `lna_ac` |
+| LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 1.91 | 2.40 | 1.78 | 1.62 | 2.15 | `lna_ac` |
+| LNA stability factor K, least | above 1 | 50.7 | 49.3 | 68.5 | 54.8 | 38.3 | `lna_ac` |
 | Supply current (mA) | at most 16 at tt | 11.42 | | | | | `chain` |
-| CMFB step overshoot (%) | at most 10 | 0.41 | 0.66 | 0.49 | 0.21 | 0.35 | `cmfb_step` |
+| CMFB step overshoot (%) | at most 10 | 0.41 | 0.66 | 0.50 | 0.21 | 0.35 | `cmfb_step` |
 | Divider settling, worst state (ns) | at most 100 | 22.0 | 35.1 | 31.6 | 20.5 | 20.8 | `startup` |
 | Common-mode error after start-up (mV) | at most 50 | 1.76 | 3.94 | 2.83 | 1.30 | 1.25 | `startup` |
+| Model against transistors, conversion gain error (dB) | at most 1 | 0.029 | 0.031 | 0.045 | 0.007 | 0.013 | `model` |
 | Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 1.9999 | 0.9991 | 1.9999 | 1.9999 | 1.9994 | `divider` |
-| Model agreement, input compression | | not run yet | | | | | `model` |
+| Input 1 dB compression, from the model (stretch, dBm) | at least -25 | -24.88 | -24.93 | -24.20 | -21.50 | -23.33 | `model` |
 
-The specification's stretch row for 3.6 to 6.0 GHz misses only at ss_hot, at 5.4 and 6.0 GHz, on the extracted core. The
-project's own half-drive row (`divide_half_drive`, 0.1 V on each side) misses at ss_hot and 4.96 GHz. It stands
-in `signoff/pending`, because the larger divider loads that the I/Q phase row needs at ff_cold cost that margin.
-At the crossing of ss transistors, 1.08 V and 85 C with bcs passives, the extracted core gives 15.1 dB of
-conversion gain, below the 18 dB of the specification. That case is listed in `signoff/pending` too, and
-`doc/records/crossings.txt` holds every crossing.
+signoff's summary lines call these rows met or missed "on the schematic", yet each run's `cells.spice` holds
+the C-only extraction of `rx_core` (its header reads "extracted by Magic"), so the figures here are labelled by
+reading the run decks.
+
+Every binding row is met at every corner. The project's own half-drive row (`divide_half_drive`, 0.1 V on each
+side) misses at ss_hot and 4.96 GHz and stands in `signoff/pending`, because the larger divider loads that the
+I/Q phase row needs at ff_cold cost that margin. The specification's stretch row for 3.6 to 6.0 GHz misses at
+ss_hot at 5.4 and 6.0 GHz. The input compression point meets the stretch row by less than 0.1 dB at tt and
+ss_hot, since the LNA's gain was raised to hold the conversion gain at the slow crossing below.
+
+On the drawn core the divider's swing at ss_hot is little more than half the schematic's, because of the wiring
+on the latch outputs, and that took 4.5 dB of conversion gain at ss_hot and left the ss, 1.08 V, 85 C crossing
+with bcs passives at 15.1 dB. The LNA's damping resistor was raised from 127 to 274 ohm, which gives that
+crossing 18.45 dB on the extracted core (`doc/design_notes.md`, section Gain at ss_hot on the drawn core, and
+`doc/records/crossings.txt`).
 
 The datasheet, with the electrical characteristics, the ports and their levels and every plot, is
 [whippet-rx datasheet](doc/datasheet.md), remade by `make datasheet` and `make datasheet-tables`.
 
-`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 6f7fae4.
+`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 1aacd16.
 
 ![Whole chain at tt](doc/chain_tt.png)
 
@@ -78,14 +85,14 @@ wiring.
 
 ![Drawn core](doc/rx_core_layout.png)
 
-The conversion gain of the extracted core is 1.2 dB below the schematic's at tt and about 4 dB below it at
-ss_hot, where the margin to 18 dB is 0.7 dB. That loss is not traced yet. On the schematic (`make chain-probes`,
-`doc/records/chain_probes.txt`) the four LO buffers draw 1.89 mA at tt, and the driven RF devices keep at least
-0.246 V of drain voltage at ss_cold. Only the supply current row is held at tt, and the other corners are
+On the schematic (`make chain-probes`, `doc/records/chain_probes.txt`) the four LO buffers draw 1.89 mA at tt,
+and the driven RF devices keep at least 0.246 V of drain voltage at ss_cold. That record was made before the
+LNA's damping change and was not run again. Only the supply current row is held at tt, and the other corners are
 printed for information.
 
-The noise figure is the LNA's alone, referred to a 290 K source. The mixers' noise is not in it, and a noise
-figure of the clocked chain would be an estimate from .noise, because ngspice has no periodic noise analysis.
+The noise figure row is the LNA's alone, referred to a 290 K source. The model bench adds an estimate of the
+mixers' noise from .noise with the LO frozen, because ngspice has no periodic noise analysis, and the datasheet
+gives the Friis cascade from it. The model is described in `doc/model.md`.
 
 ## Ports
 
@@ -168,6 +175,7 @@ whose netlist holds every finger as its own device, and take several times as lo
 | `startup`, states 1 to 6 | 25 ns | about 1 min |
 | `lna_ac` | AC, noise and S-parameters | a few seconds (schematic) |
 | `cmfb_step` | 40 ns | about 2 to 3 min |
-| Whole `.ci/run` on a clean clone of commit 6f7fae4, empty HOME | | 455 CPU minutes, 82 minutes on 8 cores while other runs shared the machine |
+| `model` | AC and noise runs, four transients of 20 to 60 ns, the chain and the model | 10 to 12 min |
+| Whole `.ci/run` on a clean clone of commit 1aacd16, empty HOME | | 483 CPU minutes, 82 minutes on 8 cores, while the five runs of `make lna-enable` shared the machine for its first 20 minutes |
 
 The whole CI run is well over the 30 minutes that the plan aimed at, and within the 120 minutes that CI allows.

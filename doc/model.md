@@ -102,3 +102,13 @@ model's gain at -50 dBm minus the transistors', and `p1db_dbm`, where the model'
 leaves `sweep.dat` (the model's gain against input power) and `cascade.txt` (the block gains and noise and the
 Friis cascade) in its run folder for the datasheet. Any failed simulation, unreadable record or failed model run
 stops the bench with a non-zero exit.
+
+## Agreement with the transistors
+
+In the clean-clone run of `.ci/run` on commit 1aacd16 the model's conversion gain at -50 dBm lies within 0.029,
+0.031, 0.045, 0.007 and 0.013 dB of the transistor chain's at tt, ss_hot, ss_cold, ff_cold and ff_hot, against
+the specification's 1 dB. Its input 1 dB compression point is -24.9, -24.9, -24.2, -21.5 and -23.3 dBm at the
+same corners. The recorded `make model-compression` run (`doc/records/model_compression.txt`) puts the
+transistor chain at tt 0.06 dB below the model at -24 dBm and 0.05 dB below it at -21 dBm, so the model's
+compression holds to that near its 1 dB point. The mixers' input stage sets it, since the LNA alone loses only
+hundredths of a dB at -22 dBm.
