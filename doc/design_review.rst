@@ -177,8 +177,9 @@ named in the README unless a recorded run is named.
        single 30 um amplifier. The four buffers now share one bias line, and each amplifier is twelve separate
        2.5 um devices. The section "I/Q phase spread" of ``doc/design_notes.md`` says how this was found.
      - The 8-draw rows at every corner, and the recorded 32-draw run ``make chain-mismatch`` in
-       ``doc/records/chain_mismatch_tt.txt``. Worst of 8 draws on the extracted core:
-       1.23, 0.50, 0.96, 2.19 and 1.66 degrees at tt, ss_hot, ss_cold, ff_cold and ff_hot.
+       ``doc/records/chain_mismatch_tt.txt``, sigma 0.66 degrees and 0.097 dB over 32 draws at tt on the
+       extracted core. Worst of 8 draws on the extracted core: 1.23, 0.50, 0.96, 2.19 and 1.66 degrees at tt,
+       ss_hot, ss_cold, ff_cold and ff_hot.
    * - T5
      - The load region of the divider's PMOS loads had been read at tt only.
      - minor

@@ -59,7 +59,7 @@ reading the run decks.
 Every binding row is met at every corner. The project's own half-drive row (`divide_half_drive`, 0.1 V on each
 side) misses at ss_hot and 4.96 GHz and stands in `signoff/pending`, because the larger divider loads that the
 I/Q phase row needs at ff_cold cost that margin. The specification's stretch row for 3.6 to 6.0 GHz misses at
-ss_hot at 5.4 and 6.0 GHz. The input compression point meets the stretch row by less than 0.1 dB at tt and
+ss_hot at 5.4 and 6.0 GHz. The input compression point meets the stretch row by 0.12 dB at tt and 0.07 dB at
 ss_hot, since the LNA's gain was raised to hold the conversion gain at the slow crossing below.
 
 On the drawn core the divider's swing at ss_hot is little more than half the schematic's, because of the wiring

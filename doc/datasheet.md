@@ -131,7 +131,7 @@ The I/Q rows hold 8 fixed-seed mismatch draws at each corner. Min and max are ta
 
 Every binding row is met at every corner. The half-drive row, the project's own margin row, misses at ss_hot and
 4.96 GHz, and the stretch division row misses at ss_hot at 5.4 and 6.0 GHz, both on the extracted core. The input
-compression point meets its stretch row by less than 0.1 dB at tt and ss_hot. The noise figure row is the LNA's
+compression point meets its stretch row by 0.12 dB at tt and 0.07 dB at ss_hot. The noise figure row is the LNA's
 alone, referred to a 290 K source. The conversion gain is a voltage gain from the `rf_in` pin to the differential
 I output, with RF at 2.46 GHz, 2 mV peak behind 50 ohm, and LO at 4.88 GHz.
 

@@ -197,9 +197,11 @@ which shows again how little hold gain the latches have at ff_cold.
 0.57, 0.42 and 0.17 %, and `signoff sim signoff/whippet_rx.toml divider --corner tt,ss_hot,ss_cold,ff_cold`
 divides by two with I leading Q by 89.8 to 90.0 degrees from 4.8 to 4.96 GHz at all four corners (schematic).
 
-Over 32 draws at tt (`make chain-mismatch`, recorded in `doc/records/chain_mismatch_tt.txt`, schematic) the phase
-error has a sigma of 0.70 degrees with a worst draw of 1.42 degrees, and the gain imbalance a sigma of 0.088 dB
-with a worst draw of -0.21 dB.
+Over 32 draws at tt on the schematic, right after this change, the phase error had a sigma of 0.70 degrees with a
+worst draw of 1.42 degrees, and the gain imbalance a sigma of 0.088 dB with a worst draw of -0.21 dB. On the
+drawn core with the later divider loads, `make chain-mismatch` (recorded in `doc/records/chain_mismatch_tt.txt`,
+extracted core) gives a sigma of 0.66 degrees with a worst draw of -1.74 degrees, and 0.097 dB with a worst
+draw of -0.24 dB.
 
 ## Real-number model
 
