@@ -189,7 +189,7 @@ def measure(root, folder, header, netlist, vdd):
 
     # LNA, with the mixers as load
     lna = lna_small_signal(bench)
-    small_pin, small_gain = lna_tone_gain(bench, "lna_small", CHAIN_AMPLITUDE)
+    _, small_gain = lna_tone_gain(bench, "lna_small", CHAIN_AMPLITUDE)
     large_pin, large_gain = lna_tone_gain(bench, "lna_large", LARGE_AMPLITUDE)
     lna_limit = compression(large_gain / small_gain, small_gain * large_pin)
     print(f"# model: LNA gain {20 * math.log10(lna['lna_gain']):.3f} dB (AC), "
