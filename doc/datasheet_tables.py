@@ -118,12 +118,15 @@ def read_values(path):
         return rows
     with path.open(newline="") as handle:
         for record in csv.DictReader(handle):
+            # A run that gave no value stops the tables, so that no min or max leaves it out
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
-                continue
-            if math.isfinite(value):
-                rows[record["row"]].append((record["where"], value, record.get("netlist", "")))
+                value = math.nan
+            if not math.isfinite(value):
+                raise SystemExit(f"{path}: row {record['row']} at {record['where']} has no value "
+                                 f"('{record['value']}'), so the run is not whole")
+            rows[record["row"]].append((record["where"], value, record.get("netlist", "")))
     return rows
 
 
