@@ -74,15 +74,19 @@ def startup_plot():
          "Divider power-up at tt, supply ramp 0 to 5 ns (extracted core)", "startup_tt.png")
 
 
+def corner_s11(corner):
+    """Frequency in GHz and S11 in dB of one corner's lna_ac run"""
+    data = read_columns(RUNS / f"lna_ac/{corner}/s11.dat", ["pin_re", "pin_im", "source"],
+                        scale="frequency")
+    pin = data["pin_re"] + 1j * data["pin_im"]
+    return data["frequency"] / 1e9, [s11_db(value, source) for value, source in zip(pin, data["source"])]
+
+
 def match_plot():
     """Input match at the five corners"""
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"):
-        data = read_columns(RUNS / f"lna_ac/{corner}/s11.dat", ["pin_re", "pin_im", "source"],
-                            scale="frequency")
-        pin = data["pin_re"] + 1j * data["pin_im"]
-        s11 = [s11_db(value, source) for value, source in zip(pin, data["source"])]
-        axis.plot(data["frequency"] / 1e9, s11, label=corner)
+    for corner in CORNERS:
+        axis.plot(*corner_s11(corner), label=corner)
     axis.axhline(-10, color="0.5", linestyle="--", linewidth=0.8)
     save(figure, axis, "frequency (GHz)", "S11 (dB)",
          "LNA input match with the mixers as load (schematic)", "s11_corners.png")
@@ -92,11 +96,7 @@ def lna_plot():
     """S11 and noise figure of the LNA at the five corners"""
     figure, (match_axis, noise_axis) = plt.subplots(1, 2, figsize=(6, 3), dpi=100)
     for corner in CORNERS:
-        data = read_columns(RUNS / f"lna_ac/{corner}/s11.dat", ["pin_re", "pin_im", "source"],
-                            scale="frequency")
-        pin = data["pin_re"] + 1j * data["pin_im"]
-        s11 = [s11_db(value, source) for value, source in zip(pin, data["source"])]
-        match_axis.plot(data["frequency"] / 1e9, s11, label=corner, linewidth=0.9)
+        match_axis.plot(*corner_s11(corner), label=corner, linewidth=0.9)
 
         # Densities are in V per root hertz
         noise = read_columns(RUNS / f"lna_ac/{corner}/noise.dat", ["input_noise"], scale="frequency")

@@ -63,6 +63,16 @@ def enable_rise(time, enable, supply):
     return float(rises[0])
 
 
+def first_of_good_tail(good, least):
+    """Index after the last bad entry, or None when fewer than least good entries follow it."""
+    good = np.asarray(good, dtype=bool)
+    bad = np.nonzero(~good)[0]
+    first_good = 0 if bad.size == 0 else bad[-1] + 1
+    if good.size - first_good < least:
+        return None
+    return int(first_good)
+
+
 def settle_time(time, clock, i_out, q_out, least_periods=4, period_tolerance=0.02,
                 lead_tolerance_deg=30.0):
     """First I edge from which every output period divides by two with I leading Q.
@@ -86,15 +96,8 @@ def settle_time(time, clock, i_out, q_out, least_periods=4, period_tolerance=0.0
             ok = abs(lead - 90.0) <= lead_tolerance_deg
         good.append(ok)
 
-    # Find the last bad period
-    good = np.array(good, dtype=bool)
-    if good.size == 0:
-        return None
-    bad = np.nonzero(~good)[0]
-    first_good = 0 if bad.size == 0 else bad[-1] + 1
-    if good.size - first_good < least_periods:
-        return None
-    return float(i_edges[first_good])
+    first_good = first_of_good_tail(good, least_periods)
+    return None if first_good is None else float(i_edges[first_good])
 
 
 def cm_error(time, outputs, reference, span):
@@ -129,10 +132,6 @@ def envelope_settle(time, values, frequency, origin, window, tolerance_db=0.1, l
     if amplitudes[-1] <= 0:
         raise MeasurementError("the tone has no amplitude at the end of the record")
 
-    # Find the last window off the final amplitude
     error_db = np.abs(20.0 * np.log10(np.maximum(amplitudes, 1e-300) / amplitudes[-1]))
-    bad = np.nonzero(error_db > tolerance_db)[0]
-    first_good = 0 if bad.size == 0 else bad[-1] + 1
-    if count - first_good < least_windows:
-        return None
-    return float(starts[first_good] - origin)
+    first_good = first_of_good_tail(error_db <= tolerance_db, least_windows)
+    return None if first_good is None else float(starts[first_good] - origin)
