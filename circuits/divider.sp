@@ -3,7 +3,7 @@
 .subckt divider clk_p clk_n ip in qp qn en ibias vdd vss
 
 * Mirror the tail current
-* same L as the clocked tails, which it biases through the clock bias resistors
+* same L as the hold tails, which it biases through the clock bias resistors; the longer sense tails draw the same current
 XM1 ibias ibias vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Couple the clock in

@@ -36,9 +36,9 @@ XM2 out vdd cascode vss sg13_lv_nmos w=98u l=0.13u ng=49 as=18.92p ad=18.92p ps=
 XLd vdd out coil l=1.8n
 * Tune here: 2.0 pF resonates 1.8 nH at 2.44 GHz with two mixer stand-ins (0.23 pF) on out
 XCtank out vdd cap_cmim w=36.47u l=36.47u
-* The damping resistor, about 270 ohm, holds the tank Q low enough that the cap_cmim corners
-* detune the gain by little. 127 ohm left the chain on the drawn core at 15.1 dB at ss, 1.08 V,
-* 85 C with bcs passives, where the divider's swing is least.
-XRdamp out vdd vss rsil w=2u l=77.68u b=0
+* The damping resistor, about 150 ohm, sets the tank Q and with it the LNA gain, which sets the
+* input compression point because the mixers' RF pairs compress first. 274 ohm gave 19.4 dB to
+* lna_out at tt and compressed at -24.7 dBm on the drawn core; 150 ohm costs about 2.8 dB.
+XRdamp out vdd vss rsil w=2u l=42u b=0
 
 .ends lna

@@ -15,6 +15,8 @@ XCIN rf gate_rf cap_cmim w=20u l=20u
 
 * Drive one side of the RF pair
 * 28 um at L = 0.26 um per side carries 0.5 mA, four instances for matching
+* 1 um fingers, the replica's width: the model's current density rises with finger width
+* (3.5 um fingers take 19 % more current at tt), though the gate resistance would allow them.
 XMRFP1 drain_p gate_rf vss vss sg13_lv_nmos w=7u l=0.26u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u
 XMRFP2 drain_p gate_rf vss vss sg13_lv_nmos w=7u l=0.26u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u
 XMRFP3 drain_p gate_rf vss vss sg13_lv_nmos w=7u l=0.26u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u
@@ -35,8 +37,11 @@ XMSW4 out_n lo_n drain_n vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p 
 
 * Load with PMOS
 * 0.5 mA each, L = 0.3 um for output resistance well above the sense pair
-XMLDP out_p load_gate vdd vdd sg13_lv_pmos w=60u l=0.3u ng=15 as=12p ad=12p ps=70u pd=70u
-XMLDN out_n load_gate vdd vdd sg13_lv_pmos w=60u l=0.3u ng=15 as=12p ad=12p ps=70u pd=70u
+* Six 10 um fingers, each contacted at one end, give 19 ohm of gate resistance. Its noise,
+* 4kT x 0.25 mS at the output, is 7 % of the load's own channel noise (4kT x 3.7 mS), and
+* the gate RC of 2 ps is nothing at IF.
+XMLDP out_p load_gate vdd vdd sg13_lv_pmos w=60u l=0.3u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XMLDN out_n load_gate vdd vdd sg13_lv_pmos w=60u l=0.3u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * Sense the common mode
 * 1.6 kohm each side also sets the differential load and so the conversion gain

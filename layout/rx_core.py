@@ -40,8 +40,9 @@ ITEM_GAP = 0.8        # between items of a row
 CAP_GAP = 1.0         # between Metal5 plates of neighbouring capacitors
 CHANNEL_MARGIN = 0.5  # from a row's outline to its first track
 LO_LANES = ("lo_in", "lo_ip")  # lane order, bottom up, where the two overlap in a channel
-LO_TRUNK_OFFSET = 0.9
-GATE_TRUNK_OFFSET = 2.7  # buffer gate trunks, two empty places outside the output trunks  # lo_ip and lo_in trunks from the line between their amplifier groups
+LO_TRUNK_OFFSET = 0.9         # lo_ip and lo_in trunks either side of the line between their amplifiers
+GATE_TRUNK_OFFSET = 2.7       # buffer gate trunks, two empty places outside the output trunks
+LOAD_GATE_TRUNK_OFFSET = 4.5  # buffer load gate trunks, two empty places outside the gate trunks
 
 
 def snap(value):
@@ -300,14 +301,17 @@ def buffer_items(name, in_, out, ibias):
     BIAS_R_L, BIAS_R_SEGMENTS = 143, 4          # XR1 w=0.5u l=143u
     DIODE_W, DIODE_L = 1.2, 0.13                # XM1 w=1.2u l=0.13u
     AMP_W, AMP_L, AMP_COUNT = 2.5, 0.13, 12     # XMAMP1 to XMAMP12 w=2.5u l=0.13u
-    LOAD_W, LOAD_L, LOAD_NG = 3.5, 0.13, 2      # XM3 w=3.5u l=0.13u ng=2
+    LOAD_W, LOAD_L, LOAD_NG = 5.5, 0.13, 2      # XM3 w=5.5u l=0.13u ng=2
     LOAD_R_L, LOAD_R_SEGMENTS = 250, 8          # XR2 w=0.5u l=250u
     LOAD_CAP = 10                               # XC2 w=l=10u
     p = name + "_"
     gate, load_gate = p + "gate", p + "load_gate"
     return dict(
         pmos=[mos(p + "M1", "pmos", DIODE_W, DIODE_L, 1, ibias, ibias, "vdd")],
-        amps=[mos(p + "MAMP%d" % (i + 1), "pmos", AMP_W, AMP_L, 1, out, gate, "vdd") for i in range(AMP_COUNT)],
+        # The twelve schematic devices drawn as the twelve fingers of one device. Magic extracts each
+        # finger as a device of its own, so each still draws its own mismatch, and the shared
+        # diffusion keeps the output and gate wiring short.
+        amps=[mos(p + "MAMP", "pmos", AMP_W * AMP_COUNT, AMP_L, AMP_COUNT, out, gate, "vdd")],
         nmos=[mos(p + "M3", "nmos", LOAD_W, LOAD_L, LOAD_NG, out, load_gate, "vss")],
         res=[resistor(p + "R1", BIAS_R_L, BIAS_R_SEGMENTS, gate, ibias),
              resistor(p + "R2", LOAD_R_L, LOAD_R_SEGMENTS, out, load_gate)],
@@ -324,13 +328,13 @@ def mixer_items(name, lo_p, lo_n, out_p, out_n):
     AC_CAP = 20                                 # XCAC XCIN w=l=20u
     RF_W, RF_L, RF_NG = 7, 0.26, 7              # XMRFP1-4 XMRFN1-4 w=7u l=0.26u ng=7
     SWITCH_W, SWITCH_L, SWITCH_NG = 48, 0.13, 24  # XMSW1-4 w=48u l=0.13u ng=24
-    LOAD_W, LOAD_L, LOAD_NG = 60, 0.3, 15       # XMLDP XMLDN w=60u l=0.3u ng=15
+    LOAD_W, LOAD_L, LOAD_NG = 60, 0.3, 6        # XMLDP XMLDN w=60u l=0.3u ng=6
     SENSE_R_L, SENSE_R_SEGMENTS = 115, 4        # XRSP XRSN w=0.5u l=115u
     SENSE_CAP = 12                              # XCFP XCFN w=l=12u
     MILLER_CAP = 20                             # XCCP XCCN w=l=20u
     # Sizes, schematic circuits/cmfb_amp.sp
-    INPUT_W, INPUT_L, INPUT_NG = 24, 1, 3       # XMINS XMINR w=24u l=1u ng=3
-    MIRROR_W, MIRROR_L, MIRROR_NG = 16, 0.5, 4  # XMMD XMMO w=16u l=0.5u ng=4
+    INPUT_W, INPUT_L, INPUT_NG = 24, 1, 1       # XMINS XMINR w=24u l=1u ng=1
+    MIRROR_W, MIRROR_L, MIRROR_NG = 16, 0.5, 2  # XMMD XMMO w=16u l=0.5u ng=2
     TAIL_W, TAIL_L, TAIL_NG = 9, 0.26, 5        # XMTAIL w=9u l=0.26u ng=5
     p = name + "_"
     rf, vcm, rf_bias = "lna_out", "vcm", "ib_mix"
@@ -461,12 +465,13 @@ def divider_block():
     """The divider's latches, clock capacitors, bias resistors and presets, schematic circuits/divider.sp."""
     # Sizes, schematic circuits/divider.sp and circuits/latch.sp
     CLOCK_CAP = 16                              # XC1 to XC4 w=l=16u
-    BUFFER_CAP = 14                             # lo_buffer XC1 w=l=14u
+    BUFFER_CAP = 8                              # lo_buffer XC1 w=l=8u
     BIAS_R_L, BIAS_R_SEGMENTS = 72, 6           # XR1 to XR4 w=0.5u l=72u
     PRESET_W, PRESET_L = 0.5, 0.13              # XM6 to XM9 and dummies XM26 to XM29 w=0.5u l=0.13u
     SENSE_W, SENSE_L, SENSE_NG = 8, 0.2, 4      # latch XM1 XM2 w=8u l=0.2u ng=4
     HOLD_W, HOLD_L, HOLD_NG = 5, 0.2, 2         # latch XM3 XM4 w=5u l=0.2u ng=2
-    TAIL_W, TAIL_L, TAIL_NG = 20, 0.2, 8        # latch XM5 XM6 w=20u l=0.2u ng=8
+    SENSE_TAIL_W, SENSE_TAIL_L = 22, 0.4        # latch XM5 w=22u l=0.4u ng=8
+    TAIL_W, TAIL_L, TAIL_NG = 20, 0.2, 8        # latch XM6 w=20u l=0.2u ng=8
     LOAD_W, LOAD_L, LOAD_NG = 14, 0.26, 4       # latch XM7 XM8 w=14u l=0.26u ng=4
     p = "div_"
     ip, in_, qp, qn = "div_ip", "div_in", "div_qp", "div_qn"
@@ -486,7 +491,8 @@ def divider_block():
 
     def tail(prefix, which, gate):
         source = prefix + ("sense_source" if which == "M5" else "hold_source")
-        return mos(prefix + which, "nmos", TAIL_W, TAIL_L, TAIL_NG, source, gate, "vss")
+        w, l = (SENSE_TAIL_W, SENSE_TAIL_L) if which == "M5" else (TAIL_W, TAIL_L)
+        return mos(prefix + which, "nmos", w, l, TAIL_NG, source, gate, "vss")
 
     def with_gate(items, gate):
         for item in items:
@@ -808,22 +814,17 @@ def place_part(items, x0, gap):
     return placed
 
 
-def amplifier_array(buffers):
-    """The 48 buffer amplifier devices in one row, each buffer's twelve together.
+def amplifier_row(buffers, diodes, middle):
+    """The LO buffers' amplifiers and bias diodes, with the divider's PMOS between the I and Q sides.
 
-    Each buffer's devices are one group of two halves of six with a well tap
-    between them, so its output and gate tracks stay as short as the group and
-    never run beside another buffer's. The in group is the mirror image of the
-    ip group, and the Q side the mirror image of the I side."""
+    Each amplifier stands under its input capacitor at the bottom of the divider
+    block, ip and in at the left of the middle and qn and qp mirrored at the right,
+    so the buffer gates reach their amplifiers over a few microns. The in
+    amplifier is the mirror image of the ip one, and the Q side of the I side."""
     buf_ip, buf_in, buf_qp, buf_qn = buffers
-
-    # A well tap after every six devices keeps each within the latch-up distance of a tap
-    def group(buffer):
-        amps = buffer["amps"]
-        return amps[:6] + [ntap()] + amps[6:]
-    left = [ntap()] + group(buf_ip) + [ntap()] + mirrored(group(buf_in)) + [ntap()]
-    right = [ntap()] + group(buf_qp) + [ntap()] + mirrored(group(buf_qn)) + [ntap()]
-    return left + mirrored(right)
+    left = [ntap()] + diodes[:2] + [ntap()] + buf_ip["amps"] + [ntap()] + mirrored(buf_in["amps"]) + [ntap()]
+    right = [ntap()] + diodes[2:] + [ntap()] + buf_qp["amps"] + [ntap()] + mirrored(buf_qn["amps"]) + [ntap()]
+    return left + middle + mirrored(right)
 
 
 def build():
@@ -855,25 +856,26 @@ def build():
         bias_second, load_second = second["res"]
         return [bias_first] + mirrored([load_first]) + [load_second, bias_second]
 
-    # The buffer input capacitors sit in the row under the latches and the
-    # RF coupling capacitors under the RF pairs, which keeps the latch outputs
-    # and the RF gates short.
+    # The LO path runs down the middle from the top: the divider block, the buffer
+    # amplifiers under its input capacitors, the switch quads and the buffer loads
+    # in the row under them, so the buffer gates and the LO phases stay short. The
+    # mixers below the quads are upside down against the current path, RF pairs
+    # and their capacitors first, then the loads, the CMFB and their capacitors,
+    # which only lengthens the IF outputs. The buffer resistors flank the divider.
+    diodes = [b["pmos"][0] for b in buffers]
     rows = [
-        Row("caps_low", "c", mixer_i["caps_a"], [],
+        Row("caps_b", "c", mixer_i["caps_b"], [], mirrored(mixer_q["caps_b"])),
+        Row("caps_c", "c", mixer_i["caps_c"], [], mirrored(mixer_q["caps_c"])),
+        Row("res", "n", mixer_i["res"], [], mirrored(mixer_q["res"])),
+        Row("pmos", "p", mixer_i["pmos"], [], mirrored(mixer_q["pmos"])),
+        Row("caps_low", "c", mixer_i["caps_a"],
+            [buf_ip["caps"][0], buf_in["caps"][0]] + divider["detect_caps"] + mirrored([buf_qp["caps"][0], buf_qn["caps"][0]]),
             mirrored(mixer_q["caps_a"])),
         Row("rf", "n", mixer_i["rf"], [], mirrored(mixer_q["rf"])),
         Row("quad", "n", mixer_i["quad"], centre("nmos", divider["small"] + replicas, ptap),
             mirrored(mixer_q["quad"])),
-        Row("pmos", "p", mixer_i["pmos"], centre("pmos", divider["pmos"], ntap), mirrored(mixer_q["pmos"])),
-        Row("amp", "p", [], amplifier_array(buffers), []),
-        Row("res", "n", mixer_i["res"],
-            [ptap()] + resistors(buf_ip, buf_in) + mirrored(resistors(buf_qp, buf_qn) + [ptap()]),
-            mirrored(mixer_q["res"])),
-        Row("caps_b", "c", mixer_i["caps_b"], [], mirrored(mixer_q["caps_b"])),
-        Row("caps_c", "c", mixer_i["caps_c"],
-            [buf_ip["caps"][0], buf_in["caps"][0]] + divider["detect_caps"] + mirrored([buf_qp["caps"][0], buf_qn["caps"][0]]),
-            mirrored(mixer_q["caps_c"])),
-        Row("divider", "n", [], [divider_block()], []),
+        Row("amp", "p", [], amplifier_row(buffers, diodes, divider["pmos"]), []),
+        Row("divider", "n", resistors(buf_ip, buf_in), [divider_block()], mirrored(resistors(buf_qp, buf_qn))),
     ]
     return rows
 
@@ -956,13 +958,16 @@ def draw(rows):
         else:
             singles.append(net)
     pairs.sort(key=lambda pair: (0 if is_lo_net(pair[0]) else 1, pair[0]))
-    # The I buffers' output trunks stand either side of the line between the ip and in
-    # amplifier groups, so lo_ip and lo_in reach the groups, loads and quad over equal lengths.
+    # The I buffers' trunks stand either side of the line between the ip and in amplifiers,
+    # outputs innermost, then gates, then load gates, so lo_ip and lo_in reach the
+    # amplifiers, loads and quad over equal lengths. The Q trunks are their mirror images.
     amp_row = [r for r, row in enumerate(rows) if row.name == "amp"][0]
     amp_x = {net: [x for n, x, y, side in rows[amp_row].pins if n == net] for net in ("lo_ip", "lo_in")}
     split = (max(amp_x["lo_ip"]) + min(amp_x["lo_in"])) / 2
     trunk_target = {"lo_ip": snap(split - LO_TRUNK_OFFSET), "lo_in": snap(split + LO_TRUNK_OFFSET),
-                    "buf_ip_gate": snap(split - GATE_TRUNK_OFFSET), "buf_in_gate": snap(split + GATE_TRUNK_OFFSET)}
+                    "buf_ip_gate": snap(split - GATE_TRUNK_OFFSET), "buf_in_gate": snap(split + GATE_TRUNK_OFFSET),
+                    "buf_ip_load_gate": snap(split - LOAD_GATE_TRUNK_OFFSET),
+                    "buf_in_load_gate": snap(split + LOAD_GATE_TRUNK_OFFSET)}
     for net, other in pairs:
         low, high, centre = trunk_span(net)
         low2, high2, _ = trunk_span(other)
