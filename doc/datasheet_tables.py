@@ -57,6 +57,8 @@ GROUPS = [
             "core", 4),
         Row("divide_half_drive", "Divide ratio at half drive, 100 mV on each side (project row)", "",
             "1.99 to 2.01", "divider", 4),
+        Row("divider_swing", "Latch swing, smaller of I and Q differential peaks, 4.8 and 4.96 GHz "
+            "(project row)", "V", "at least 0.38", "divider", 3),
         Row("division_range", "Divide ratio, 3.6 to 6.0 GHz (stretch)", "", "1.99 to 2.01", "divider", 4),
     ]),
     ("Start-up and common mode", [

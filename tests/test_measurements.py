@@ -13,6 +13,7 @@ from whippet_rx.quadrature import chain_figures, window_mean
 from whippet_rx.stability import k_factor, k_min
 from whippet_rx.startup import check_initial_state, cm_error, enable_rise, envelope_settle, settle_time
 from whippet_rx.step import overshoot_pct
+from whippet_rx.swing import latch_swing
 from whippet_rx.tone import fit_tone
 from whippet_rx.waveform import read_columns
 from whippet_rx.worst import largest, least
@@ -123,6 +124,15 @@ def common_mode_record(error_i, error_q, reference=0.54):
 def test_cm_error_is_the_larger_magnitude(error_i, error_q, expected):
     time, pairs, reference = common_mode_record(error_i, error_q)
     assert cm_error(time, pairs, reference, 2e-9) == pytest.approx(expected, abs=1e-3)
+
+
+def test_cm_error_weights_time_not_samples():
+    # A common mode 20 mV high for the first half of the span, sampled ten times as densely
+    # there, averages to 10 mV over time, against about 18 mV as a plain mean of the samples.
+    time = np.concatenate((np.linspace(0, 1e-9, 1001)[:-1], np.linspace(1e-9, 2e-9, 101)))
+    common = np.where(time < 1e-9, 0.56, 0.54)
+    reference = np.full_like(time, 0.54)
+    assert cm_error(time, [(common, common)], reference, 2e-9) == pytest.approx(0.010, abs=3e-4)
 
 
 def divider_record(lead_deg, ratio=2.0, f_clock=4.88e9, stop=12e-9, step=1e-12, start_late=0.0):
@@ -340,3 +350,85 @@ def test_envelope_settle_rejects_short_and_nan_records():
     values[5000] = math.nan
     with pytest.raises(MeasurementError):
         envelope_settle(time, values, F_RF, 100e-9, 10e-9)
+
+
+def latch_record(i_amplitude, q_amplitude, stop=12e-9, step=1.7e-12, f_out=2.48e9):
+    """Latch outputs at the divided LO, I leading Q, starting in state 2 (I high, Q low)."""
+    time = np.arange(0.0, stop + step / 2, step)
+    phase = 2 * np.pi * f_out * time + np.pi / 4
+    clock = 0.4 * np.sin(4 * np.pi * f_out * time)
+    return time, clock, i_amplitude * np.sin(phase), q_amplitude * np.sin(phase - np.pi / 2)
+
+
+def test_swing_reads_a_sine_amplitude():
+    print("swing: 0.45 V peak on I and Q")
+    time, _, i_out, q_out = latch_record(0.45, 0.45)
+    assert latch_swing(time, i_out, q_out, 12e-9, 4e-9) == pytest.approx(0.45, rel=2e-3)
+
+
+@pytest.mark.parametrize("i_amplitude,q_amplitude", [(0.6, 0.37), (0.37, 0.6)])
+def test_swing_is_the_smaller_of_i_and_q(i_amplitude, q_amplitude):
+    time, _, i_out, q_out = latch_record(i_amplitude, q_amplitude)
+    assert latch_swing(time, i_out, q_out, 12e-9, 4e-9) == pytest.approx(0.37, rel=2e-3)
+
+
+def test_swing_reads_only_the_last_window():
+    time, _, i_out, q_out = latch_record(0.5, 0.5)
+    late = time >= 8e-9
+    i_out = np.where(late, 0.4 * i_out, i_out)
+    assert latch_swing(time, i_out, q_out, 12e-9, 4e-9) == pytest.approx(0.2, rel=2e-3)
+
+
+def test_swing_of_a_record_shorter_than_the_window_fails():
+    time, _, i_out, q_out = latch_record(0.5, 0.5, stop=3e-9)
+    with pytest.raises(MeasurementError):
+        latch_swing(time, i_out, q_out, 3e-9, 4e-9)
+
+
+def test_swing_of_a_record_cut_before_its_stop_fails():
+    time, _, i_out, q_out = latch_record(0.5, 0.5, stop=10e-9)
+    with pytest.raises(MeasurementError):
+        latch_swing(time, i_out, q_out, 12e-9, 4e-9)
+
+
+def test_swing_of_a_nan_record_fails():
+    time, _, i_out, q_out = latch_record(0.5, 0.5)
+    q_out[-100] = np.nan
+    with pytest.raises(MeasurementError):
+        latch_swing(time, i_out, q_out, 12e-9, 4e-9)
+
+
+def write_divider_record(folder, columns=("clock", "latch_i", "latch_q"), params=None, spoil=None):
+    time, clock, i_out, q_out = latch_record(0.45, 0.3)
+    values = {"clock": clock, "latch_i": i_out, "latch_q": q_out}
+    rows = [" ".join(f"{value:.12g}" for value in row)
+            for row in zip(time, *(values[name] for name in columns))]
+    if spoil is not None:
+        rows[spoil[0]] = spoil[1]
+    (folder / "divider.dat").write_text(" time " + " ".join(columns) + "\n" + "\n".join(rows) + "\n")
+    if params is None:
+        params = "start 4e-09\nstop 1.2e-08\nstate 2\nswing_window 4e-09\n"
+    (folder / "divider.params").write_text(params)
+
+
+def test_divider_post_prints_the_swing(tmp_path, capsys):
+    write_divider_record(tmp_path)
+    assert main(["divider", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("swing_v = ")[1].split()[0]) == pytest.approx(0.3, rel=2e-3)
+    assert float(out.split("ratio = ")[1].split()[0]) == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("garbling", ["nan", "missing_column", "garbled_row", "no_window"])
+def test_divider_post_fails_on_a_garbled_record(tmp_path, capsys, garbling):
+    print(f"divider post on a record with {garbling.replace('_', ' ')}")
+    if garbling == "nan":
+        write_divider_record(tmp_path, spoil=(-50, "1.19e-08 0.1 nan 0.2"))
+    elif garbling == "missing_column":
+        write_divider_record(tmp_path, columns=("clock", "latch_i"))
+    elif garbling == "garbled_row":
+        write_divider_record(tmp_path, spoil=(-50, "1.19e-08 0.1 0.2"))
+    else:
+        write_divider_record(tmp_path, params="start 4e-09\nstop 1.2e-08\nstate 2\n")
+    assert main(["divider", "--dir", str(tmp_path)]) == 1
+    assert "swing_v" not in capsys.readouterr().out

@@ -18,6 +18,7 @@ from .stability import k_min
 from .startup import (REENABLE_STATES, check_initial_state, cm_error, enable_rise, envelope_settle,
                       settle_time)
 from .step import overshoot_pct
+from .swing import latch_swing
 from .waveform import read_columns
 from .worst import largest, least
 
@@ -85,9 +86,15 @@ def chain(folder):
 
 
 def divider(folder, bench="divider"):
-    params = read_params(folder, bench, ["start", "stop", "state"])
+    params = read_params(folder, bench, ["start", "stop", "state", "swing_window"])
     data = read_columns(Path(folder) / f"{bench}.dat", ["clock", "latch_i", "latch_q"])
     first_state(folder, bench, data, params["state"])
+
+    # Swing first, so it is printed even if the divider does not divide
+    print(f"# {bench}: latch peaks over the last {params['swing_window'] * 1e9:g} ns")
+    report("swing_v", latch_swing(data["time"], data["latch_i"], data["latch_q"], params["stop"],
+                                  params["swing_window"]))
+
     print(f"# {bench}: crossings from {params['start'] * 1e9:g} to {params['stop'] * 1e9:g} ns")
     ratio, i_lead = divider_figures(data["time"], data["clock"], data["latch_i"], data["latch_q"],
                                     params["start"], params["stop"])
