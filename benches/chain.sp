@@ -37,6 +37,10 @@ xif_q if_qp if_qn 0 if_stage
 * KLU halves the run time on the extracted core; the noise bench keeps the default solver
 .option klu
 
+* Integrate by the trapezoidal rule at 10 ps in place of the configuration's gear, which
+* gives the figures of gear at 4 ps in less CPU time (doc/records/step_check.txt)
+.option method=trap
+
 .control
 set num_threads=1
 
@@ -72,7 +76,9 @@ if probes = 1
     end
   end
 end
-tran 4p $&stop
+* End half a step off the 10 ps grid, as in cmfb_step
+let end_time = stop + 5e-12
+tran 10p $&end_time
 
 * Write the record for the post script
 let pin = v(rf_in)

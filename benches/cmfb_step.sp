@@ -41,6 +41,10 @@ xif_q if_qp if_qn 0 if_stage
 * KLU halves the run time on the extracted core; the noise bench keeps the default solver
 .option klu
 
+* Integrate by the trapezoidal rule at 12 ps in place of the configuration's gear, which
+* gives the figures of gear at 4 ps in less CPU time (doc/records/step_check.txt)
+.option method=trap
+
 .control
 set num_threads=1
 
@@ -53,11 +57,11 @@ alterparam latch_q = $&balanced_q
 reset
 
 * Step the reference
-* End the run half a step off the 4 ps grid. The summed steps drift about 1e-21 s below the
+* End the run half a step off the 12 ps grid. The summed steps drift about 1e-21 s below the
 * grid, so an end time on it can leave a last step of that size, which does not converge.
 save v(if_ip) v(if_in) v(if_qp) v(if_qn)
-let end_time = stop + 2e-12
-tran 4p $&end_time
+let end_time = stop + 6e-12
+tran 12p $&end_time
 
 * Write the record for the post script
 let cm_i = (v(if_ip) + v(if_in)) / 2

@@ -1,9 +1,10 @@
 * whippet-rx core bench
 .param vdd=1.2 f_lo=4.88e9 lo_amp=0.2
-.param state=1 latch_split=0.2 start=4n stop=12n
+.param state=1 latch_split=0.2 start=4n stop=12n swing_window=4n
 .csparam state={state}
 .csparam start={start}
 .csparam stop={stop}
+.csparam swing_window={swing_window}
 .include benches/if_stage.sp
 .include circuits/coil.sp
 
@@ -19,10 +20,10 @@ ibuf ib_buf 0 80u
 vcm_source vcm 0 {vdd/2}
 
 * Hold lna_out as the LNA tank does
-* 1.8 nH with a Q of 10, 2.0 pF and the 270 ohm damping rsil, all to vdd
+* 1.8 nH with a Q of 10, 2.0 pF and the 150 ohm damping rsil, all to vdd
 xtank_coil vdd lna_out coil l=1.8n
 xtank_cap lna_out vdd cap_cmim w=36.47u l=36.47u
-xtank_damp lna_out vdd 0 rsil w=2u l=77.68u b=0
+xtank_damp lna_out vdd 0 rsil w=2u l=42u b=0
 
 * Drive the LO differentially through 50 ohm each
 vlo_p lo_source_p 0 sin(0 {lo_amp} {f_lo} 0 0 0)
@@ -43,6 +44,10 @@ xif_q if_qp if_qn 0 if_stage
 * KLU halves the run time on the extracted core; the noise bench keeps the default solver
 .option klu
 
+* Integrate by the trapezoidal rule at 8 ps in place of the configuration's gear, which
+* gives the figures of gear at 2 ps in less CPU time (doc/records/step_check.txt)
+.option method=trap
+
 .control
 set num_threads=1
 
@@ -56,7 +61,9 @@ reset
 
 * Run from the forced state
 save v(lo_p) v(lo_n) v(div_ip) v(div_in) v(div_qp) v(div_qn)
-tran 2p $&stop
+* End half a step off the 8 ps grid, as in cmfb_step
+let end_time = stop + 4e-12
+tran 8p $&end_time
 
 * Write the record for the post script
 let clock = v(lo_p) - v(lo_n)
@@ -69,5 +76,6 @@ wrdata core.dat clock latch_i latch_q
 echo "start $&start" > core.params
 echo "stop $&stop" >> core.params
 echo "state $&state" >> core.params
+echo "swing_window $&swing_window" >> core.params
 .endc
 .end

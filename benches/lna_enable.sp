@@ -24,10 +24,16 @@ rdiv ib_div 0 1k
 rbuf vdd ib_buf 1k
 cvcm vcm 0 1p
 
+* Integrate by the trapezoidal rule at 20 ps in place of the configuration's gear, which
+* gives the figures of gear at 10 ps in less CPU time (doc/records/step_check.txt)
+.option method=trap
+
 .control
 set num_threads=1
 save v(lna_out) v(en)
-tran 10p $&stop
+* End half a step off the 20 ps grid, as in cmfb_step
+let end_time = stop + 10e-12
+tran 20p $&end_time
 
 * Write the record for the post script
 let lna_out = v(lna_out)

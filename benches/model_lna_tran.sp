@@ -26,10 +26,16 @@ xif_q if_qp if_qn 0 if_stage
 
 .option klu
 
+* Integrate by the trapezoidal rule at 8 ps in place of the configuration's gear, which
+* gives the figures of gear at 2 ps in less CPU time (doc/records/step_check.txt)
+.option method=trap
+
 .control
 set num_threads=1
 save v(rf_in) v(xdut.lna_out)
-tran 2p $&stop
+* End half a step off the 8 ps grid, as in cmfb_step
+let end_time = stop + 4e-12
+tran 8p $&end_time
 
 * Write the record for the model bench
 let pin = v(rf_in)

@@ -42,6 +42,10 @@ xif_q if_qp if_qn 0 if_stage
 
 .option klu
 
+* Integrate by the trapezoidal rule at 10 ps in place of the configuration's gear, which
+* gives the figures of gear at 4 ps in less CPU time (doc/records/step_check.txt)
+.option method=trap
+
 .control
 set num_threads=1
 
@@ -55,7 +59,9 @@ reset
 
 * Run from the forced state
 save v(lna_out) v(if_ip) v(if_in) v(if_qp) v(if_qn)
-tran 4p $&stop
+* End half a step off the 10 ps grid, as in cmfb_step
+let end_time = stop + 5e-12
+tran 10p $&end_time
 
 * Write the record for the model bench
 let lna_out = v(lna_out)

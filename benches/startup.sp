@@ -35,6 +35,10 @@ xif_q if_qp if_qn 0 if_stage
 * Use KLU, because the default solver lost the 1 mV start state in gmin stepping on the extracted core at ss_cold
 .option klu
 
+* Integrate by the trapezoidal rule in place of the configuration's gear, at the steps below,
+* which give the figures of gear at 4 ps in less CPU time (doc/records/step_check.txt)
+.option method=trap
+
 .control
 set num_threads=1
 
@@ -45,8 +49,16 @@ let balanced_q = (v(xdut.div_qp) + v(xdut.div_qn)) / 2
 alterparam latch_i = $&balanced_i
 alterparam latch_q = $&balanced_q
 
+* Step of every run
+* At 10 ps the power-up and re-enable settling moves by up to 0.6 ns, one or two I periods of
+* the round-off that ends the balanced wait, against 6 ps (doc/records/step_check.txt).
+let tran_step = 10e-12
+
 * Power up from 0 V in state 0, with en low until 15 ns
-let stop = 25e-9
+* The power-up and re-enable runs stop 60 ns after en rises, twice the slowest settling seen on
+* the drawn core, so a start slower than about 55 ns fails the run rather than reading under 100 ns.
+* The latch-state runs stop at 15 ns, since a forced state settles within 2 ns.
+let stop = 15e-9
 if state = 0
   alterparam supply_start = 0
   alterparam enable_start = 0
@@ -55,7 +67,7 @@ if state = 0
   alterparam latch_q = 0
   alterparam split_i = 0
   alterparam split_q = 0
-  let stop = 110e-9
+  let stop = 75e-9
 end
 if state = 2
   alterparam split_q = -0.2
@@ -77,17 +89,18 @@ if state = 6
 end
 
 * Re-enable in state 7 from state 1, en low from 5 ns for disable_ns
-* The run allows 100 ns after en rises, so a slow restart shows as a figure
 if state = 7
   alterparam enable_low = 0
-  let stop = 5e-9 + disable_ns + 105e-9
+  let stop = 5e-9 + disable_ns + 60e-9
 end
 reset
 
 * Run from the stated start
 save v(lo_p) v(lo_n) v(xdut.div_ip) v(xdut.div_in) v(xdut.div_qp) v(xdut.div_qn)
 + v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vcm) v(en)
-tran 4p $&stop
+* End half a step off the step grid, as in cmfb_step
+let end_time = stop + tran_step / 2
+tran $&tran_step $&end_time
 
 * Write the record for the post script
 let clock = v(lo_p) - v(lo_n)

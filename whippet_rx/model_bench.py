@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -186,19 +187,32 @@ def run_model(root, folder, arguments):
 def measure(root, folder, header, netlist, vdd):
     bench = Bench(root, folder, header, netlist, vdd)
     f_if = F_RF - F_LO / 2
+    first_runs = {"lna": (lna_small_signal, ()), "lna_small": (lna_tone_gain, ("lna_small", CHAIN_AMPLITUDE)),
+                  "lna_large": (lna_tone_gain, ("lna_large", LARGE_AMPLITUDE)),
+                  "mixer_noise": (mixer_noise, (f_if,)), "chain": (chain_gain, ())}
+
+    # Start the block runs that need nothing from the others side by side
+    # Each is one single-threaded ngspice. For about two minutes they take more cores than signoff
+    # counts for the bench, which cuts the bench from about 9 to 3 minutes at the end of a whole run.
+    with ThreadPoolExecutor(len(first_runs)) as pool:
+        started = {name: pool.submit(function, bench, *arguments)
+                   for name, (function, arguments) in first_runs.items()}
+        first = {name: future.result() for name, future in started.items()}
 
     # LNA, with the mixers as load
-    lna = lna_small_signal(bench)
-    _, small_gain = lna_tone_gain(bench, "lna_small", CHAIN_AMPLITUDE)
-    large_pin, large_gain = lna_tone_gain(bench, "lna_large", LARGE_AMPLITUDE)
+    lna = first["lna"]
+    _, small_gain = first["lna_small"]
+    large_pin, large_gain = first["lna_large"]
     lna_limit = compression(large_gain / small_gain, small_gain * large_pin)
     print(f"# model: LNA gain {20 * math.log10(lna['lna_gain']):.3f} dB (AC), "
           f"{20 * math.log10(large_gain / small_gain):.3f} dB at {large_pin * 1e3:.2f} mV on the pin")
 
     # Mixers from lna_out, the coupling capacitor included
     to_lna_out = lna["pin_ratio"] * lna["lna_gain"]
-    small_out, small = mixer_tones(bench, "mixer_small", CHAIN_AMPLITUDE * to_lna_out / abs(lna["zout"]))
-    large_out, large = mixer_tones(bench, "mixer_large", LARGE_AMPLITUDE * to_lna_out / abs(lna["zout"]))
+    with ThreadPoolExecutor(2) as pool:
+        small_run = pool.submit(mixer_tones, bench, "mixer_small", CHAIN_AMPLITUDE * to_lna_out / abs(lna["zout"]))
+        large_run = pool.submit(mixer_tones, bench, "mixer_large", LARGE_AMPLITUDE * to_lna_out / abs(lna["zout"]))
+        (small_out, small), (large_out, large) = small_run.result(), large_run.result()
     small_mixer = 10 ** (small.conversion_gain_db / 20)
     large_mixer = 10 ** (large.conversion_gain_db / 20)
     mixer_limit = compression(large_mixer / small_mixer, large_out)
@@ -206,12 +220,12 @@ def measure(root, folder, header, netlist, vdd):
           f"{large.conversion_gain_db:.3f} dB at {large_out * 1e3:.2f} mV")
 
     # Noise and the IF pole, with the LO frozen
-    densities, pole = mixer_noise(bench, f_if)
+    densities, pole = first["mixer_noise"]
     mixer_density = densities["i"] / small_mixer
     total = cascade_density(lna["lna_noise"], mixer_density, to_lna_out)
 
     # Transistor chain for the comparison
-    chain = chain_gain(bench)
+    chain = first["chain"]
 
     # Model sweep from the chain's drive upwards
     start_dbm = available_dbm(CHAIN_AMPLITUDE)

@@ -3,6 +3,7 @@ import numpy as np
 
 from . import MeasurementError
 from .crossings import mean_period, rising_crossings
+from .quadrature import window_mean
 from .tone import fit_tone, wrap_deg
 
 # Latch states: sign of the I (master) and Q (slave) differential outputs
@@ -105,12 +106,13 @@ def cm_error(time, outputs, reference, span):
     time = np.asarray(time, dtype=float)
     if time[-1] - time[0] < span:
         raise MeasurementError("record is shorter than the averaging span")
-    tail = time >= time[-1] - span
-    reference_mean = float(np.mean(np.asarray(reference)[tail]))
+    # Time averages, so that the solver's uneven steps carry no weight
+    start, stop = time[-1] - span, time[-1]
+    reference_mean = window_mean(time, reference, start, stop)
     errors = []
     for positive, negative in outputs:
-        common = 0.5 * (np.asarray(positive) + np.asarray(negative))
-        errors.append(abs(float(np.mean(common[tail])) - reference_mean))
+        common = 0.5 * (np.asarray(positive, dtype=float) + np.asarray(negative, dtype=float))
+        errors.append(abs(window_mean(time, common, start, stop) - reference_mean))
     return max(errors)
 
 
