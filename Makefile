@@ -5,29 +5,52 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings pytest test layout layout-png datasheet datasheet-tables
+.PHONY: model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings swing-budget pytest test layout layout-png datasheet datasheet-tables
 
-# Main job: the whole chain at the typical corner
-chain:
+# Python environment
+VENV := build/venv
+# The base interpreter is found without the environment on PATH, since a stale environment
+# must never be rebuilt by its own interpreter.
+BASE_PYTHON := $(shell PATH='$(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))'; command -v python3)
+VENV_READY := $(VENV)/.requirements
+DOC_READY := $(VENV)/.doc-requirements
+
+# Every recipe, and the benches' post scripts under signoff, use the environment first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+$(VENV_READY): requirements.txt
+	@echo "make: building $(VENV) from requirements.txt"
+	case "$(BASE_PYTHON)" in "" | $(CURDIR)/$(VENV)/*) echo "make: no python3 outside $(VENV)"; exit 1;; esac
+	$(BASE_PYTHON) -m venv --clear $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+$(DOC_READY): doc/requirements.txt $(VENV_READY)
+	@echo "make: adding doc/requirements.txt to $(VENV)"
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r doc/requirements.txt
+	touch $@
+
+# Main job: the whole chain at the typical corner, on the freshly drawn core
+chain: $(VENV_READY) layout
 	signoff sim $(CONFIG) chain --corner tt
 
-divider startup lna_ac cmfb_step:
+divider startup lna_ac cmfb_step: $(VENV_READY)
 	signoff sim $(CONFIG) $@ --corner tt
 
 # Recorded runs outside CI
 # Inner probes of rx_core (buffer current, least RF drain voltage), on the schematic
-chain-probes:
-	signoff sim $(CONFIG) chain --corner tt,ss_cold --schematic --samples 0 --at probes=1 -j $(JOBS)
+chain-probes: $(VENV_READY)
+	signoff sim $(CONFIG) chain --corner tt,ss_cold --schematic --samples 0 --at probes=1 --out build/chain_probes -j $(JOBS)
 
 # 32 fixed-seed draws, recorded in doc/records/chain_mismatch_tt.txt
-chain-mismatch:
-	signoff sim $(CONFIG) chain --corner tt --samples 32 -j $(JOBS)
+chain-mismatch: $(VENV_READY)
+	signoff sim $(CONFIG) chain --corner tt --samples 32 --out build/chain_mismatch -j $(JOBS)
 
 # Transistor chain at two large inputs near the model's compression point, at tt
 # -24 and -21 dBm available, against the model sweep of a whole run
 MODEL_RUN ?= build/signoff/whippet_rx/spec
 COMPRESSION_SIM = signoff sim $(CONFIG) chain --corner tt --samples 0 --at rf_amp=0.0399052,0.0563677 --out build/model_compression -j 2
-model-compression:
+model-compression: $(VENV_READY)
 	-$(COMPRESSION_SIM)
 	(echo "# make model-compression, extracted core, $$(date -u +%Y-%m-%d)"; echo "# $(COMPRESSION_SIM)"; \
 	 echo "# then $(PYTHON) doc/compression_record.py build/model_compression/spec $(MODEL_RUN)/model/tt/sweep.dat"; \
@@ -36,38 +59,43 @@ model-compression:
 
 # Time from en until the LNA gain has settled, on the schematic
 ENABLE_SIM = signoff sim doc/records/enable.toml lna_enable --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic --out build/lna_enable -j $(JOBS)
-lna-enable:
+lna-enable: $(VENV_READY)
 	(echo "# make lna-enable, schematic, $$(date -u +%Y-%m-%d)"; echo "# $(ENABLE_SIM)"; \
 	 $(ENABLE_SIM); true) 2>&1 | tee doc/records/lna_enable.txt
 
 # Drawn core: the GDS, and the picture for the datasheet
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so two builds at once (the planted faults' copies) delete each other's files. Each
+# KLayout run gets a temporary folder of its own.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) klayout -zz -r
+
 layout:
-	$(KLAYOUT_ENV) klayout -zz -r layout/rx_core.py
+	$(KLAYOUT_RUN) layout/rx_core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 layout-png: layout
-	$(KLAYOUT_ENV) klayout -zz -r layout/render_png.py
+	$(KLAYOUT_RUN) layout/render_png.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # Least LO drive that divides, over the stretch range at every corner
 # The sweep has failing runs by design, so make goes on to the table.
 SENSITIVITY_CORES ?= 3
 SENSITIVITY_SWEEP = signoff sim $(CONFIG) divider --corner tt,ss_hot,ss_cold,ff_cold,ff_hot \
 	--at f_lo=3.6e9,4.2e9,4.8e9,5.4e9,6.0e9 --at lo_amp=0.05,0.07,0.1,0.14,0.2 \
-	--schematic --out build/sensitivity -j $(SENSITIVITY_CORES)
-sensitivity:
+	--samples 0 --out build/sensitivity -j $(SENSITIVITY_CORES)
+sensitivity: $(VENV_READY) layout
 	-$(SENSITIVITY_SWEEP)
 	(echo "# make sensitivity: $(SENSITIVITY_SWEEP)"; \
-	 echo "# schematic, then $(PYTHON) doc/sensitivity.py build/sensitivity/spec"; \
+	 echo "# extracted core, then $(PYTHON) doc/sensitivity.py build/sensitivity/spec"; \
 	 $(PYTHON) doc/sensitivity.py build/sensitivity/spec) > doc/records/sensitivity.txt
 
-# Each block's shortest bench at the crossings of the specification's ranges, on the schematic
+# Each block's shortest bench at the crossings of the specification's ranges, on the extracted core
 # The crossing corners live in doc/records/crossings.toml. Misses are part of the record, so make goes on.
 CROSSINGS := ss_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,sf_cold_high,sf_hot_high,fs_cold_low,fs_hot_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs
-CROSSINGS_SIM = signoff sim doc/records/crossings.toml --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS)
-crossings:
+CROSSINGS_SIM = signoff sim doc/records/crossings.toml --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+crossings: $(VENV_READY) layout
 	mkdir -p build/crossings
-	(echo "# make crossings, schematic, $$(date -u +%Y-%m-%d)"; \
+	(echo "# make crossings, extracted core (LNA and bias on schematic), $$(date -u +%Y-%m-%d)"; \
 	 echo "# $(CROSSINGS_SIM) --out build/crossings/BENCH BENCH [--at ...], for each line below"; \
 	 echo "## lna_ac"; $(CROSSINGS_SIM) --out build/crossings/lna_ac lna_ac; \
 	 echo "## divider --at f_lo=4.8e9,4.96e9"; $(CROSSINGS_SIM) --out build/crossings/divider divider --at f_lo=4.8e9,4.96e9; \
@@ -75,6 +103,18 @@ crossings:
 	 echo "## chain"; $(CROSSINGS_SIM) --out build/crossings/chain chain; \
 	 echo "## startup --at state=0,7"; $(CROSSINGS_SIM) --out build/crossings/startup startup --at state=0,7; \
 	 true) 2>&1 | tee doc/records/crossings.txt
+
+# Largest wire load on the latch outputs that keeps the swing row's 0.38 V, on the schematic
+# Loads that miss the row are part of the record, so make goes on to the table.
+SWING_LOADS := 0,5f,10f,15f,20f,25f,30f,40f
+SWING_SIM = signoff sim $(CONFIG) divider --corner ss_hot --schematic --samples 0 --at f_lo=4.96e9 \
+	--at latch_load=$(SWING_LOADS) --out build/swing_budget -j 2
+swing-budget: $(VENV_READY)
+	-$(SWING_SIM)
+	(echo "# make swing-budget, schematic, $$(date -u +%Y-%m-%d)"; echo "# $(SWING_SIM)"; \
+	 echo "# then $(PYTHON) doc/swing_budget.py build/swing_budget/spec --loads $(SWING_LOADS)"; \
+	 $(PYTHON) doc/swing_budget.py build/swing_budget/spec --loads $(SWING_LOADS)) > build/swing_budget.txt
+	mv build/swing_budget.txt doc/records/swing_budget.txt
 
 # Real-number model under Icarus
 model:
@@ -85,19 +125,22 @@ model:
 # Plots need matplotlib from doc/requirements.txt. A plot whose run is missing fails the target.
 SPEC ?= build/signoff/whippet_rx/spec
 RUN ?=
-datasheet:
+datasheet: $(DOC_READY)
 	$(PYTHON) doc/plots.py $(SPEC)
 
-datasheet-tables:
+datasheet-tables: $(VENV_READY)
 	$(PYTHON) doc/datasheet_tables.py $(SPEC) $(if $(RUN),--run '$(RUN)') --update doc/datasheet.md
 
-pytest:
+pytest: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs
-# Both configurations run even when the first fails, and either failing fails the test
-test: pytest layout
-	status=0; \
+# The two configurations run side by side, the short rx_core one with its lines marked.
+# Either failing fails the test.
+test: $(VENV_READY) pytest layout
+	status=0; rm -f build/rx_core.status; \
+	( signoff run signoff/rx_core.toml; echo $$? > build/rx_core.status ) 2>&1 | sed -u 's/^/rx_core: /' & \
 	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/rx_core.toml || status=1; \
+	wait; \
+	[ "$$(cat build/rx_core.status 2>/dev/null)" = 0 ] || { echo "make: signoff run signoff/rx_core.toml failed"; status=1; }; \
 	exit $$status

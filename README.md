@@ -131,10 +131,10 @@ the project needs but does not contain: it judges each figure against the specif
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
-The main job runs the whole chain at the typical corner on the extracted core and prints its figures:
+The main job draws the core and then runs the whole chain at the typical corner on the extracted core and
+prints its figures:
 
 ```
-make layout
 make chain
 ```
 
@@ -146,8 +146,10 @@ core extracted) and `signoff/rx_core.toml` (DRC, LVS, extraction and the divider
 make test
 ```
 
-`.ci/run` installs the Python packages (numpy, scikit-rf, pytest) in `build/venv` and then runs `make test`.
-scipy is not imported by the project's own code, but it comes in as a dependency of scikit-rf.
+Both commands set themselves up. Each builds the Python environment `build/venv` from `requirements.txt`
+(numpy, scikit-rf, pytest) when it is missing or older than that file, and every make recipe, with the benches'
+post scripts, runs with `build/venv/bin` first on PATH. `.ci/run` checks that the tools are there and runs
+`make test`. scipy is not imported by the project's own code, but it comes in as a dependency of scikit-rf.
 
 The runs too long for CI are make targets, and their output is kept in `doc/records/` with the command that
 made it.

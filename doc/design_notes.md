@@ -50,6 +50,8 @@ at the corner named.
 | Rerun on the extracted core with KLU, `cmfb_step` stopped again at tt at 40 ns, with a step of 5e-24 s and trouble at `ven#branch` (`signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold --out build/work/base -j 3`), and a scratch copy of the ss_hot deck with the default solver stopped the same way at `vstep#branch`. | Every step after the reference step is held at the 4 ps maximum, so the time points lie on a 4 ps grid, and their floating-point sum drifts below it. A print of the time vector in scratch copies of the tt deck with KLU and the ss_hot deck with the default solver put the last accepted point 1.26e-21 s short of 40 ns, which is more than the round-off that ngspice accepts as the end time. ngspice then forces a last step of that size onto the end point. Over so short a step the round-off in the extracted core's node charges gives source branch currents above the current tolerance, so Newton iteration does not converge, the step is cut to the minimum of 4e-23 s (1e-11 of the 4 ps maximum) and again, and the run stops. Whether a run stops depends on the sign and size of the drift, which every rejected step moves, so it came and went with solver and corner. 40.2 ns is also on the grid, which is why the longer run stopped too. The `chain` bench is not exposed in the same way, because its time points sit 0.88 ps off its 4 ps grid and its last step is 2.88 ps (`signoff sim signoff/whippet_rx.toml chain --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --out build/work/chain -j 3` finishes at all five corners on the extracted core). | The bench ends 2 ps past the stop (40.002 ns), half a step off the grid, so the last step is about 2 ps. `signoff sim signoff/whippet_rx.toml cmfb_step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/cmfb -j 3` finishes at all five corners on the extracted core with KLU, with an overshoot of 0.41, 0.66, 0.49, 0.21 and 0.35 %. Scratch copies of the tt, ss_hot and ss_cold decks with the default solver also finish, at 0.41, 0.66 and 0.49 %. |
 | On the extracted core, `startup` state 5 at ss_cold began balanced, without its 1 mV split, in the same CI run, and its post failed. | The default solver's operating point with the forced states fell into true gmin stepping and lost the forced state. | `startup` uses KLU, with which the same run starts from the 1 mV state (settling 1.71 ns). |
 | The `divider`, `startup` and `chain` benches took about seven times as long on the extracted core as on the schematic. | Magic extracts every finger as its own device, so rx_core holds about 630 devices and 1,400 capacitors. | KLU in the transient benches halves a divider run (91 s to 50 s at tt). |
+| In one clean-clone CI run (commit f69f94b) the load clock phase fault could not be judged: its copy's `make layout` stopped with "No such file or directory: '/tmp/bondpad_code_pre.py'" and "PCell ptap1 not made", while the Q buffer fault's copy drew its layout at the same time. The previous CI run had passed the same step. | The kit's KLayout PCell library writes each preprocessed module under a fixed name in the temporary folder and removes it after loading (read in its `sg13g2_pycell_lib/__init__.py`), and signoff sets TMPDIR to /tmp, so two KLayout runs at once can remove each other's files. Twelve concurrent builds here did not repeat it. | `make layout` and `make layout-png` give each KLayout run a temporary folder of its own. |
+| The whole CI run took 483 CPU minutes and 82 minutes on 8 cores (commit 1aacd16). | Every transient ran gear at 2 or 4 ps on an extracted core of 563 MOS devices, the power-up runs lasted 110 and 120 ns, the divider bench ran without KLU, the Q buffer and load clock phase faults reran 5 and 15 runs, and the model bench ran its eight simulations one after another at the end of the run. | The trapezoidal rule at 10 to 12 ps, checked against the gear steps (`doc/records/step_check.txt`), KLU in the divider bench, 511 MOS devices (`doc/records/finger_check.txt`), power-up and re-enable runs that stop 60 ns after en, latch-state runs of 15 ns, faults aimed at the typical function row and the swing row, the model bench's independent runs side by side, and the two configurations side by side. The README's CPU table gives the result. |
 
 ## Divider over corners and mismatch
 
@@ -111,6 +113,22 @@ In a tt divider run from the forced state, the master's PMOS load on the low out
 | What failed | Cause | Fix |
 |---|---|---|
 | At the crossing of ss transistors, 1.08 V and 85 C with bcs passives the chain on the extracted core gave 15.09 dB against the specification's 18 dB, and at ss_hot it gave 18.66 dB against 23.21 dB on the schematic (`signoff sim doc/records/crossings.toml chain --corner ss_hot_bcs --samples 0` and `signoff sim signoff/whippet_rx.toml chain --corner ss_hot --samples 0`, with and without `--schematic`). | In copies of the chain deck that save rx_core's labelled latch outputs and LO phases, the divider's differential swing at ss_hot is 0.257 V on the extracted core against 0.456 V on the schematic, and the LO at the switch gates falls in proportion, 0.197 V against 0.350 V. The latch outputs carry 26 to 30 fF of wiring. On the schematic at ss_hot, 35 fF on each LO net or 55 fF on each RF drain node, as extracted, cost only 0.6 dB each. The model bench agrees: its mixer gain from lna_out is 2.7 dB at ss_hot against 7.0 dB at tt. | First attempt, the LO buffers' current at 1.5 times: 16.45 dB at ss_hot and 12.97 dB at the crossing, worse, because the larger Vgs of the buffer diodes lifts the switch gates. At 0.75 times: 19.21 and 15.66 dB. Second attempt, the divider's current (`ib_div`) at 1.5 times: 19.42 and 15.80 dB, and at 2 times 19.79 and 16.41 dB. Third attempt, the LNA's damping resistor (rsil, 2 um wide) from 35.31 to 49.4 um with the divider at 2 times: 18.00 dB at the crossing, and 63.5 um: 19.03 dB, but the half-drive row then failed at tt, ss_cold and ff_hot. 63.5 um with the divider at 1.5 times gave 18.42 dB at the crossing, but then power-up at ff_hot settled in 107.0 ns and a re-enable in 92.4 ns (`startup --corner ff_hot --at state=0,7`), against the 100 ns limit. Kept: the divider at its own 20 uA and 77.68 um of damping resistor, 274 ohm against the 127 ohm before (70.62 um gave 18.11 dB), 18.45 dB at the crossing, with S11 at most -15.9 dB, a noise figure of at most 2.40 dB and K at least 38.3 at tt, ss_hot and ff_hot (`lna_ac`). All chain figures are on the extracted core. The divider's swing loss itself is not mended, and a shorter route from the latch outputs to the buffers is the next step. |
+
+## Swing of the drawn divider
+
+Figures on the extracted core come from `signoff sim signoff/whippet_rx.toml BENCH --corner CORNER --samples 0`
+runs of the commits named, with the LNA and bias network on schematic. The budget sweep is
+`doc/records/swing_budget.txt` (`make swing-budget`, schematic).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The drawn divider's differential swing at ss_hot and 4.96 GHz was 0.238 V against 0.445 V on the schematic (commit 5127b83), which cost the chain 4.7 dB at ss_hot and left 15.1 dB at the slow crossing before the LNA's gain was raised. | The latch outputs carry 26 to 30 fF of wiring of their own, but most of their load was the LO buffers' input: the 14 um coupling capacitor (294 fF) in series with about 80 fF of amplifier gate put 63 fF on each output, and with no buffer attached the schematic latch swung 0.82 V. Cparasitic stand-ins on the schematic cut the swing to 0.30 V at 20 fF. | An 8 um coupling capacitor (96 fF), about 44 fF on each output. The schematic swing rose to 0.60 V, the stand-in budget for 0.38 V to 28.5 fF, and the LO at the switch gates stayed at 0.34 V, because the buffer itself limits it at ss_hot. On the old floorplan the extracted swing became 0.424 V and the chain at ss_hot 22.86 dB (commit a3ba06c). |
+| With the smaller coupling capacitor, the buffer gates' own 21 to 23 fF of wiring divided the LO drive more: the LO at the switch gates was 0.231 V on the extracted core against 0.344 V on the schematic at ss_hot. Stand-ins at ss_hot showed 25 fF on the buffer gates and 35 fF on the lo nets each cost about 0.9 dB, so moving the buffers next to the divider alone, which lengthens the lo nets, gains only 0.3 dB. | The divider block sat on top of the core and the amplifiers three rows lower, so the buffer gates ran about 90 um. | The LO path now runs down the middle: the divider block on top, each buffer amplifier drawn as one 12-finger device under its coupling capacitor, and the switch quads in the next row, with the mixers drawn below them (`doc/rx_core_layout.md`). The buffer gates carry 14 to 16 fF and the lo nets 29 fF, and the chain at ss_hot rose to 24.48 dB, the slow crossing to 22.42 dB and the swing at ss_hot to 0.436 V (commit c3d4234). |
+| The switch gates' DC held the RF pair's drain low at ss, which cost gain at ss_hot and compressed the mixer early. | The buffer load (3.5 um NMOS diode) set the switch-gate DC high. | The buffer load is 5.5 um. On the schematic with stand-ins for the extracted wiring, ss_hot gained 1.6 dB and the mixer compressed about 1 dB later at tt and ss_hot, and the RF drain keeps 0.178 V at ss_cold (`doc/records/chain_probes.txt`). 7 um gave 0.3 dB more but left 0.16 V. |
+| With the swing restored, the input compression point from the model stood at -24.1 dBm at tt and -24.7 dBm at ss_hot, short of the -23 dBm aimed at. | The mixers' RF pairs compress first, so the LNA's gain sets the compression point. | The LNA damping resistor was lowered from 274 to about 150 ohm (77.68 to 42 um), 2.8 dB less LNA gain at tt, after the swing and the slow crossing had been measured on the redrawn core. The crossing then gave 20.24 dB at 45 um and 19.92 dB at 42 um, and the model's compression point at ss_hot -22.86 and -22.57 dBm (`doc/records/crossings.txt` holds the final crossings). |
+| After the redraw, one of the 8 fixed-seed draws at ff_cold gave an I/Q phase error of -3.93 degrees on the extracted core, sigma 2.34 degrees (commit 0429e46); other seeds gave 1.0 and 1.66. | Runs on the schematic at ff_cold, with the mismatch of one group switched off at a time, gave a sigma of 1.51 degrees with every device drawn, 0.44 without the divider's mismatch, 0.74 without the latch tails' and 0.66 without the sense tails' alone. The sense tails set how fast each latch tracks, and their mismatch moves the master against the slave. | The sense tails are 22/0.4 um, the hold tails' current with 2.2 times their area. On the schematic the sigma fell to 1.00 degree, and on the extracted core to 1.06 at ff_cold (worst draw -1.81), 0.64 at ff_hot and 0.54 at ss_cold (commit d416f89). Tried first on the schematic: both tails at 28/0.28 um with their mirrors (1.24 degrees), both at 40/0.4 um (1.10, but half drive at ff_hot stopped dividing), the sense tails at 28/0.28 um (0.76, but 45 % more current and a power-up of 51 ns at ff_hot against 18.5 ns), at 24/0.28 um (0.94, power-up 45 ns) and at 20/0.28 um (1.18). |
+| Half drive at ff_hot and 4.96 GHz stopped dividing (ratio 2.787) with the 22/0.4 um sense tails, after the redraw had divided at half drive at every corner. | The larger sense tails load the clock lines, and at ff_hot the latches then run free of a 0.1 V clock. | Not fixed. The project row stands in `signoff/pending`, because the binding I/Q phase row needs the tails. |
+| Over 32 draws at tt the I/Q phase error has a sigma of 0.875 degrees and a worst draw of -2.73 degrees (`doc/records/chain_mismatch_tt.txt`), against 0.66 and -1.74 before the redraw. | Not traced. The redrawn core's phase error with no mismatch is -0.37 degree at tt, and the lighter latch load leaves the divider more sensitive. | Not fixed. The 8 draws that CI runs stay within 1.25 degrees at tt. |
 
 ## I/Q phase spread
 

@@ -8,21 +8,28 @@
 
 ## Floorplan
 
-The core is drawn in eight rows of the channel scheme with the divider block on top. Mixer I is at the left
-edge, mixer Q its mirror image at the right edge, and the LO buffers and the divider's bias devices sit in the
-middle, with the I buffers on the left and the Q buffers mirrored on the right.
+The LO path runs down the middle of the core from the top. The divider block is the top row. Under its four
+buffer input capacitors stand the four buffer amplifiers, and under them the row of switch quads, with the
+buffer loads in its middle. Mixer I is at the left edge and mixer Q, its mirror image, at the right edge. Below
+the quads each mixer is drawn upside down against its current path: the RF pairs and their capacitors first,
+then the PMOS loads, the CMFB amplifier and its resistors, and the Miller and sense capacitors at the bottom.
+That order only lengthens the IF outputs, which run at 20 MHz into a 0.25 pF load.
 
 | Row, bottom up | Left and right | Middle |
 |---|---|---|
-| caps_low | RF coupling and AC-ground capacitors | |
-| rf | RF pairs, P N N P P N N P | |
-| quad | switch quads in halves, A B C D D C B A | divider bias and start-up NMOS, buffer loads, RF replicas |
-| pmos | mixer loads and CMFB mirror | divider bias and start-up PMOS, buffer mirror diodes |
-| amp | | the 48 buffer amplifier devices, each buffer's twelve together, ip in, then qn qp mirrored |
-| res | CMFB input pair and tail, mixer rsil | buffer rsil, the ip and in load resistors back to back, likewise qp and qn |
 | caps_b | Miller capacitors | |
-| caps_c | sense capacitors | buffer load capacitors, start-up detector and load bias capacitors |
-| divider | | the divider block |
+| caps_c | sense capacitors | |
+| res | CMFB input pair and tail, mixer rsil | |
+| pmos | mixer loads and CMFB mirror | |
+| caps_low | RF coupling and AC-ground capacitors | buffer load capacitors, start-up detector and load bias capacitors |
+| rf | RF pairs, P N N P P N N P | |
+| quad | switch quads in halves, A B C D D C B A | buffer loads, divider bias and start-up NMOS, RF replicas |
+| amp | | buffer bias diodes and amplifiers, ip and in at the left of the middle, qn and qp mirrored at the right, the divider's bias and start-up PMOS between them |
+| divider | the I buffers' rsil at the left edge, the Q buffers' mirrored at the right | the divider block |
+
+Each buffer amplifier is drawn as one PMOS of twelve 2.5 um fingers. The schematic keeps twelve separate
+devices so that each draws its own length mismatch, and Magic extracts each finger as a device of its own, so
+the extracted core keeps that. The shared diffusion and the short row keep the buffer outputs and gates short.
 
 ## Divider block
 
@@ -64,24 +71,21 @@ The nets that leave the block (ib_div, div_preset, div_load_bias, en, vdd, vss a
 on Metal4 risers in the middle of the block to Metal2 pads on its bottom edge. The ports div_ip, div_in, div_qp,
 div_qn, lo_p and lo_n are labelled inside the block.
 
-## Nets still in the channel scheme
+## Nets in the channel scheme
 
 Every net outside the divider block is wired by the channel scheme: every pin leaves its device on a short
 Metal2 stub into the channel above or below its row, a channel holds Metal3 tracks, one for each net where
-their spans overlap, and vertical Metal4 trunks join a net's tracks across channels. This covers all mixer
-nets, the LO buffer nets (lo_ip, lo_in, lo_qp, lo_qn, the buffer gates, load gates and ib_buf), the divider's
-bias and start-up nets (ib_div, div_preset, div_load_bias, div_replica, div_enable_bar, div_ready_bar, div_kick,
-div_pull_down, en) and vdd and vss. Metal5 and TopMetal1 carry only the MIM capacitors. Every trunk of the I
-side has its partner of the Q side at the mirrored position, LO nets first.
+their spans overlap, and vertical Metal4 trunks join a net's tracks across channels. Metal5 and TopMetal1 carry
+only the MIM capacitors. Every trunk of the I side has its partner of the Q side at the mirrored position.
 
 The LO nets are placed by hand within the scheme.
 
 | Rule | Why |
 |---|---|
 | A net and its mirror partner take one track of a channel together, the I net at the left. | The Q side's track order is then the I side's, so lo_qp has lo_ip's neighbours. |
-| The trunks of lo_ip and lo_in stand 0.9 um either side of the line between the ip and in amplifier groups, the buffer gate trunks 2.7 um either side. | lo_ip and lo_in then run equal lengths to their groups, loads and quad. |
+| The trunks of lo_ip and lo_in stand 0.9 um either side of the line between the ip and in amplifiers, the buffer gate trunks 2.7 um and the buffer load gate trunks 4.5 um either side. | lo_ip and lo_in then run equal lengths to their amplifiers, loads and quad, and each buffer's three nets mirror its partner's. |
 | Every LO and buffer gate trunk keeps an empty place on either side. | buf_in_gate had run 100 um beside buf_in_load_gate, 20 fF that buf_ip_gate did not carry. |
-| Where lo_ip and lo_in run side by side (to the loads above the quad row and to the resistors below the res row), they take two lanes of their own above the channel's other tracks, lo_in below lo_ip, with an empty track below, between and above. | Side by side on the packed tracks they carried 8 fF to each other and lo_ip 5 fF more of mixer nets. |
+| Where lo_ip and lo_in run side by side, they take two lanes of their own above the channel's other tracks, lo_in below lo_ip, with an empty track below, between and above. | Side by side on the packed tracks they carried 8 fF to each other and lo_ip 5 fF more of mixer nets. |
 | The ip and in load resistors sit back to back. | Their output ends meet, so both lo nets end at the same place. |
 
 ## Matching
@@ -91,12 +95,13 @@ The LO nets are placed by hand within the scheme.
 | Latch sense pairs, cross-coupled pairs, PMOS loads | each device in two halves, A B B A |
 | Switch quads | each switch in two halves of 12 fingers, A B C D D C B A |
 | RF pairs | the four instances of each side interleaved, P N N P P N N P |
-| Buffer amplifiers | each buffer's twelve 2.5 um devices together in two halves of six with a well tap between them, the in group the mirror image of the ip group, the Q groups the mirror image of the I groups |
+| Buffer amplifiers | each buffer's twelve 2.5 um devices as the twelve fingers of one device, the in amplifier the mirror image of the ip one, the Q amplifiers the mirror image of the I ones |
 | I against Q | mixer Q, the Q buffers and the slave latch are mirror images of mixer I, the I buffers and the master latch, with mirrored trunks, risers and track order |
 | Latch outputs | presets on the master outputs, matching dummies on the slave outputs in the mirrored places |
 
 Not done yet: dummies at the ends of the matched rows (they would need shorted devices in the
-schematic), and common-centroid mixer loads (15 fingers do not split in two) and CMFB input pairs.
+schematic), and common-centroid mixer loads and CMFB input pairs. The loads' six fingers would split into
+halves of three, while each CMFB input is one 24 um finger and would need two instances of 12 um.
 
 ## Resistors
 
