@@ -25,14 +25,14 @@ First review
      - blocks conversion_gain
      - PMOS common-source LO buffers with diode-connected NMOS loads, so the switch-gate DC is an NMOS Vgs that
        tracks the switch threshold. A tailless RF pair at L of 0.26 um.
-     - ``chain`` with ``probes=1`` on the schematic prints ``rf_drain_min_v``, 0.320 V at tt and 0.246 V at
-       ss_cold in the recorded ``make chain-probes`` run, ``doc/records/chain_probes.txt``.
+     - ``chain`` with ``probes=1`` on the schematic prints ``rf_drain_min_v``, in the recorded ``make chain-probes`` run, ``doc/records/chain_probes.txt``, made again after the LO path was redrawn:
+       0.227 V at tt and 0.178 V at ss_cold.
    * - R2
      - The CMFB loop has two high-impedance poles and 45 to 70 dB of loop gain, so it crosses over near 1 to 3 GHz
        with 5 to 10 degrees of margin.
      - blocks cmfb_stability
      - Long-channel NMOS input pair and cap_cmim compensation in each mixer.
-     - ``cmfb_step`` at every corner. Overshoot at most 0.66 % (ss_hot) on the extracted core.
+     - ``cmfb_step`` at every corner. Overshoot at most 0.61 % (ss_hot) on the extracted core.
    * - R3
      - The symmetric divider loop solves to its balanced state, and round-off needs 7 to 29 ns to leave it, longer
        than the divider run and the chain's settling.
@@ -41,48 +41,51 @@ First review
        small switch with a matched dummy. The start-up bench keeps power-up, the four latch states and two
        near-balanced states.
      - ``startup`` states 0 to 7. All eight states settle at every corner on the extracted core, the slowest
-       in 35.1 ns (ss_hot, power-up).
+       in 30.2 ns (ss_hot, power-up).
    * - R4
      - A common-mode current step settles to 1/(1 + T0) of its open-loop size, so overshoot against that final
        change reads hundreds of percent whatever the margin.
      - blocks cmfb_stability
      - ``cmfb_step`` steps the common-mode reference by 10 mV through a series source at rx_core's port and
        measures against the output common mode's own final change.
-     - ``cmfb_step``. Overshoot 0.66 % at ss_hot against its own final change, on the extracted core.
+     - ``cmfb_step``. Overshoot 0.61 % at ss_hot against its own final change, on the extracted core.
    * - R5
      - A class-A buffer driven by the divider draws 1.5 to 2.7 times its idle current on average, so the supply
        budget built on idle current is low by up to 3 mA.
      - risks supply_current
      - The buffers are budgeted at their driven average, and the chain bench prints their current on its own.
-     - ``chain`` with ``probes=1`` prints ``buffer_current_ma``, 1.89 mA for the four buffers at tt on the schematic
-       (``doc/records/chain_probes.txt``). The supply current is 11.42 mA at tt on the extracted core.
+     - ``chain`` with ``probes=1`` prints ``buffer_current_ma``, 2.09 mA for the four buffers at tt on the schematic
+       (``doc/records/chain_probes.txt``). The supply current is 11.59 mA at tt on the extracted core.
    * - R6
      - I against Q is the difference of two mixers, and the gm error of a short RF device does not fall with width
        at fixed current.
      - risks iq_gain_imbalance
      - RF devices at L of 0.26 um, each built from four separate instances. 8 mismatch draws, each at five corners.
-     - ``chain`` with 8 samples at each corner. Phase error -0.91 to 1.23 degrees and gain imbalance -0.24 to
-       0.09 dB over the 8 draws at tt, and the recorded 32-draw run ``make chain-mismatch``.
+     - ``chain`` with 8 samples at each corner. Phase error -1.25 to 0.60 degrees and gain imbalance -0.13 to
+       0.15 dB over the 8 draws at tt, and the recorded 32-draw run ``make chain-mismatch``.
    * - R7
      - A 50 ohm port on lna_out shunts the tank, so one two-port run cannot give S11 and noise figure with the
        mixers as load.
      - risks s11, noise_figure
      - ``lna_ac`` takes S11 and noise with port 2 removed, and K from a two-port run with port 2 AC-coupled.
-     - ``lna_ac``. S11 -25.9 dB, noise figure 1.91 dB and K 50.7 at tt.
+     - ``lna_ac``. S11 -26.8 dB, noise figure 2.03 dB and K 68.3 at tt.
    * - R8
      - The LNA gain ends at lna_out and the mixer gain starts at the RF gate, so the coupling divider is in
        neither block figure and the model misses by up to 1.8 dB.
      - risks model_agreement
      - The model takes the mixer gain from lna_out, coupling capacitor included, in a transient of the whole
        receiver with the RF fed as a current into lna_out, so the mixers see the LNA's own output impedance.
-     - ``model`` at every corner. The model's conversion gain is within 0.029 dB of the transistors' at tt and
-       0.045 dB at worst (ss_cold).
+     - ``model`` at every corner. The model's conversion gain is within 0.026 dB of the transistors' at tt and
+       0.050 dB at worst (ss_hot).
    * - R9
      - The CPU budget implied 6 minutes for a 120 ns start-up run and about 330 CPU minutes for CI.
      - minor
      - Forced-state start-up runs last 25 ns and only power-up runs 110 ns.
-     - CPU times in the README. The whole CI run took 53 to 57 CPU minutes, 7.1 to 7.7 minutes on
-       8 cores, over two clean-clone runs, and one chain run 45 CPU s.
+     - CPU times in the README. The schematic CI run took 53 to 57 CPU minutes. With the core drawn and
+       extracted it took 483 CPU minutes and 82 minutes on 8 cores (commit 1aacd16). After the steps, fingers
+       and run lengths were cut (N3), the whole clean-clone CI run of commit 63f680e took 183.3 CPU minutes and
+       26 minutes 34 s on 8 cores, and one chain run on the extracted core 2.5 to 2.8 minutes. Power-up and
+       re-enable runs now stop 60 ns after ``en``.
 
 Second review
 -------------
@@ -148,7 +151,7 @@ named in the README unless a recorded run is named.
        14/0.26 um in four fingers, wide enough for speed at ss_hot and large enough in area that their
        threshold mismatch at the low overdrive of ff keeps the I/Q phase within its limit.
      - The locked corner ``ff_hot`` on every row. On the extracted core at ff_hot the divider
-       gives 2.0000 from 4.8 to 4.96 GHz, the chain 25.02 dB, and the worst of 8 draws 1.66 degrees of I/Q
+       gives 2.0000 from 4.8 to 4.96 GHz, the chain 22.63 dB, and the worst of 8 draws -1.37 degrees of I/Q
        phase error.
    * - T2
      - At half the LO drive the divider failed at ss_hot, ss_cold and ff_cold.
@@ -158,17 +161,20 @@ named in the README unless a recorded run is named.
        miss half drive at ss_hot and 4.8 GHz. The binding row was put first, and the half-drive row stands
        in ``signoff/pending`` with its best figure.
      - The project row ``divide_half_drive`` (0.1 V on each side at 4.8 and 4.96 GHz, every corner), and the
-       recorded ``make sensitivity`` run in ``doc/records/sensitivity.txt`` (schematic): at 4.8 GHz the least drive
-       is 0.05 V on each side at tt and the fast corners, 0.1 V at ss_cold and 0.14 V at ss_hot. On the extracted core the row is met at
-       every corner but ss_hot at 4.96 GHz (ratio 1.271), and it stands in ``signoff/pending``.
+       recorded ``make sensitivity`` run in ``doc/records/sensitivity.txt`` (extracted core): at 4.8 GHz the least drive
+       is 0.05 to 0.07 V on each side at tt, ss_hot, ss_cold and ff_cold, and 0.1 V at ff_hot. After the LO path was redrawn the extracted core met
+       the row at every corner, until the sense tails that T4's finding needed at ff_cold went to 22/0.4 um.
+       Now the row is met at every corner but ff_hot at 4.96 GHz (ratio 2.787), and it stands in
+       ``signoff/pending``. ``make sensitivity`` now runs on the extracted core and needs 0.1 V at ff_hot and
+       4.8 GHz.
    * - T3
      - A re-enable after a 10 ns disable settled in 53 ns at tt and 82 ns at ss_hot, because the tail line, the
        preset detector and the bias network's kick delay did not reset on a short disable.
      - risks divider_startup
      - Switches clear the tail line, set the preset and clear the kick delay while ``en`` is low.
      - The locked start-up state 7, whose post fails unless ``en`` really falls and rises. On the extracted core the worst settling
-       over states 0 to 7 is 22.0, 35.1, 31.6, 20.5 and 20.8 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot
-       (``signoff sim signoff/whippet_rx.toml startup``), and state 7 alone 7.0 ns at tt and 20.1 ns at ss_hot.
+       over states 0 to 7 is 21.8, 30.2, 30.0, 22.6 and 19.8 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot,
+       and state 7 alone 6.7 ns at tt and 16.0 ns at ss_hot.
    * - T4
      - The I/Q phase error had a sigma near 1.15 degrees over 8 draws at tt and a worst draw of 2.54 degrees
        at ss_cold, leaving little room for the layout.
@@ -177,9 +183,10 @@ named in the README unless a recorded run is named.
        single 30 um amplifier. The four buffers now share one bias line, and each amplifier is twelve separate
        2.5 um devices. The section "I/Q phase spread" of ``doc/design_notes.md`` says how this was found.
      - The 8-draw rows at every corner, and the recorded 32-draw run ``make chain-mismatch`` in
-       ``doc/records/chain_mismatch_tt.txt``, sigma 0.66 degrees and 0.097 dB over 32 draws at tt on the
-       extracted core. Worst of 8 draws on the extracted core: 1.23, 0.50, 0.96, 2.19 and 1.66 degrees at tt,
-       ss_hot, ss_cold, ff_cold and ff_hot.
+       ``doc/records/chain_mismatch_tt.txt``, sigma 0.875 degrees over 32 draws at tt on the redrawn
+       extracted core, worst draw -2.73 degrees. Worst of 8 draws on the extracted core: -1.25, -0.58, -0.82,
+       -1.81 and -1.37 degrees at tt, ss_hot, ss_cold, ff_cold and ff_hot. The sense tails of 22/0.4 um came
+       from a later spread at ff_cold (``doc/design_notes.md``, section Swing of the drawn divider).
    * - T5
      - The load region of the divider's PMOS loads had been read at tt only.
      - minor
@@ -190,8 +197,8 @@ named in the README unless a recorded run is named.
 Crossings of the drawn core
 ---------------------------
 
-The extracted core was run at four crossings of the specification's ranges with the recorded
-``signoff sim doc/records/crossings.toml chain`` runs in ``doc/records/crossings.txt``.
+The extracted core was run at 14 crossings of the specification's ranges with the recorded
+``make crossings`` runs in ``doc/records/crossings.txt``, after the LO path was redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +216,90 @@ The extracted core was run at four crossings of the specification's ranges with 
      - blocks conversion_gain at an allowed operating point
      - The LNA's damping resistor from 127 to 274 ohm. Raising the divider's current helped but slowed the
        start-up at ff_hot past 100 ns, and raising the buffers' current lowered the gain. The divider's swing
-       loss itself is not mended. ``doc/design_notes.md``, section Gain at ss_hot on the drawn core, holds the
+       loss was mended later by the redraw of the LO path (N2). ``doc/design_notes.md``, section Gain at ss_hot on the drawn core, holds the
        attempts.
-     - The recorded crossing runs, 18.45 dB at that crossing on the extracted core, and 21.44 dB at ss_hot in
-       the CI run. The input compression point from the model falls to -24.9 dBm at tt and ss_hot, just inside
-       its stretch row.
+     - Mended again by the redraw (N2): the divider's swing at ss_hot is 0.415 V, the damping resistor is back
+       to about 150 ohm, and that crossing gives 19.81 dB, the lowest crossing (ss, 1.08 V, -20 C, bcs) 19.44 dB.
+       The chain gives 22.38 dB at ss_hot in the CI run, and the input compression point from the model is
+       -22.6 dBm at worst.
+   * - C2
+     - At ss, 1.08 V with bcs passives, at 85 C and at -20 C, power-up took 92.1 and 87.4 ns and a re-enable
+       76.2 and 71.9 ns on the extracted core, where the CI corners take at most 30.2 ns. In the 85 C power-up
+       the divider gives I leading Q from about 30 ns, divides by four from about 60 to 88 ns while the bias
+       settles, and then divides by two again.
+     - risks divider_startup at an allowed operating point
+     - Not mended. The figures meet the 100 ns limit by 7.9 ns. The start-up bench stops 60 ns after ``en``,
+       so such a start fails its run rather than reading under the limit.
+     - The longer runs at the end of ``doc/records/crossings.txt``, and ``doc/design_notes.md``, section
+       Swing of the drawn divider.
+
+Review of the next-stage plan
+-----------------------------
+
+The plan for the next stage (the LO path redraw, the CI budget and a low-gain mode) was read against the
+specification and the circuits by hand calculation, and each finding was checked against the project's records.
+The redraw of the LO path settled N2, and its acceptance runs cover N4, whose half-drive row is still listed. The
+CI time was cut in the same stage. N1, N3 and N5 belong to the low-gain mode that comes next, and the runs named
+for them settle them there. Figures come from the clean-clone CI run named in the README,
+unless a recorded run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - No first candidate for the low-gain mode meets both S11 and compression. With M1 off and an attenuator at
+       ``rf_in``, S11 is about -5 dB at best, and with M1 on, by steering or degeneration, M1's gate-source swing
+       at a -10 dB match is about 2.5 times the pin voltage and compresses near -15 dBm.
+     - blocks the low-gain rows
+     - M1 off, M2's gate at vss, and a switched rsil of about 0.55 kohm at M1's gate that Lg transforms to about
+       50 ohm, feeding an attenuator to ``lna_out``. S11 and compression are computed together at ss_hot and
+       ff_cold before the topology is fixed.
+     - Settled in the low-gain mode, by its S11 and compression rows at every corner (``lna_ac`` and the model
+       with ``gain_low`` high) and the transistor compression bench at tt. Not built yet.
+   * - N2
+     - Moving the buffers alone cannot bring the latch swing to 0.38 V. The latch outputs' own 26 to 30 fF of
+       wiring and the buffer input behind the 0.29 pF coupling capacitor held the extracted swing at ss_hot and
+       4.96 GHz to 0.238 V.
+     - blocked the swing at ss_hot
+     - The load budget was set first on the schematic, 28.5 fF on each latch output for 0.38 V at ss_hot and
+       4.96 GHz. The coupling capacitor went from 14 to 8 um, which took the buffer's share of the output load
+       from about 63 to 44 fF, and the buffers were drawn against the divider in the middle of the core, so that
+       each buffer gate carries 14.0 to 16.4 fF and each ``lo_*`` net 29.0 to 29.5 fF of wiring. The LNA's damping went from 274 to
+       about 150 ohm only after the extracted swing and the slow crossing were measured.
+     - The project row ``divider_swing`` at every corner: at least 0.415 V, at ss_hot. The budget sweep
+       ``doc/records/swing_budget.txt`` (``make swing-budget``), and the slow crossing at 19.81 dB in
+       ``doc/records/crossings.txt``.
+   * - N3
+     - The CI budget did not count the plan's own additions, about 70 CPU minutes for the low-gain mode, while CI
+       already took 483 CPU minutes.
+     - risked the CI budget
+     - The trapezoidal rule at 8 to 12 ps checked against the 4 ps runs, fewer extracted devices, each bench ending
+       half a step off its grid, runs no longer than their settling, faults aimed at short benches, the model
+       bench's runs side by side, and the two configurations of ``make test`` side by side.
+     - The README's CPU table: the whole ``.ci/run`` on a clean clone took 183.3 CPU minutes and 26 minutes 34 s on 8 cores. The
+       low-gain rows enter their runs in that table before they are built, and their clean-clone run settles
+       the budget there.
+   * - N4
+     - The half-drive miss is not a swing problem. The latches' speed against a weak clock, not their swing,
+       decides it, and the schematic crossings missed it too.
+     - risks ``divide_half_drive`` and the 3.6 GHz stretch point
+     - The row stays in ``signoff/pending`` until it is met. Its lever is the clock on the load lines at ss, and
+       the redraw's acceptance runs hold half drive at ss_hot and 4.8 GHz and the 3.6 GHz point at ss_hot.
+     - ``doc/records/redraw_acceptance.txt``: half drive at ss_hot and 4.8 GHz divides on the schematic and the
+       extracted core, and 3.6 GHz at ss_hot divides at full drive on both. At half drive the 3.6 GHz point fails on the
+       schematic (ratio 1.191) and divides on the extracted core. ``divide_half_drive``: met at every corner but ff_hot at 4.96 GHz (ratio 2.787), and listed in ``signoff/pending``.
+       ``division_range`` from 3.6 to 6.0 GHz is met at every corner.
+   * - N5
+     - A fixed gain step below the high gain inherits the high gain's spread of about 7 dB over corners and
+       crossings, and falls below 0 dB at the slow crossing.
+     - risks the low-gain gain row
+     - The low gain is specified by its window, 0 to 8 dB, centred over the corners and crossings.
+     - Settled in the low-gain mode, by its conversion gain row at every corner and the crossings record with
+       ``gain_low`` high. The high gain spans 19.44 to 24.75 dB, 5.3 dB, today over the corners and the slow crossing. Not built
+       yet.

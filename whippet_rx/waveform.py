@@ -44,17 +44,27 @@ def read_columns(path, names, scale="time"):
     return columns
 
 
-def window(time, values, start, stop, step):
-    """Resample a waveform on a uniform grid over [start, stop]."""
+# Time points may differ from a stated start or stop by round-off
+TOLERANCE = 1e-15
+
+
+def covering(time, values, start, stop):
+    """Time and values as arrays, checked to be finite and to cover [start, stop]."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.size < 2:
         raise MeasurementError("time and values differ in length or are empty")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
         raise MeasurementError("waveform holds NaN or infinite values")
-    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+    if time[0] > start + TOLERANCE or time[-1] < stop - TOLERANCE:
         raise MeasurementError(f"waveform covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
                                f"the window is {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return time, values
+
+
+def window(time, values, start, stop, step):
+    """Resample a waveform on a uniform grid over [start, stop]."""
+    time, values = covering(time, values, start, stop)
     count = int(round((stop - start) / step))
     grid = start + step * np.arange(count)
     return grid, np.interp(grid, time, values)

@@ -27,51 +27,54 @@ current and gated by `en`, biases every block.
 
 The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from its C-only extraction, with the LNA
 and the bias network on schematic. Every figure below comes from the clean-clone run of `.ci/run` on commit
-1aacd16 (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
+63f680e (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
 draws at each corner, and the table gives the worst draw. The start-up rows give the worst of the eight start
 states. The LNA rows are on the schematic, as the specification asks. The model rows come from the
 real-number model, whose parameters the `model` bench takes from block runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Quadrature IF, Q leading I (deg) | 60 to 120 | 89.59 | 89.68 | 89.65 | 89.47 | 89.59 | `chain` |
-| Conversion gain, pin to I output (dB) | at least 18 | 26.35 | 21.44 | 24.71 | 24.07 | 25.02 | `chain` |
-| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | 1.23 | 0.50 | 0.96 | 2.19 | 1.66 | `chain` |
-| I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | -0.24 | 0.23 | -0.20 | -0.31 | -0.24 | `chain` |
-| Divide ratio, 4.8 to 4.96 GHz | 1.99 to 2.01 | 2.0000 | 1.9999 | 1.9999 | 2.0000 | 2.0000 | `divider` |
-| LO I lead over Q, 4.8 to 4.96 GHz, farthest from 90 (deg) | 60 to 120 | 89.92 | 88.98 | 89.57 | 90.27 | 90.09 | `divider` |
-| Divide ratio at half drive (project row) | 1.99 to 2.01 | 2.0000 | 1.2709 | 1.9999 | 2.0000 | 2.0003 | `divider` |
-| S11, 2.40 to 2.48 GHz (dB) | at most -10 | -25.9 | -15.9 | -16.6 | -16.9 | -16.6 | `lna_ac` |
-| LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 1.91 | 2.40 | 1.78 | 1.62 | 2.15 | `lna_ac` |
-| LNA stability factor K, least | above 1 | 50.7 | 49.3 | 68.5 | 54.8 | 38.3 | `lna_ac` |
-| Supply current (mA) | at most 16 at tt | 11.42 | | | | | `chain` |
-| CMFB step overshoot (%) | at most 10 | 0.41 | 0.66 | 0.50 | 0.21 | 0.35 | `cmfb_step` |
-| Divider settling, worst state (ns) | at most 100 | 22.0 | 35.1 | 31.6 | 20.5 | 20.8 | `startup` |
-| Common-mode error after start-up (mV) | at most 50 | 1.76 | 3.94 | 2.83 | 1.30 | 1.25 | `startup` |
-| Model against transistors, conversion gain error (dB) | at most 1 | 0.029 | 0.031 | 0.045 | 0.007 | 0.013 | `model` |
-| Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 1.9999 | 0.9991 | 1.9999 | 1.9999 | 1.9994 | `divider` |
-| Input 1 dB compression, from the model (stretch, dBm) | at least -25 | -24.88 | -24.93 | -24.20 | -21.50 | -23.33 | `model` |
+| Quadrature IF, Q leading I (deg) | 60 to 120 | 89.62 | 89.71 | 89.72 | 89.57 | 89.60 | `chain` |
+| Conversion gain, pin to I output (dB) | at least 18 | 23.55 | 22.38 | 22.38 | 20.98 | 22.63 | `chain` |
+| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | -1.25 | -0.58 | -0.82 | -1.81 | -1.37 | `chain` |
+| I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | 0.15 | -0.16 | 0.16 | 0.17 | 0.15 | `chain` |
+| Divide ratio, 4.8 to 4.96 GHz | 1.99 to 2.01 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | `divider` |
+| LO I lead over Q, 4.8 to 4.96 GHz, farthest from 90 (deg) | 60 to 120 | 89.98 | 89.72 | 89.92 | 89.83 | 90.23 | `divider` |
+| Latch swing, 4.8 and 4.96 GHz, least (V, project row) | at least 0.38 | 0.729 | 0.415 | 0.573 | 0.906 | 0.732 | `divider` |
+| Divide ratio at half drive (project row) | 1.99 to 2.01 | 2.0000 | 2.0000 | 2.0001 | 2.0000 | 2.7873 | `divider` |
+| S11, 2.40 to 2.48 GHz (dB) | at most -10 | -26.8 | -16.0 | -16.7 | -16.7 | -16.5 | `lna_ac` |
+| LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.03 | 2.53 | 1.91 | 1.74 | 2.27 | `lna_ac` |
+| LNA stability factor K, least | above 1 | 68.3 | 65.5 | 92.7 | 75.7 | 51.5 | `lna_ac` |
+| Supply current (mA) | at most 16 at tt | 11.59 | | | | | `chain` |
+| CMFB step overshoot (%) | at most 10 | 0.36 | 0.61 | 0.42 | 0.16 | 0.30 | `cmfb_step` |
+| Divider settling, worst state (ns) | at most 100 | 21.8 | 30.2 | 30.0 | 22.6 | 19.8 | `startup` |
+| Common-mode error after start-up (mV) | at most 50 | 2.67 | 8.68 | 7.67 | 1.03 | 0.82 | `startup` |
+| Model against transistors, conversion gain error (dB) | at most 1 | 0.026 | 0.050 | 0.048 | 0.021 | 0.023 | `model` |
+| Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 2.0000 | 1.9998 | 2.0000 | 2.0000 | 1.9999 | `divider` |
+| Input 1 dB compression, from the model (stretch, dBm) | at least -25 | -21.68 | -22.61 | -21.31 | -19.54 | -20.62 | `model` |
 
 signoff's summary lines call these rows met or missed "on the schematic", yet each run's `cells.spice` holds
 the C-only extraction of `rx_core` (its header reads "extracted by Magic"), so the figures here are labelled by
 reading the run decks.
 
-Every binding row is met at every corner. The project's own half-drive row (`divide_half_drive`, 0.1 V on each
-side) misses at ss_hot and 4.96 GHz and stands in `signoff/pending`, because the larger divider loads that the
-I/Q phase row needs at ff_cold cost that margin. The specification's stretch row for 3.6 to 6.0 GHz misses at
-ss_hot at 5.4 and 6.0 GHz. The input compression point meets the stretch row by 0.12 dB at tt and 0.07 dB at
-ss_hot, since the LNA's gain was raised to hold the conversion gain at the slow crossing below.
+Every binding row is met at every corner, and so are both stretch rows. The project's swing row
+(`divider_swing`) holds the smaller of the I and Q differential latch peaks at 0.38 V or more, the load budget
+that `make swing-budget` set on the schematic (`doc/records/swing_budget.txt`). The project's own half-drive row
+(`divide_half_drive`, 0.1 V on each side) misses at ff_hot and 4.96 GHz and stands in `signoff/pending`, because
+the larger sense tails that the I/Q phase row needs at ff_cold load the clock lines there.
 
-On the drawn core the divider's swing at ss_hot is little more than half the schematic's, because of the wiring
-on the latch outputs, and that took 4.5 dB of conversion gain at ss_hot and left the ss, 1.08 V, 85 C crossing
-with bcs passives at 15.1 dB. The LNA's damping resistor was raised from 127 to 274 ohm, which gives that
-crossing 18.45 dB on the extracted core (`doc/design_notes.md`, section Gain at ss_hot on the drawn core, and
-`doc/records/crossings.txt`).
+The LO path was redrawn to restore the divider's swing. The buffers sit against the latch outputs in the middle
+of the core, with an 8 um coupling capacitor in place of 14 um, and the worst swing rose from 0.238 to 0.415 V
+(ss_hot, 4.96 GHz). The LNA's damping resistor then came down from 274 to about 150 ohm, which moved the input
+compression point from -24.9 to -22.6 dBm at worst. At the crossing of ss transistors, 1.08 V and 85 C with bcs
+passives the chain gives 19.81 dB, and the lowest crossing is ss, 1.08 V, -20 C with bcs passives at 19.44 dB
+(`make crossings`, `doc/records/crossings.txt`). `doc/design_notes.md`, section Swing of the drawn divider,
+holds the steps.
 
 The datasheet, with the electrical characteristics, the ports and their levels and every plot, is
 [whippet-rx datasheet](doc/datasheet.md), remade by `make datasheet` and `make datasheet-tables`.
 
-`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 1aacd16.
+`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 63f680e.
 
 ![Whole chain at tt](doc/chain_tt.png)
 
@@ -79,16 +82,23 @@ The datasheet, with the electrical characteristics, the ports and their levels a
 
 ![Input match at the five corners](doc/s11_corners.png)
 
-The drawn core is 165.7 by 238.9 um. `signoff run signoff/rx_core.toml` passes DRC and LVS on it and gives
-`rx_core.area_um2` = 39349 and `rx_core.wiring_fF` = 1663 in the same clean-clone run. Its picture is below, and `doc/rx_core_layout.md` describes the floorplan, the matching and the
-wiring.
+The drawn core is 165.7 by 241.2 um. `signoff run signoff/rx_core.toml` passes DRC and LVS on it and gives
+`rx_core.area_um2` = 39735 and `rx_core.wiring_fF` = 1539 in the same clean-clone run. Its picture is below, and
+`doc/rx_core_layout.md` describes the floorplan, the matching and the wiring. The LO nets carry this wiring in
+that run's extracted netlist, with coupling counted on both nets:
+
+| Nets | Wiring (fF) |
+|---|---|
+| Latch outputs `div_ip`, `div_in`, `div_qp`, `div_qn` | 25.0, 27.8, 24.5, 28.2 |
+| Buffer gates, ip, in, qp, qn | 16.3, 14.0, 16.4, 14.0 |
+| Buffered phases `lo_ip`, `lo_in`, `lo_qp`, `lo_qn` | 29.2, 29.5, 29.0, 29.4 |
+| LO inputs `lo_p`, `lo_n` | 19.0, 18.9 |
 
 ![Drawn core](doc/rx_core_layout.png)
 
-On the schematic (`make chain-probes`, `doc/records/chain_probes.txt`) the four LO buffers draw 1.89 mA at tt,
-and the driven RF devices keep at least 0.246 V of drain voltage at ss_cold. That record was made before the
-LNA's damping change and was not run again. Only the supply current row is held at tt, and the other corners are
-printed for information.
+On the schematic (`make chain-probes`, `doc/records/chain_probes.txt`) the four LO buffers draw 2.09 mA at tt,
+and the driven RF devices keep at least 0.178 V of drain voltage at ss_cold. Only the supply current row is held
+at tt, and the other corners are printed for information.
 
 The noise figure row is the LNA's alone, referred to a 290 K source. The model bench adds an estimate of the
 mixers' noise from .noise with the LO frozen, because ngspice has no periodic noise analysis, and the datasheet
@@ -149,7 +159,9 @@ make test
 Both commands set themselves up. Each builds the Python environment `build/venv` from `requirements.txt`
 (numpy, scikit-rf, pytest) when it is missing or older than that file, and every make recipe, with the benches'
 post scripts, runs with `build/venv/bin` first on PATH. `.ci/run` checks that the tools are there and runs
-`make test`. scipy is not imported by the project's own code, but it comes in as a dependency of scikit-rf.
+`make test`. `make test` runs the two configurations side by side, and prints the lines of
+`signoff/rx_core.toml` with the prefix `rx_core:`. scipy is not imported by the project's own code, but it comes
+in as a dependency of scikit-rf.
 
 The runs too long for CI are make targets, and their output is kept in `doc/records/` with the command that
 made it.
@@ -158,26 +170,41 @@ made it.
 |---|---|---|
 | `make chain-mismatch` | the chain with 32 fixed-seed draws at tt | `chain_mismatch_tt.txt` |
 | `make chain-probes` | the chain on the schematic at tt and ss_cold with the buffer current and RF drain probes | `chain_probes.txt` |
-| `make sensitivity` | the least LO drive that divides from 3.6 to 6.0 GHz at the five corners, on the schematic | `sensitivity.txt` |
-| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges, on the schematic | `crossings.txt` |
+| `make sensitivity` | the least LO drive that divides from 3.6 to 6.0 GHz at the five corners, on the extracted core | `sensitivity.txt` |
+| `make crossings` | each block's shortest bench at 14 crossings of the supply, temperature and process ranges, on the extracted core | `crossings.txt` |
+| `make swing-budget` | the divider at ss_hot and 4.96 GHz with 0 to 40 fF on each latch output, on the schematic | `swing_budget.txt` |
 | `make model-compression` | the chain at tt at -24 and -21 dBm available, beside the model sweep of a whole run | `model_compression.txt` |
 | `make lna-enable` | the LNA and bias network from the rise of `en`, at the five corners, on the schematic | `lna_enable.txt` |
 
+Three more records hold runs made once while the LO path was redrawn, each with the commands that made it at
+its head. `redraw_acceptance.txt` holds half drive at ss_hot and 4.8 GHz and the 3.6 GHz point, on the schematic
+and the extracted core. `step_check.txt` compares each bench's transient step and method with the 2 and 4 ps
+gear runs, and `finger_check.txt` the extracted core before and after its fingers were merged, each for the chain
+at tt and ss_hot and the divider at ss_hot.
+
 ## CPU time
 
-Read on this machine (8 cores, one ngspice thread a run) from single runs while the core was drawn, and from the
-clean-clone CI run. The transient benches run on the extracted core,
-whose netlist holds every finger as its own device, and take several times as long as on the schematic.
+Read on this machine (8 cores, one ngspice thread a run) from the clean-clone run of `.ci/run` on commit 63f680e
+with an empty HOME, under `/usr/bin/time -v`. The time of one run is the span between its deck being written and
+its log being closed, with eight runs sharing the 8 cores. The transient benches run on the extracted core with
+the trapezoidal rule at the step given, each ending half a step past its stop (`doc/records/step_check.txt`).
 
-| Run | Simulated time | Wall time of one run, extracted core |
-|---|---|---|
-| `chain` | 60 ns | about 2 to 2.5 min |
-| `divider` | 12 ns | about 1 min |
-| `startup`, states 0 and 7 | 110 and 120 ns | about 4 to 8 min |
-| `startup`, states 1 to 6 | 25 ns | about 1 min |
-| `lna_ac` | AC, noise and S-parameters | a few seconds (schematic) |
-| `cmfb_step` | 40 ns | about 2 to 3 min |
-| `model` | AC and noise runs, four transients of 20 to 60 ns, the chain and the model | 10 to 12 min |
-| Whole `.ci/run` on a clean clone of commit 1aacd16, empty HOME | | 483 CPU minutes, 82 minutes on 8 cores, while the five runs of `make lna-enable` shared the machine for its first 20 minutes |
+| Run | Simulated time, step | Runs in CI | Time of one run | Sum |
+|---|---|---|---|---|
+| `chain`, no mismatch | 60 ns, 10 ps | 5 | 2.5 to 2.8 min | 13.3 min |
+| `chain`, mismatch draws | 60 ns, 10 ps | 40 | 1.2 to 2.1 min | 59.9 min |
+| `divider` | 12 ns, 10 ps | 45 | 18 to 66 s | 22.8 min |
+| `startup`, power-up (state 0) | 75 ns, 10 ps | 5 | 2.1 to 4.2 min | 14.7 min |
+| `startup`, re-enable (state 7) | 75 ns, 10 ps | 5 | 1.8 to 3.3 min | 12.3 min |
+| `startup`, states 1 to 6 | 15 ns, 10 ps | 30 | 23 to 59 s | 15.8 min |
+| `cmfb_step` | 40 ns, 12 ps | 5 | 57 to 71 s | 5.1 min |
+| `lna_ac` | AC, noise and S-parameters | 5 | 3 to 19 s (schematic) | 1.2 min |
+| `model` | AC and noise runs, four transients, the chain and the model, up to five side by side | 5 corners | 4.4 to 6.3 min a corner | |
+| `signoff/rx_core.toml` | DRC, LVS, extraction, `core` at 10 runs, one fault | | | 2.5 min of its own wall time |
+| Three planted faults, each on its shortest bench | | 3 | | 3.7 min of wall time |
+| Whole `.ci/run` on a clean clone of commit 63f680e, empty HOME | | | | 183.3 CPU minutes (10949 s user, 49 s system), 26 min 34 s on 8 cores |
 
-The whole CI run is well over the 30 minutes that the plan aimed at, and within the 120 minutes that CI allows.
+The limits are 30 minutes on 8 cores and 200 CPU minutes. The eight mismatch draws at each corner are the
+largest share, and the extracted core with 511 MOS devices sets the time of each run
+(`doc/records/finger_check.txt`). The `divider_swing` row adds no runs, since the divider bench prints the swing
+beside the ratio. Any new row enters its runs in this table before it is built.

@@ -128,6 +128,7 @@ runs of the commits named, with the LNA and bias network on schematic. The budge
 | With the swing restored, the input compression point from the model stood at -24.1 dBm at tt and -24.7 dBm at ss_hot, short of the -23 dBm aimed at. | The mixers' RF pairs compress first, so the LNA's gain sets the compression point. | The LNA damping resistor was lowered from 274 to about 150 ohm (77.68 to 42 um), 2.8 dB less LNA gain at tt, after the swing and the slow crossing had been measured on the redrawn core. The crossing then gave 20.24 dB at 45 um and 19.92 dB at 42 um, and the model's compression point at ss_hot -22.86 and -22.57 dBm (`doc/records/crossings.txt` holds the final crossings). |
 | After the redraw, one of the 8 fixed-seed draws at ff_cold gave an I/Q phase error of -3.93 degrees on the extracted core, sigma 2.34 degrees (commit 0429e46); other seeds gave 1.0 and 1.66. | Runs on the schematic at ff_cold, with the mismatch of one group switched off at a time, gave a sigma of 1.51 degrees with every device drawn, 0.44 without the divider's mismatch, 0.74 without the latch tails' and 0.66 without the sense tails' alone. The sense tails set how fast each latch tracks, and their mismatch moves the master against the slave. | The sense tails are 22/0.4 um, the hold tails' current with 2.2 times their area. On the schematic the sigma fell to 1.00 degree, and on the extracted core to 1.06 at ff_cold (worst draw -1.81), 0.64 at ff_hot and 0.54 at ss_cold (commit d416f89). Tried first on the schematic: both tails at 28/0.28 um with their mirrors (1.24 degrees), both at 40/0.4 um (1.10, but half drive at ff_hot stopped dividing), the sense tails at 28/0.28 um (0.76, but 45 % more current and a power-up of 51 ns at ff_hot against 18.5 ns), at 24/0.28 um (0.94, power-up 45 ns) and at 20/0.28 um (1.18). |
 | Half drive at ff_hot and 4.96 GHz stopped dividing (ratio 2.787) with the 22/0.4 um sense tails, after the redraw had divided at half drive at every corner. | The larger sense tails load the clock lines, and at ff_hot the latches then run free of a 0.1 V clock. | Not fixed. The project row stands in `signoff/pending`, because the binding I/Q phase row needs the tails. |
+| In `make crossings` on the redrawn extracted core, the power-up and re-enable runs at ss, 1.08 V and bcs passives, at 85 C and -20 C, gave no value, because the divider had not settled to I leading Q when the runs stopped 60 ns after `en` (`doc/records/crossings.txt`). | In copies of those runs lengthened to 135 ns after `en`, power-up settled in 92.1 and 87.4 ns and a re-enable in 76.2 and 71.9 ns. At 85 C the divider gives I leading Q from about 30 ns, divides by four from about 60 to 88 ns while the bias settles, and then divides by two again. The load and tail bias lines of the redrawn divider were not probed, so which of them lets the latches fall to four is not traced. | Not fixed. The figures meet the 100 ns limit by 7.9 ns, and the CI corners take at most 30.2 ns. The start-up bench keeps its 60 ns after `en`, so a start as slow as this fails its run rather than passing. |
 | Over 32 draws at tt the I/Q phase error has a sigma of 0.875 degrees and a worst draw of -2.73 degrees (`doc/records/chain_mismatch_tt.txt`), against 0.66 and -1.74 before the redraw. | Not traced. The redrawn core's phase error with no mismatch is -0.37 degree at tt, and the lighter latch load leaves the divider more sensitive. | Not fixed. The 8 draws that CI runs stay within 1.25 degrees at tt. |
 
 ## I/Q phase spread

@@ -105,10 +105,10 @@ stops the bench with a non-zero exit.
 
 ## Agreement with the transistors
 
-In the clean-clone run of `.ci/run` on commit 1aacd16 the model's conversion gain at -50 dBm lies within 0.029,
-0.031, 0.045, 0.007 and 0.013 dB of the transistor chain's at tt, ss_hot, ss_cold, ff_cold and ff_hot, against
-the specification's 1 dB. Its input 1 dB compression point is -24.9, -24.9, -24.2, -21.5 and -23.3 dBm at the
-same corners. The recorded `make model-compression` run (`doc/records/model_compression.txt`) puts the
-transistor chain at tt 0.06 dB below the model at -24 dBm and 0.05 dB below it at -21 dBm, so the model's
-compression holds to that near its 1 dB point. The mixers' input stage sets it, since the LNA alone loses only
+In the clean-clone run of `.ci/run` on commit 63f680e the model's conversion gain at -50 dBm lies within 0.026,
+0.050, 0.048, 0.021 and 0.023 dB of the transistor chain's at tt, ss_hot, ss_cold, ff_cold and ff_hot, against
+the specification's 1 dB. Its input 1 dB compression point is -21.7, -22.6, -21.3, -19.5 and -20.6 dBm at the
+same corners. The recorded `make model-compression` run (`doc/records/model_compression.txt`, against the model
+sweep of that run) puts the transistor chain at tt 0.10 dB below the model at -24 dBm and 0.03 dB below it at
+-21 dBm, so the model's compression holds to that near its 1 dB point. The mixers' input stage sets it, since the LNA alone loses only
 hundredths of a dB at -22 dBm.

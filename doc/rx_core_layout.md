@@ -125,78 +125,60 @@ schematic together, then run `make layout` and `signoff run signoff/rx_core.toml
 
 ## Results
 
-The figures below are from `signoff run signoff/rx_core.toml` in the clean-clone CI run of commit 6f7fae4, on
-the extracted layout with the 14/0.26 um divider loads in four fingers, all five corners at 4.8 and 4.96 GHz.
-The per-net figures after it were read before those loads were drawn, with the 7/0.13 um loads, and were not
-read again.
+The figures below are from `signoff run signoff/rx_core.toml` and the extracted netlist
+`build/signoff/rx_core/netlists/rx_core.spice` of the clean-clone CI run of commit 63f680e, on the redrawn LO
+path with the 22/0.4 um sense tails, all five corners at 4.8 and 4.96 GHz.
 
 | Check or figure | Result |
 |---|---|
 | DRC, LVS, extraction, spec, planted layout fault | pass |
-| rx_core.area_um2 | 39349 (165.7 by 238.9 um in the script's outline) |
-| rx_core.wiring_fF | 1663 |
-| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | worst 1.99993, met at every corner and both frequencies |
+| rx_core.area_um2 | 39735 (165.7 by 241.2 um in the script's outline) |
+| rx_core.wiring_fF | 1539 |
+| Extracted MOS devices | 511 |
+| core_divide_by_two at tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.99997 to 2.00002, met at every corner and both frequencies |
 
 The core is larger than the architecture's budget of 200 by 150 um (30000 um2). The mixer rows keep an empty
-middle, and the divider block is a row of its own on top. Packing those rows was not tried.
+middle. Packing those rows was not tried.
 
-Extracted wiring on the LO nets, from `signoff extract signoff/rx_core.toml rx_core` with coupling counted on
-both nets:
+Extracted wiring on the LO nets, with coupling counted on both nets:
 
 | Net | Wiring (fF) | to vdd | to vss | Net | Wiring (fF) | to vdd | to vss |
 |---|---|---|---|---|---|---|---|
-| div_ip | 25.7 | 4.1 | 7.9 | div_qp | 25.2 | 4.3 | 7.9 |
-| div_in | 28.8 | 4.4 | 9.9 | div_qn | 29.1 | 4.4 | 10.2 |
-| buf_ip_gate | 23.2 | 3.5 | 9.3 | buf_qp_gate | 23.0 | 3.5 | 9.3 |
-| buf_in_gate | 25.1 | 3.6 | 11.3 | buf_qn_gate | 24.9 | 3.6 | 11.2 |
-| lo_ip | 34.7 | 10.7 | 13.2 | lo_qp | 34.5 | 10.6 | 13.0 |
-| lo_in | 34.3 | 10.6 | 12.5 | lo_qn | 34.1 | 10.6 | 12.5 |
+| div_ip | 25.0 | 4.7 | 7.9 | div_qp | 24.5 | 4.8 | 7.9 |
+| div_in | 27.8 | 4.8 | 9.6 | div_qn | 28.2 | 4.8 | 9.9 |
+| buf_ip_gate | 16.3 | 1.8 | 5.4 | buf_qp_gate | 16.4 | 1.8 | 5.4 |
+| buf_in_gate | 14.0 | 1.8 | 4.1 | buf_qn_gate | 14.0 | 1.8 | 4.1 |
+| buf_ip_load_gate | 17.2 | | 7.3 | buf_qp_load_gate | 17.0 | | 7.3 |
+| buf_in_load_gate | 16.4 | | 6.7 | buf_qn_load_gate | 16.3 | | 6.6 |
+| lo_ip | 29.2 | 5.9 | 12.1 | lo_qp | 29.0 | 5.9 | 12.1 |
+| lo_in | 29.5 | 5.9 | 11.9 | lo_qn | 29.4 | 5.9 | 11.8 |
+| lo_p | 19.0 | 0.0 | 12.4 | lo_n | 18.9 | 0.0 | 12.5 |
 
-Each I net is within 0.5 fF of its Q partner. div_ip carries 4.3 fF to div_in and div_qp 4.1 fF to div_qn, and
-all couplings between an I net and a Q net add up to 2.9 fF, all of it in the divider block where the outputs
-cross to the other latch. lo_ip and lo_in carry 4.6 fF to each other and none to a Q net. The hold sources carry
-17.3 fF each, the tail lines 14.1 fF each and the load lines 11.1 and 11.0 fF.
+Against the first floorplan, each buffer gate lost 7 to 11 fF and each lo net about 5 fF, and the whole core
+about 125 fF. Each I net is within 0.5 fF of its Q partner. div_ip carries 3.7 fF to div_in and div_qp 3.5 fF to
+div_qn, and all couplings between an I net and a Q net add up to 2.6 fF, all of it between the latch outputs in
+the divider block. lo_ip and lo_in carry 4.8 fF to each other and lo_qp and lo_qn 4.8 fF. The hold sources carry
+17.9 fF each, the sense sources 10.2 fF, the tail lines 14.4 and 14.3 fF and the load lines 12.8 and 12.7 fF.
 
 div_in and div_qn still carry about 3 fF more than div_ip and div_qp. They sit between vss and the hold sources
 in drain_side, where div_ip and div_qp sit between vss and the sense sources. This is the same on both sides and
 does not show as an I/Q error.
 
-The whole chain on the extracted core, from
-`signoff sim signoff/whippet_rx.toml chain --corner CORNER --samples 0 --out build/work/NAME -j 1`:
+The whole chain on the extracted core in the same CI run, with no mismatch:
 
-| Corner | Layout | Phase error (deg) | Conversion gain (dB) |
-|---|---|---|---|
-| tt | interleaved amplifiers | -6.0 | 22.6 |
-| tt | grouped amplifiers, one row | -1.45 | 22.67 |
-| tt | grouped amplifiers, two rows of six under each mixer's quad | -2.16 | 22.65 |
-| ss_hot | grouped amplifiers, one row | -0.65 | 20.08 |
-| ff_cold | grouped amplifiers, one row | -2.01 | 20.13 |
-| tt | slave dummies drawn, divider halves mirrored | -0.94 | 22.67 |
-| tt | and partner nets on one track | -0.51 | 22.67 |
-| tt | and the lo lanes, trunks and gate trunks | -0.53 | 22.70 |
-| tt | and the output stubs to one floor | -0.39 | 22.70 |
-| tt | and the hold sources swapped in the middle | -0.42 | 22.70 |
-| tt | and the tails and loads on shared tracks, as drawn | -0.43 | 22.70 |
-| ss_hot | as drawn | -0.34 | 20.33 |
-| ff_cold | as drawn | -0.50 | 20.17 |
-| tt, schematic, with the dummies | | 0.00 | 23.88 |
+| Corner | Phase error (deg) | Conversion gain (dB) |
+|---|---|---|
+| tt | -0.38 | 23.55 |
+| ss_hot | -0.29 | 22.38 |
+| ss_cold | -0.28 | 22.38 |
+| ff_cold | -0.43 | 20.98 |
+| ff_hot | -0.40 | 22.63 |
 
-The one-row grouping is the one drawn. The two-row variant put each buffer's outputs farther from its load
-device in the middle of the quad row and its gate trunk beside its output trunk.
-
-### LO phases
-
-The phases at the rx_core ports come from a copy of the tt chain run's folder (run.sp, cells.spice and the
-`.spiceinit`), with v(xdut.lo_ip) to v(xdut.lo_qn) and v(xdut.div_ip) to v(xdut.div_qn) saved and written, the
-transient cut to 20 ns and a DFT at 2.44 GHz over 29 periods from 8 ns. On the layout as drawn, the latch
-outputs give I leading Q by 89.70 degrees and the buffer outputs by 89.63 degrees, against a chain figure of
--0.43. The divider therefore gives about 0.3 degree of the remaining error, the buffers 0.07 and the mixers the
-rest. div_ip and div_qp now match within 0.5 fF, so the rest of
-the divider's share is in the drawing of the clock path and the latch devices, not in the output wiring.
+The steps that brought the first floorplan's phase error from -6.0 to -0.43 degrees at tt are in
+`doc/design_notes.md`, section Drawn core, and those of the redraw in its section Swing of the drawn divider.
 
 ### Still open
 
-The chain's phase error with no mismatch is -0.43 degrees at tt, -0.34 at ss_hot and -0.50 at ff_cold, on the edge
-of the half degree the drawn LO path may add, and the conversion gain is 1.2 dB lower than the schematic's.
-ss_cold and ff_hot have not been run for the chain. lo_p and lo_n still cross on two tracks of clock_high, 20.0 and 19.9 fF. The
-divider's 0.3 degree has not been traced to a device or a net.
+The chain's phase error with no mismatch is -0.28 to -0.43 degrees over the corners, inside the half degree the
+drawn LO path may add. The divider's share of it has not been traced to a device or a net on the redrawn core.
+The mixer rows' empty middle is unused area.
