@@ -84,7 +84,7 @@ First review
      - CPU times in the README. The schematic CI run took 53 to 57 CPU minutes. With the core drawn and
        extracted it took 483 CPU minutes and 82 minutes on 8 cores (commit 1aacd16). After the steps, fingers
        and run lengths were cut (N3), the whole clean-clone CI run of commit 63f680e took 183.3 CPU minutes and
-       26 minutes 34 s on 8 cores, and one chain run on the extracted core 2.5 to 2.8 minutes. Power-up and
+       26 minutes 34 s on 8 cores (150.5 CPU minutes and 22 minutes 35 s for commit 8f64ac3), and one chain run on the extracted core 2.5 to 2.8 minutes. Power-up and
        re-enable runs now stop 60 ns after ``en``.
 
 Second review

@@ -203,8 +203,10 @@ the trapezoidal rule at the step given, each ending half a step past its stop (`
 | `signoff/rx_core.toml` | DRC, LVS, extraction, `core` at 10 runs, one fault | | | 2.5 min of its own wall time |
 | Three planted faults, each on its shortest bench | | 3 | | 3.7 min of wall time |
 | Whole `.ci/run` on a clean clone of commit 63f680e, empty HOME | | | | 183.3 CPU minutes (10949 s user, 49 s system), 26 min 34 s on 8 cores |
+| Whole `.ci/run` on a clean clone of commit 8f64ac3 (the same circuits and benches, documents and one measurement helper changed), empty HOME | | | | 150.5 CPU minutes (8991 s user, 40 s system), 22 min 35 s on 8 cores, every figure equal to the run of 63f680e |
 
-The limits are 30 minutes on 8 cores and 200 CPU minutes. The eight mismatch draws at each corner are the
+The limits are 30 minutes on 8 cores and 200 CPU minutes. The two runs differ by a fifth in time on the same
+machine, so plan against the slower. The eight mismatch draws at each corner are the
 largest share, and the extracted core with 511 MOS devices sets the time of each run
 (`doc/records/finger_check.txt`). The `divider_swing` row adds no runs, since the divider bench prints the swing
 beside the ratio. Any new row enters its runs in this table before it is built.
