@@ -1,5 +1,5 @@
 * whippet-rx chain bench
-.param vdd=1.2 f_rf=2.46e9 f_lo=4.88e9 rf_amp=2m lo_amp=0.2
+.param vdd=1.2 gain_low=0 f_rf=2.46e9 f_lo=4.88e9 rf_amp=2m lo_amp=0.2
 .param state=1 latch_split=0.2 start=10n stop=60n probes=0
 .csparam f_rf={f_rf}
 .csparam f_lo={f_lo}
@@ -10,9 +10,11 @@
 .include circuits/whippet_rx.sp
 .include benches/if_stage.sp
 
-* Feed supply, enable and reference current
+* Feed supply, enable, gain selection and reference current
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
+* Select the gain, 1 for low gain
+vgain gain_low 0 {gain_low*vdd}
 iref vdd iref 20u
 
 * Drive RF through 50 ohm, 20 MHz above the divided LO
@@ -25,7 +27,7 @@ vlo_n lo_source_n 0 sin(0 {lo_amp} {f_lo} 0 0 180)
 rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
-xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd 0 whippet_rx
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en gain_low vdd 0 whippet_rx
 xif_i if_ip if_in 0 if_stage
 xif_q if_qp if_qn 0 if_stage
 

@@ -24,8 +24,8 @@ rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
 * Wire the blocks as whippet_rx does, with the step source in the vcm line
-xlna rf_in lna_out ib_lna vdd 0 lna
-xbias iref en vcm_bias ib_lna ib_mix ib_div ib_buf vdd 0 bias
+xlna rf_in lna_out ib_lna lna_low lna_low_b vdd 0 lna
+xbias iref en 0 vcm_bias ib_lna lna_low lna_low_b ib_mix ib_div ib_buf vdd 0 bias
 vstep vcm vcm_bias pwl(0 0 {step_time} 0 {step_time+50p} {step_size})
 xcore lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn
 + en vcm ib_mix ib_div ib_buf vdd 0 rx_core

@@ -22,7 +22,7 @@ vlo_n lo_source_n 0 sin(0 {lo_amp} {f_lo} 0 0 180)
 rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
-xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd 0 whippet_rx
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en 0 vdd 0 whippet_rx
 xif_i if_ip if_in 0 if_stage
 xif_q if_qp if_qn 0 if_stage
 

@@ -1,5 +1,5 @@
 * whippet-rx LNA small-signal bench
-.param vdd=1.2
+.param vdd=1.2 gain_low=0
 .param band_start=2.40e9 band_stop=2.48e9 f_noise=2.44e9 k_start=0.1e9 k_stop=10e9
 .csparam band_start={band_start}
 .csparam band_stop={band_stop}
@@ -9,9 +9,11 @@
 .include circuits/whippet_rx.sp
 .include benches/if_stage.sp
 
-* Feed supply, enable and reference current
+* Feed supply, enable, gain selection and reference current
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
+* Select the gain, 1 for low gain
+vgain gain_low 0 {gain_low*vdd}
 iref vdd iref 20u
 
 * Hold the LO pins through 50 ohm at DC
@@ -30,7 +32,7 @@ vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 cport2 xdut.lna_out port2_tap 20p
 rswitch_port2 port2_tap port2 1e12 noisy=0
 
-xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd 0 whippet_rx
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en gain_low vdd 0 whippet_rx
 xif_i if_ip if_in 0 if_stage
 xif_q if_qp if_qn 0 if_stage
 

@@ -16,8 +16,8 @@ iref vdd iref 20u
 vrf rf_source 0 sin(0 {rf_amp} {f_rf})
 rrf rf_source rf_in 50
 
-xlna rf_in lna_out ib_lna vdd 0 lna
-xbias iref en vcm ib_lna ib_mix ib_div ib_buf vdd 0 bias
+xlna rf_in lna_out ib_lna lna_low lna_low_b vdd 0 lna
+xbias iref en 0 vcm ib_lna lna_low lna_low_b ib_mix ib_div ib_buf vdd 0 bias
 xmixers lna_out 0 cparasitic c=230f
 rmix ib_mix 0 1k
 rdiv ib_div 0 1k

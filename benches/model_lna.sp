@@ -22,7 +22,7 @@ rrf rf_source rf_in 50 noisy=0
 * Inject at lna_out for its impedance, idle until the last run
 iprobe 0 xdut.lna_out dc 0 ac 0
 
-xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd 0 whippet_rx
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en 0 vdd 0 whippet_rx
 xif_i if_ip if_in 0 if_stage
 xif_q if_qp if_qn 0 if_stage
 

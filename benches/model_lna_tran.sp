@@ -20,7 +20,7 @@ rlo_n lo_n 0 50
 vrf rf_source 0 sin(0 {rf_amp} {f_rf})
 rrf rf_source rf_in 50
 
-xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd 0 whippet_rx
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en 0 vdd 0 whippet_rx
 xif_i if_ip if_in 0 if_stage
 xif_q if_qp if_qn 0 if_stage
 

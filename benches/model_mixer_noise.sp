@@ -21,8 +21,8 @@ rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 
 * Wire the blocks as whippet_rx does, with a test current into lna_out
-xlna rf_in lna_out ib_lna vdd 0 lna
-xbias iref en vcm ib_lna ib_mix ib_div ib_buf vdd 0 bias
+xlna rf_in lna_out ib_lna lna_low lna_low_b vdd 0 lna
+xbias iref en 0 vcm ib_lna lna_low lna_low_b ib_mix ib_div ib_buf vdd 0 bias
 idrive 0 lna_out dc 0 ac 1
 xcore lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn
 + en vcm ib_mix ib_div ib_buf vdd 0 rx_core

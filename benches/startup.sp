@@ -23,7 +23,7 @@ vlo_n lo_source_n 0 sin(0 {lo_amp} {f_lo} 0 0 180)
 rlo_p lo_source_p lo_p 50
 rlo_n lo_source_n lo_n 50
 
-xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd 0 whippet_rx
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en 0 vdd 0 whippet_rx
 xif_i if_ip if_in 0 if_stage
 xif_q if_qp if_qn 0 if_stage
 
@@ -57,8 +57,8 @@ let tran_step = 10e-12
 * Power up from 0 V in state 0, with en low until 15 ns
 * The power-up and re-enable runs stop 60 ns after en rises, twice the slowest settling seen on
 * the drawn core, so a start slower than about 55 ns fails the run rather than reading under 100 ns.
-* The latch-state runs stop at 15 ns, since a forced state settles within 2 ns.
-let stop = 15e-9
+* The latch-state runs stop at 10 ns, since a forced state settles within 2 ns.
+let stop = 10e-9
 if state = 0
   alterparam supply_start = 0
   alterparam enable_start = 0

@@ -1,9 +1,19 @@
 * Bias network with enable
-.subckt bias iref en vcm ib_lna ib_mix ib_div ib_buf vdd vss
+.subckt bias iref en gain_low vcm ib_lna lna_low lna_low_b ib_mix ib_div ib_buf vdd vss
 
 * Invert enable
 XMinv_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMinv_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Select the LNA's gain
+* lna_low = gain_low and en, so en low overrides gain_low, and lna_low_b is its inverse.
+* A NAND of gain_low and en gives lna_low_b, and an inverter lna_low.
+XMgain_nand_p1 lna_low_b gain_low vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgain_nand_p2 lna_low_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgain_nand_n1 lna_low_b gain_low gain_nand_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgain_nand_n2 gain_nand_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgain_inv_p lna_low lna_low_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgain_inv_n lna_low lna_low_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Delay enable for the start-up kick
 * 20 kohm and 0.4 pF, about 8 ns
@@ -59,7 +69,10 @@ XMdiode_p pbias pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40
 XMoff_p pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Source to the LNA, mixers and divider
-XMlna ib_lna pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* In low gain the LNA's current is cut and its replica line held at vss, which turns M1 off.
+XMlna ib_lna_source pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMlna_switch ib_lna lna_low ib_lna_source vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlna_off ib_lna lna_low vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Two outputs, 40 uA, feed the replica that both mixers share
 XMmix_1 ib_mix pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMmix_2 ib_mix pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u

@@ -1,9 +1,9 @@
 * whippet-rx top
-.subckt whippet_rx rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en vdd vss
+.subckt whippet_rx rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en gain_low vdd vss
 
 * Place front end and bias outside the drawn core
-xlna rf_in lna_out ib_lna vdd vss lna
-xbias iref en vcm ib_lna ib_mix ib_div ib_buf vdd vss bias
+xlna rf_in lna_out ib_lna lna_low lna_low_b vdd vss lna
+xbias iref en gain_low vcm ib_lna lna_low lna_low_b ib_mix ib_div ib_buf vdd vss bias
 
 * Place the drawn core
 xcore lo_p lo_n lna_out if_ip if_in if_qp if_qn div_ip div_in div_qp div_qn lo_ip lo_in lo_qp lo_qn

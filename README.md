@@ -196,7 +196,7 @@ the trapezoidal rule at the step given, each ending half a step past its stop (`
 | `divider` | 12 ns, 10 ps | 45 | 18 to 66 s | 22.8 min |
 | `startup`, power-up (state 0) | 75 ns, 10 ps | 5 | 2.1 to 4.2 min | 14.7 min |
 | `startup`, re-enable (state 7) | 75 ns, 10 ps | 5 | 1.8 to 3.3 min | 12.3 min |
-| `startup`, states 1 to 6 | 15 ns, 10 ps | 30 | 23 to 59 s | 15.8 min |
+| `startup`, states 1 to 6 | 15 ns, 10 ps (10 ns from the low-gain stage on, `doc/records/step_check.txt`) | 30 | 23 to 59 s | 15.8 min |
 | `cmfb_step` | 40 ns, 12 ps | 5 | 57 to 71 s | 5.1 min |
 | `lna_ac` | AC, noise and S-parameters | 5 | 3 to 19 s (schematic) | 1.2 min |
 | `model` | AC and noise runs, four transients, the chain and the model, up to five side by side | 5 corners | 4.4 to 6.3 min a corner | |
@@ -204,6 +204,19 @@ the trapezoidal rule at the step given, each ending half a step past its stop (`
 | Three planted faults, each on its shortest bench | | 3 | | 3.7 min of wall time |
 | Whole `.ci/run` on a clean clone of commit 63f680e, empty HOME | | | | 183.3 CPU minutes (10949 s user, 49 s system), 26 min 34 s on 8 cores |
 | Whole `.ci/run` on a clean clone of commit 8f64ac3 (the same circuits and benches, documents and one measurement helper changed), empty HOME | | | | 150.5 CPU minutes (8991 s user, 40 s system), 22 min 35 s on 8 cores, every figure equal to the run of 63f680e |
+
+The low-gain rows add these runs, entered before they were built, with their times estimated from the runs above:
+
+| Run | Simulated time, step | Runs in CI | Time of one run | Sum |
+|---|---|---|---|---|
+| `chain` with `gain_low` high (`low_gain_conversion_gain`, `low_gain_function`) | 60 ns, 10 ps | 5 | about 2.5 min | about 13 min |
+| `lna_ac` with `gain_low` high (`low_gain_s11`) | AC, noise and S-parameters | 5 | under 20 s | under 2 min |
+| The fault `cex_switch_phase`, on `low_gain_s11` | AC | 5 | under 20 s | under 2 min |
+| Still to enter before they are built | the low-gain model bench, the transistor compression bench and the gain-mode settling bench | | | |
+
+With these about 17 CPU minutes, the slower of the two runs above would come to about 200 CPU minutes, at the
+limit. The latch-state start-up runs were cut from 15 to 10 ns to make room, about 5 CPU minutes, and the
+benches still to be built need more taken out of the existing runs first.
 
 The limits are 30 minutes on 8 cores and 200 CPU minutes. The two runs differ by a fifth in time on the same
 machine, so plan against the slower. The eight mismatch draws at each corner are the
