@@ -12,6 +12,7 @@ import numpy as np
 
 from . import MeasurementError
 from .crossings import divider_figures, rising_crossings
+from .gain_mode import mode_settling
 from .noise import noise_figure_db, s11_db
 from .quadrature import chain_figures, window_mean, window_min
 from .stability import k_min
@@ -186,8 +187,18 @@ def lna_enable(folder):
     report("gain_settle_ns", 1e9 * settled)
 
 
+def gain_mode(folder):
+    params = read_params(folder, "gain_mode", ["f_rf", "window", "vdd"])
+    data = read_columns(Path(folder) / "gain_mode.dat", ["lna_out", "gain_low"])
+    to_low, to_high = mode_settling(data["time"], data["lna_out"], data["gain_low"], params["f_rf"],
+                                    params["window"], 0.5 * params["vdd"])
+    report("to_low_ns", 1e9 * to_low)
+    report("to_high_ns", 1e9 * to_high)
+    report("settle_ns", 1e9 * max(to_low, to_high))
+
+
 BENCHES = {"chain": chain, "divider": divider, "core": core, "startup": startup, "lna_ac": lna_ac,
-           "cmfb_step": cmfb_step, "lna_enable": lna_enable}
+           "cmfb_step": cmfb_step, "lna_enable": lna_enable, "gain_mode": gain_mode}
 
 
 def main(arguments=None):

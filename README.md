@@ -212,11 +212,12 @@ The low-gain rows add these runs, entered before they were built, with their tim
 | `chain` with `gain_low` high (`low_gain_conversion_gain`, `low_gain_function`) | 60 ns, 10 ps | 5 | about 2.5 min | about 13 min |
 | `lna_ac` with `gain_low` high (`low_gain_s11`) | AC, noise and S-parameters | 5 | under 20 s | under 2 min |
 | The fault `cex_switch_phase`, on `low_gain_s11` | AC | 5 | under 20 s | under 2 min |
-| Still to enter before they are built | the low-gain model bench, the transistor compression bench and the gain-mode settling bench | | | |
+| `gain_mode` (`gain_mode_settling`), LNA and bias alone | 2.45 us, 40 ps at reltol 1e-3 | 5 | about 1 min | about 5 min |
+| Still to enter before they are built | the low-gain model bench and the transistor compression bench | | | |
 
-With these about 17 CPU minutes, the slower of the two runs above would come to about 200 CPU minutes, at the
-limit. The latch-state start-up runs were cut from 15 to 10 ns to make room, about 5 CPU minutes, and the
-benches still to be built need more taken out of the existing runs first.
+With these about 22 CPU minutes, the slower of the two runs above would come to about 205 CPU minutes, over the
+limit. The latch-state start-up runs were cut from 15 to 10 ns to make room, about 5 CPU minutes, which brings
+it back to about 200, and the benches still to be built need more taken out of the existing runs first.
 
 The limits are 30 minutes on 8 cores and 200 CPU minutes. The two runs differ by a fifth in time on the same
 machine, so plan against the slower. The eight mismatch draws at each corner are the
