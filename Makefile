@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings swing-budget pytest test layout layout-png datasheet datasheet-tables
+.PHONY: model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings crossings-low-gain swing-budget pytest test layout layout-png datasheet datasheet-tables
 
 # Python environment
 VENV := build/venv
@@ -103,6 +103,18 @@ crossings: $(VENV_READY) layout
 	 echo "## chain"; $(CROSSINGS_SIM) --out build/crossings/chain chain; \
 	 echo "## startup --at state=0,7"; $(CROSSINGS_SIM) --out build/crossings/startup startup --at state=0,7; \
 	 true) 2>&1 | tee doc/records/crossings.txt
+
+# The low-gain mode at the same crossings, on the extracted core
+# The divider bench does not depend on gain_low, so make crossings covers it.
+crossings-low-gain: $(VENV_READY) layout
+	mkdir -p build/crossings_low_gain
+	(echo "# make crossings-low-gain, extracted core (LNA and bias on schematic), $$(date -u +%Y-%m-%d)"; \
+	 echo "# $(CROSSINGS_SIM) --out build/crossings_low_gain/BENCH BENCH --at gain_low=1, for each line below"; \
+	 echo "# Every row of a bench is judged on these runs, so the high-gain rows of chain and lna_ac print as missed."; \
+	 echo "## lna_ac --at gain_low=1"; $(CROSSINGS_SIM) --out build/crossings_low_gain/lna_ac lna_ac --at gain_low=1; \
+	 echo "## chain --at gain_low=1"; $(CROSSINGS_SIM) --out build/crossings_low_gain/chain chain --at gain_low=1; \
+	 echo "## gain_mode"; $(CROSSINGS_SIM) --out build/crossings_low_gain/gain_mode gain_mode; \
+	 true) 2>&1 | tee doc/records/crossings_low_gain.txt
 
 # Largest wire load on the latch outputs that keeps the swing row's 0.38 V, on the schematic
 # Loads that miss the row are part of the record, so make goes on to the table.

@@ -68,6 +68,16 @@ GROUPS = [
         Row("cmfb_startup", "Output common-mode error at the end of start-up", "mV", "at most 50",
             "startup", 2),
     ]),
+    ("Low-gain mode", [
+        Row("low_gain_conversion_gain", "Conversion gain with gain_low high, rf_in to differential I output",
+            "dB", "0 to 8", "chain", 2),
+        Row("low_gain_function", "Quadrature IF with gain_low high, Q leading I", "deg", "60 to 120",
+            "chain", 2),
+        Row("low_gain_s11", "S11 with gain_low high, worst from 2.40 to 2.48 GHz, mixers as load", "dB",
+            "at most -10", "lna_ac", 1),
+        Row("gain_mode_settling", "LNA gain within 1 dB after a change of gain_low, the slower change",
+            "ns", "at most 2000", "gain_mode", 0, source="schematic LNA and bias"),
+    ]),
     ("Model", [
         Row("model_agreement", "Model against transistors, conversion gain error", "dB", "at most 1",
             "model", 2, source="model"),
@@ -97,6 +107,8 @@ def place(where):
             words.append(f"{float(word[5:]) / 1e9:.2f} GHz")
         elif word.startswith("lo_amp="):
             words.append(f"{float(word[7:]):g} V")
+        elif word.startswith("gain_low="):
+            words.append("low gain" if float(word[9:]) else "high gain")
         elif word.startswith("state="):
             words.append(f"state {word[6:]}")
         elif words and words[-1] == "draw":
@@ -113,13 +125,16 @@ def corner_of(where):
     return where.split()[0] if where.strip() else ""
 
 
-def read_values(path):
-    """Values of each row as (where, value, netlist) lists"""
+def read_values(path, shown):
+    """Values of each row that the tables show, as (where, value, netlist) lists"""
     rows = defaultdict(list)
     if not path.is_file():
         return rows
     with path.open(newline="") as handle:
         for record in csv.DictReader(handle):
+            # Rows the tables do not show may still be unbuilt and hold no value
+            if record["row"] not in shown:
+                continue
             # A run that gave no value stops the tables, so that no min or max leaves it out
             try:
                 value = float(record["value"])
@@ -257,11 +272,12 @@ def markers(part):
 def generate(spec, core_spec, run_name):
     """Both generated parts, markers included, by name"""
     print(f"# datasheet_tables: reading {spec / 'values.csv'}", file=sys.stderr)
-    rows = read_values(spec / "values.csv")
+    shown = {row.name for _, group in GROUPS for row in group}
+    rows = read_values(spec / "values.csv", shown)
     if not rows:
         raise SystemExit(f"{spec / 'values.csv'}: no values, not a whole run")
     print(f"# datasheet_tables: reading {core_spec / 'values.csv'}", file=sys.stderr)
-    core_rows = read_values(core_spec / "values.csv")
+    core_rows = read_values(core_spec / "values.csv", shown)
     count = sum(len(values) for values in rows.values())
     print(f"# datasheet_tables: {len(rows)} rows, {count} values", file=sys.stderr)
 

@@ -41,7 +41,7 @@ First review
        small switch with a matched dummy. The start-up bench keeps power-up, the four latch states and two
        near-balanced states.
      - ``startup`` states 0 to 7. All eight states settle at every corner on the extracted core, the slowest
-       in 30.2 ns (ss_hot, power-up).
+       in 30.8 ns (ss_hot, power-up).
    * - R4
      - A common-mode current step settles to 1/(1 + T0) of its open-loop size, so overshoot against that final
        change reads hundreds of percent whatever the margin.
@@ -55,28 +55,28 @@ First review
      - risks supply_current
      - The buffers are budgeted at their driven average, and the chain bench prints their current on its own.
      - ``chain`` with ``probes=1`` prints ``buffer_current_ma``, 2.09 mA for the four buffers at tt on the schematic
-       (``doc/records/chain_probes.txt``). The supply current is 11.59 mA at tt on the extracted core.
+       (``doc/records/chain_probes.txt``). The supply current is 11.58 mA at tt on the extracted core.
    * - R6
      - I against Q is the difference of two mixers, and the gm error of a short RF device does not fall with width
        at fixed current.
      - risks iq_gain_imbalance
      - RF devices at L of 0.26 um, each built from four separate instances. 8 mismatch draws, each at five corners.
-     - ``chain`` with 8 samples at each corner. Phase error -1.25 to 0.60 degrees and gain imbalance -0.13 to
-       0.15 dB over the 8 draws at tt, and the recorded 32-draw run ``make chain-mismatch``.
+     - ``chain`` with 8 samples at each corner. Phase error -1.36 to 0.96 degrees and gain imbalance -0.19 to
+       0.22 dB over the 8 draws at tt, and the recorded 32-draw run ``make chain-mismatch``.
    * - R7
      - A 50 ohm port on lna_out shunts the tank, so one two-port run cannot give S11 and noise figure with the
        mixers as load.
      - risks s11, noise_figure
      - ``lna_ac`` takes S11 and noise with port 2 removed, and K from a two-port run with port 2 AC-coupled.
-     - ``lna_ac``. S11 -26.8 dB, noise figure 2.03 dB and K 68.3 at tt.
+     - ``lna_ac``. S11 -23.7 dB, noise figure 2.26 dB and K 44.8 at tt.
    * - R8
      - The LNA gain ends at lna_out and the mixer gain starts at the RF gate, so the coupling divider is in
        neither block figure and the model misses by up to 1.8 dB.
      - risks model_agreement
      - The model takes the mixer gain from lna_out, coupling capacitor included, in a transient of the whole
        receiver with the RF fed as a current into lna_out, so the mixers see the LNA's own output impedance.
-     - ``model`` at every corner. The model's conversion gain is within 0.026 dB of the transistors' at tt and
-       0.050 dB at worst (ss_hot).
+     - ``model`` at every corner. The model's conversion gain is within 0.016 dB of the transistors' at tt and
+       0.038 dB at worst (ss_cold).
    * - R9
      - The CPU budget implied 6 minutes for a 120 ns start-up run and about 330 CPU minutes for CI.
      - minor
@@ -151,7 +151,7 @@ named in the README unless a recorded run is named.
        14/0.26 um in four fingers, wide enough for speed at ss_hot and large enough in area that their
        threshold mismatch at the low overdrive of ff keeps the I/Q phase within its limit.
      - The locked corner ``ff_hot`` on every row. On the extracted core at ff_hot the divider
-       gives 2.0000 from 4.8 to 4.96 GHz, the chain 22.63 dB, and the worst of 8 draws -1.37 degrees of I/Q
+       gives 2.0000 from 4.8 to 4.96 GHz, the chain 21.97 dB, and the worst of 8 draws -1.39 degrees of I/Q
        phase error.
    * - T2
      - At half the LO drive the divider failed at ss_hot, ss_cold and ff_cold.
@@ -173,7 +173,7 @@ named in the README unless a recorded run is named.
      - risks divider_startup
      - Switches clear the tail line, set the preset and clear the kick delay while ``en`` is low.
      - The locked start-up state 7, whose post fails unless ``en`` really falls and rises. On the extracted core the worst settling
-       over states 0 to 7 is 21.8, 30.2, 30.0, 22.6 and 19.8 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot,
+       over states 0 to 7 is 21.8, 30.8, 30.0, 23.0 and 19.8 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot,
        and state 7 alone 6.7 ns at tt and 16.0 ns at ss_hot.
    * - T4
      - The I/Q phase error had a sigma near 1.15 degrees over 8 draws at tt and a worst draw of 2.54 degrees
@@ -184,8 +184,8 @@ named in the README unless a recorded run is named.
        2.5 um devices. The section "I/Q phase spread" of ``doc/design_notes.md`` says how this was found.
      - The 8-draw rows at every corner, and the recorded 32-draw run ``make chain-mismatch`` in
        ``doc/records/chain_mismatch_tt.txt``, sigma 0.875 degrees over 32 draws at tt on the redrawn
-       extracted core, worst draw -2.73 degrees. Worst of 8 draws on the extracted core: -1.25, -0.58, -0.82,
-       -1.81 and -1.37 degrees at tt, ss_hot, ss_cold, ff_cold and ff_hot. The sense tails of 22/0.4 um came
+       extracted core, worst draw -2.73 degrees. Worst of 8 draws on the extracted core: -1.36, -0.94, -1.29,
+       -1.62 and -1.39 degrees at tt, ss_hot, ss_cold, ff_cold and ff_hot. The sense tails of 22/0.4 um came
        from a later spread at ff_cold (``doc/design_notes.md``, section Swing of the drawn divider).
    * - T5
      - The load region of the divider's PMOS loads had been read at tt only.
@@ -219,9 +219,10 @@ The extracted core was run at 14 crossings of the specification's ranges with th
        loss was mended later by the redraw of the LO path (N2). ``doc/design_notes.md``, section Gain at ss_hot on the drawn core, holds the
        attempts.
      - Mended again by the redraw (N2): the divider's swing at ss_hot is 0.415 V, the damping resistor is back
-       to about 150 ohm, and that crossing gives 19.81 dB, the lowest crossing (ss, 1.08 V, -20 C, bcs) 19.44 dB.
-       The chain gives 22.38 dB at ss_hot in the CI run, and the input compression point from the model is
-       -22.6 dBm at worst.
+       to about 150 ohm, and that crossing gave 19.81 dB, the lowest crossing (ss, 1.08 V, -20 C, bcs) 19.44 dB.
+       With the low-gain path's switches in the LNA they give 19.01 and 18.79 dB in high gain.
+       The chain gives 21.95 dB at ss_hot in the CI run, and the input compression point from the model is
+       -22.4 dBm at worst, both with the low-gain path in the LNA.
    * - C2
      - At ss, 1.08 V with bcs passives, at 85 C and at -20 C, power-up took 92.1 and 87.4 ns and a re-enable
        76.2 and 71.9 ns on the extracted core, where the CI corners take at most 30.2 ns. In the 85 C power-up
@@ -239,8 +240,8 @@ Review of the next-stage plan
 The plan for the next stage (the LO path redraw, the CI budget and a low-gain mode) was read against the
 specification and the circuits by hand calculation, and each finding was checked against the project's records.
 The redraw of the LO path settled N2, and its acceptance runs cover N4, whose half-drive row is still listed. The
-CI time was cut in the same stage. N1, N3 and N5 belong to the low-gain mode that comes next, and the runs named
-for them settle them there. Figures come from the clean-clone CI run named in the README,
+CI time was cut in the same stage. N1, N3 and N5 belong to the low-gain mode, whose rows cover them, and the
+low-gain figures come from the clean-clone CI run of commit 7ad8c3d. Figures come from the clean-clone CI run named in the README,
 unless a recorded run is named.
 
 .. list-table::
@@ -257,11 +258,16 @@ unless a recorded run is named.
        ``rf_in``, S11 is about -5 dB at best, and with M1 on, by steering or degeneration, M1's gate-source swing
        at a -10 dB match is about 2.5 times the pin voltage and compresses near -15 dBm.
      - blocks the low-gain rows
-     - M1 off, M2's gate at vss, and a switched rsil of about 0.55 kohm at M1's gate that Lg transforms to about
-       50 ohm, feeding an attenuator to ``lna_out``. S11 and compression are computed together at ss_hot and
-       ff_cold before the topology is fixed.
-     - Settled in the low-gain mode, by its S11 and compression rows at every corner (``lna_ac`` and the model
-       with ``gain_low`` high) and the transistor compression bench at tt. Not built yet.
+     - M1 off and M2's gate at vss, as the plan proposed, but with no resistor: a switch takes Cex out of the
+       match, and two capacitors and a switch from M1's gate to ``lna_out`` load the gate with the tank's
+       95 ohm, which Lg transforms to 50 ohm. S11 and gain were computed together at tt, ss_hot and ff_cold in
+       both modes before the sizes were fixed. A resistive path of about 450 ohm, the plan's attenuator, gave
+       -8 to -12 dB of S11 and a conversion gain near 0 dB (``doc/design_notes.md``, section Low-gain mode).
+     - ``low_gain_s11`` at every corner: -11.7 dB at worst (ss_hot), and -12.7 dB at worst over the 14
+       crossings (``doc/records/crossings_low_gain.txt``). Compression on the transistors at -10 dBm
+       available: 0.24 to 0.53 dB of gain drop at tt, ss_hot and ff_cold on the schematic
+       (``doc/records/low_gain_compression.txt``). The compression row from the model, ``low_gain_p1db``,
+       stands in ``signoff/pending`` until the model takes the low-gain mode.
    * - N2
      - Moving the buffers alone cannot bring the latch swing to 0.38 V. The latch outputs' own 26 to 30 fF of
        wiring and the buffer input behind the 0.29 pF coupling capacitor held the extracted swing at ss_hot and
@@ -282,9 +288,10 @@ unless a recorded run is named.
      - The trapezoidal rule at 8 to 12 ps checked against the 4 ps runs, fewer extracted devices, each bench ending
        half a step off its grid, runs no longer than their settling, faults aimed at short benches, the model
        bench's runs side by side, and the two configurations of ``make test`` side by side.
-     - The README's CPU table: the whole ``.ci/run`` on a clean clone took 183.3 CPU minutes and 26 minutes 34 s on 8 cores. The
-       low-gain rows enter their runs in that table before they are built, and their clean-clone run settles
-       the budget there.
+     - The README's CPU table: the whole ``.ci/run`` on a clean clone took 183.3 CPU minutes and 26 minutes 34 s
+       on 8 cores before the low-gain mode, and 191.2 CPU minutes and 26 minutes 57 s with its rows (commit
+       7ad8c3d), the latch-state start-up runs cut from 15 to 10 ns to make room. The low-gain model runs and
+       the compression bench are not built, and they do not fit until more time comes out of the existing runs.
    * - N4
      - The half-drive miss is not a swing problem. The latches' speed against a weak clock, not their swing,
        decides it, and the schematic crossings missed it too.
@@ -299,7 +306,8 @@ unless a recorded run is named.
      - A fixed gain step below the high gain inherits the high gain's spread of about 7 dB over corners and
        crossings, and falls below 0 dB at the slow crossing.
      - risks the low-gain gain row
-     - The low gain is specified by its window, 0 to 8 dB, centred over the corners and crossings.
-     - Settled in the low-gain mode, by its conversion gain row at every corner and the crossings record with
-       ``gain_low`` high. The high gain spans 19.44 to 24.75 dB, 5.3 dB, today over the corners and the slow crossing. Not built
-       yet.
+     - The low gain is specified by its window, 0 to 8 dB, centred over the corners and crossings. The
+       low-gain path does not pass through M1, so its gain does not follow the high gain's spread.
+     - ``low_gain_conversion_gain`` at every corner: 4.26 to 5.63 dB. Over the 14 crossings with ``gain_low``
+       high it spans 1.67 dB (ss, 1.08 V, 85 C, bcs passives) to 7.18 dB (ff, 1.32 V, 85 C, wcs passives),
+       inside the window at both ends (``make crossings-low-gain``, ``doc/records/crossings_low_gain.txt``).

@@ -27,31 +27,35 @@ current and gated by `en`, biases every block.
 
 The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from its C-only extraction, with the LNA
 and the bias network on schematic. Every figure below comes from the clean-clone run of `.ci/run` on commit
-63f680e (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
+7ad8c3d (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
 draws at each corner, and the table gives the worst draw. The start-up rows give the worst of the eight start
 states. The LNA rows are on the schematic, as the specification asks. The model rows come from the
 real-number model, whose parameters the `model` bench takes from block runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Quadrature IF, Q leading I (deg) | 60 to 120 | 89.62 | 89.71 | 89.72 | 89.57 | 89.60 | `chain` |
-| Conversion gain, pin to I output (dB) | at least 18 | 23.55 | 22.38 | 22.38 | 20.98 | 22.63 | `chain` |
-| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | -1.25 | -0.58 | -0.82 | -1.81 | -1.37 | `chain` |
-| I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | 0.15 | -0.16 | 0.16 | 0.17 | 0.15 | `chain` |
+| Quadrature IF, Q leading I (deg) | 60 to 120 | 89.62 | 89.71 | 89.71 | 89.56 | 89.60 | `chain` |
+| Conversion gain, pin to I output (dB) | at least 18 | 23.05 | 21.95 | 22.03 | 20.44 | 21.97 | `chain` |
+| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | -1.36 | -0.94 | -1.29 | -1.62 | -1.39 | `chain` |
+| I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | 0.22 | -0.15 | 0.22 | -0.25 | 0.21 | `chain` |
 | Divide ratio, 4.8 to 4.96 GHz | 1.99 to 2.01 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | `divider` |
 | LO I lead over Q, 4.8 to 4.96 GHz, farthest from 90 (deg) | 60 to 120 | 89.98 | 89.72 | 89.92 | 89.83 | 90.23 | `divider` |
 | Latch swing, 4.8 and 4.96 GHz, least (V, project row) | at least 0.38 | 0.729 | 0.415 | 0.573 | 0.906 | 0.732 | `divider` |
 | Divide ratio at half drive (project row) | 1.99 to 2.01 | 2.0000 | 2.0000 | 2.0001 | 2.0000 | 2.7873 | `divider` |
-| S11, 2.40 to 2.48 GHz (dB) | at most -10 | -26.8 | -16.0 | -16.7 | -16.7 | -16.5 | `lna_ac` |
-| LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.03 | 2.53 | 1.91 | 1.74 | 2.27 | `lna_ac` |
-| LNA stability factor K, least | above 1 | 68.3 | 65.5 | 92.7 | 75.7 | 51.5 | `lna_ac` |
-| Supply current (mA) | at most 16 at tt | 11.59 | | | | | `chain` |
-| CMFB step overshoot (%) | at most 10 | 0.36 | 0.61 | 0.42 | 0.16 | 0.30 | `cmfb_step` |
-| Divider settling, worst state (ns) | at most 100 | 21.8 | 30.2 | 30.0 | 22.6 | 19.8 | `startup` |
-| Common-mode error after start-up (mV) | at most 50 | 2.67 | 8.68 | 7.67 | 1.03 | 0.82 | `startup` |
-| Model against transistors, conversion gain error (dB) | at most 1 | 0.026 | 0.050 | 0.048 | 0.021 | 0.023 | `model` |
+| S11, 2.40 to 2.48 GHz (dB) | at most -10 | -23.7 | -17.9 | -18.4 | -15.6 | -15.6 | `lna_ac` |
+| LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.26 | 2.89 | 2.15 | 1.91 | 2.53 | `lna_ac` |
+| LNA stability factor K, least | above 1 | 44.8 | 37.5 | 52.6 | 55.3 | 36.6 | `lna_ac` |
+| Supply current (mA) | at most 16 at tt | 11.58 | | | | | `chain` |
+| CMFB step overshoot (%) | at most 10 | 0.36 | 0.61 | 0.42 | 0.17 | 0.30 | `cmfb_step` |
+| Divider settling, worst state (ns) | at most 100 | 21.8 | 30.8 | 30.0 | 23.0 | 19.8 | `startup` |
+| Common-mode error after start-up (mV) | at most 50 | 2.67 | 8.62 | 7.60 | 1.03 | 0.73 | `startup` |
+| Model against transistors, conversion gain error (dB) | at most 1 | 0.016 | 0.037 | 0.038 | 0.014 | 0.031 | `model` |
 | Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 2.0000 | 1.9998 | 2.0000 | 2.0000 | 1.9999 | `divider` |
-| Input 1 dB compression, from the model (stretch, dBm) | at least -25 | -21.68 | -22.61 | -21.31 | -19.54 | -20.62 | `model` |
+| Input 1 dB compression, from the model (stretch, dBm) | at least -25 | -21.45 | -22.45 | -21.16 | -19.30 | -20.36 | `model` |
+| Low-gain conversion gain (dB, project row) | 0 to 8 | 5.63 | 4.56 | 5.31 | 4.26 | 4.74 | `chain` |
+| Low-gain Q leading I (deg, project row) | 60 to 120 | 89.78 | 89.77 | 89.76 | 89.74 | 89.84 | `chain` |
+| Low-gain S11, 2.40 to 2.48 GHz (dB, project row) | at most -10 | -15.2 | -11.7 | -14.4 | -22.2 | -16.0 | `lna_ac` |
+| LNA gain settled after a change of `gain_low` (ns, project row) | at most 2000 | 690 | 860 | 820 | 540 | 560 | `gain_mode` |
 
 signoff's summary lines call these rows met or missed "on the schematic", yet each run's `cells.spice` holds
 the C-only extraction of `rx_core` (its header reads "extracted by Magic"), so the figures here are labelled by
@@ -66,15 +70,23 @@ the larger sense tails that the I/Q phase row needs at ff_cold load the clock li
 The LO path was redrawn to restore the divider's swing. The buffers sit against the latch outputs in the middle
 of the core, with an 8 um coupling capacitor in place of 14 um, and the worst swing rose from 0.238 to 0.415 V
 (ss_hot, 4.96 GHz). The LNA's damping resistor then came down from 274 to about 150 ohm, which moved the input
-compression point from -24.9 to -22.6 dBm at worst. At the crossing of ss transistors, 1.08 V and 85 C with bcs
-passives the chain gives 19.81 dB, and the lowest crossing is ss, 1.08 V, -20 C with bcs passives at 19.44 dB
-(`make crossings`, `doc/records/crossings.txt`). `doc/design_notes.md`, section Swing of the drawn divider,
-holds the steps.
+compression point from -24.9 to -22.6 dBm at worst. `doc/design_notes.md`, section Swing of the drawn
+divider, holds the steps.
+
+A low-gain mode, selected by `gain_low`, takes the largest inputs. M1 is off and its cascode's gate at vss, a
+switch takes Cex out of the input match, and a capacitive path from M1's gate to `lna_out` is matched to 50 ohm
+through the input coil. Its conversion gain is 4.26 to 5.63 dB at the five corners and 1.67 to 7.18 dB over the
+14 crossings (`make crossings-low-gain`, `doc/records/crossings_low_gain.txt`), inside its 0 to 8 dB window, and
+on the schematic the chain loses at most 0.53 dB at -10 dBm available (`doc/records/low_gain_compression.txt`).
+The switches cost the high gain about 0.5 dB, so the chain in high gain now gives 19.01 dB at the crossing of ss
+transistors, 1.08 V and 85 C with bcs passives, and 18.79 dB at the same crossing at -20 C, against the
+specification's 18 dB (`doc/records/crossings.txt`). The low-gain model, its compression row, the transistor
+compression bench and the two-tone records are not built yet and stand in `signoff/pending`.
 
 The datasheet, with the electrical characteristics, the ports and their levels and every plot, is
 [whippet-rx datasheet](doc/datasheet.md), remade by `make datasheet` and `make datasheet-tables`.
 
-`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 63f680e.
+`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 7ad8c3d.
 
 ![Whole chain at tt](doc/chain_tt.png)
 
@@ -113,6 +125,7 @@ gives the Friis cascade from it. The model is described in `doc/model.md`.
 | `if_ip`, `if_in`, `if_qp`, `if_qn` | out | Zero-IF outputs at a common mode of vdd/2, each pair loaded by the next IF stage. |
 | `iref` | in | 20 uA reference current sunk into the IP. |
 | `en` | in | High enables. Low turns every mirror off and presets the divider. |
+| `gain_low` | in | High (vdd) selects the low-gain mode for the largest inputs, low (vss) the high gain. `en` low overrides it. |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, -20 to 85 C. |
 
 The core cell `rx_core` also brings out `lna_out`, the bias lines (`ib_mix`, `ib_div` and `ib_buf`, which the four
@@ -126,8 +139,8 @@ extracted core.
 | Folder | Content |
 |---|---|
 | `circuits/` | One SPICE subcircuit a block: `whippet_rx` (top), `lna`, `coil`, `bias`, `rx_core`, `divider`, `latch`, `lo_buffer`, `mixer`, `cmfb_amp` |
-| `benches/` | ngspice decks `chain`, `divider`, `startup`, `lna_ac`, `cmfb_step`, `core` (rx_core alone), the model bench's block decks `model_lna`, `model_lna_tran`, `model_mixer` and `model_mixer_noise`, the LNA enable run `lna_enable`, and the IF-stage load `if_stage` |
-| `whippet_rx/` | Measurements that the benches call as post scripts (sine fits, stability factor, divider crossings, settling and overshoot), and the model bench `model_bench` with the extraction of the model's parameters `model_params` |
+| `benches/` | ngspice decks `chain`, `divider`, `startup`, `lna_ac`, `cmfb_step`, `core` (rx_core alone), the model bench's block decks `model_lna`, `model_lna_tran`, `model_mixer` and `model_mixer_noise`, the LNA enable run `lna_enable`, the gain-mode change run `gain_mode`, and the IF-stage load `if_stage` |
+| `whippet_rx/` | Measurements that the benches call as post scripts (sine fits, stability factor, divider crossings, settling and overshoot, gain-mode settling), and the model bench `model_bench` with the extraction of the model's parameters `model_params` |
 | `model/` | The real-number model `whippet_rx_model` and its power-sweep testbench `whippet_rx_tb`, for Icarus, described in `doc/model.md` |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | The KLayout script that draws `rx_core` and the one that renders its picture, described in `doc/rx_core_layout.md` |
@@ -172,55 +185,53 @@ made it.
 | `make chain-probes` | the chain on the schematic at tt and ss_cold with the buffer current and RF drain probes | `chain_probes.txt` |
 | `make sensitivity` | the least LO drive that divides from 3.6 to 6.0 GHz at the five corners, on the extracted core | `sensitivity.txt` |
 | `make crossings` | each block's shortest bench at 14 crossings of the supply, temperature and process ranges, on the extracted core | `crossings.txt` |
+| `make crossings-low-gain` | the chain, `lna_ac` and `gain_mode` with `gain_low` high at the same 14 crossings, on the extracted core | `crossings_low_gain.txt` |
 | `make swing-budget` | the divider at ss_hot and 4.96 GHz with 0 to 40 fF on each latch output, on the schematic | `swing_budget.txt` |
 | `make model-compression` | the chain at tt at -24 and -21 dBm available, beside the model sweep of a whole run | `model_compression.txt` |
 | `make lna-enable` | the LNA and bias network from the rise of `en`, at the five corners, on the schematic | `lna_enable.txt` |
 
 Three more records hold runs made once while the LO path was redrawn, each with the commands that made it at
 its head. `redraw_acceptance.txt` holds half drive at ss_hot and 4.8 GHz and the 3.6 GHz point, on the schematic
-and the extracted core. `step_check.txt` compares each bench's transient step and method with the 2 and 4 ps
+and the extracted core. `low_gain_compression.txt` holds the low-gain chain at -50 and -10 dBm available at three corners, on the
+schematic. `step_check.txt` compares each bench's transient step and method with the 2 and 4 ps
 gear runs, and `finger_check.txt` the extracted core before and after its fingers were merged, each for the chain
 at tt and ss_hot and the divider at ss_hot.
 
 ## CPU time
 
-Read on this machine (8 cores, one ngspice thread a run) from the clean-clone run of `.ci/run` on commit 63f680e
+Read on this machine (8 cores, one ngspice thread a run) from the clean-clone run of `.ci/run` on commit 7ad8c3d
 with an empty HOME, under `/usr/bin/time -v`. The time of one run is the span between its deck being written and
 its log being closed, with eight runs sharing the 8 cores. The transient benches run on the extracted core with
 the trapezoidal rule at the step given, each ending half a step past its stop (`doc/records/step_check.txt`).
+The low-gain rows' runs were entered in this table, with estimates, before those rows were built.
 
 | Run | Simulated time, step | Runs in CI | Time of one run | Sum |
 |---|---|---|---|---|
-| `chain`, no mismatch | 60 ns, 10 ps | 5 | 2.5 to 2.8 min | 13.3 min |
-| `chain`, mismatch draws | 60 ns, 10 ps | 40 | 1.2 to 2.1 min | 59.9 min |
-| `divider` | 12 ns, 10 ps | 45 | 18 to 66 s | 22.8 min |
-| `startup`, power-up (state 0) | 75 ns, 10 ps | 5 | 2.1 to 4.2 min | 14.7 min |
-| `startup`, re-enable (state 7) | 75 ns, 10 ps | 5 | 1.8 to 3.3 min | 12.3 min |
-| `startup`, states 1 to 6 | 15 ns, 10 ps (10 ns from the low-gain stage on, `doc/records/step_check.txt`) | 30 | 23 to 59 s | 15.8 min |
-| `cmfb_step` | 40 ns, 12 ps | 5 | 57 to 71 s | 5.1 min |
-| `lna_ac` | AC, noise and S-parameters | 5 | 3 to 19 s (schematic) | 1.2 min |
-| `model` | AC and noise runs, four transients, the chain and the model, up to five side by side | 5 corners | 4.4 to 6.3 min a corner | |
-| `signoff/rx_core.toml` | DRC, LVS, extraction, `core` at 10 runs, one fault | | | 2.5 min of its own wall time |
-| Three planted faults, each on its shortest bench | | 3 | | 3.7 min of wall time |
-| Whole `.ci/run` on a clean clone of commit 63f680e, empty HOME | | | | 183.3 CPU minutes (10949 s user, 49 s system), 26 min 34 s on 8 cores |
-| Whole `.ci/run` on a clean clone of commit 8f64ac3 (the same circuits and benches, documents and one measurement helper changed), empty HOME | | | | 150.5 CPU minutes (8991 s user, 40 s system), 22 min 35 s on 8 cores, every figure equal to the run of 63f680e |
+| `chain`, no mismatch | 60 ns, 10 ps | 5 | 1.8 to 2.0 min | 9.4 min |
+| `chain`, mismatch draws | 60 ns, 10 ps | 40 | 1.2 to 1.6 min | 55.2 min |
+| `chain` with `gain_low` high (`low_gain_conversion_gain`, `low_gain_function`) | 60 ns, 10 ps | 5 | 1.3 to 1.6 min | 7.0 min |
+| `divider` | 12 ns, 10 ps | 45 | 18 to 72 s | 23.6 min |
+| `startup`, power-up (state 0) | 75 ns, 10 ps | 5 | 1.7 to 4.4 min | 13.8 min |
+| `startup`, re-enable (state 7) | 75 ns, 10 ps | 5 | 2.0 to 3.7 min | 12.8 min |
+| `startup`, states 1 to 6 | 10 ns, 10 ps | 30 | 18 to 42 s | 11.2 min |
+| `cmfb_step` | 40 ns, 12 ps | 5 | 53 to 76 s | 5.1 min |
+| `lna_ac` | AC, noise and S-parameters | 5 | 15 to 20 s | 1.4 min |
+| `lna_ac` with `gain_low` high (`low_gain_s11`) | AC, noise and S-parameters | 5 | 14 to 18 s | 1.3 min |
+| `gain_mode` (`gain_mode_settling`), LNA and bias alone | 2.45 us, 40 ps at reltol 1e-3 | 5 | 37 to 39 s | 3.1 min |
+| `model` | AC and noise runs, four transients, the chain and the model, up to five side by side | 5 corners | 5.2 to 7.2 min a corner | |
+| `signoff/rx_core.toml` | DRC, LVS, extraction, `core` at 10 runs, one fault | | | about 2 min of its own wall time |
+| Four planted faults, each on its shortest bench | | 4 | | 3.9 min of wall time |
+| Still to enter before they are built | the low-gain model runs and the transistor compression bench | | | |
 
-The low-gain rows add these runs, entered before they were built, with their times estimated from the runs above:
+| Whole `.ci/run` on a clean clone, empty HOME | CPU time | Wall time on 8 cores |
+|---|---|---|
+| Commit 63f680e, the redrawn core | 183.3 min (10949 s user, 49 s system) | 26 min 34 s |
+| Commit 8f64ac3, the same circuits and benches | 150.5 min (8991 s user, 40 s system) | 22 min 35 s |
+| Commit 7ad8c3d, with the low-gain mode | 191.2 min (11423 s user, 49 s system) | 26 min 57 s |
 
-| Run | Simulated time, step | Runs in CI | Time of one run | Sum |
-|---|---|---|---|---|
-| `chain` with `gain_low` high (`low_gain_conversion_gain`, `low_gain_function`) | 60 ns, 10 ps | 5 | about 2.5 min | about 13 min |
-| `lna_ac` with `gain_low` high (`low_gain_s11`) | AC, noise and S-parameters | 5 | under 20 s | under 2 min |
-| The fault `cex_switch_phase`, on `low_gain_s11` | AC | 5 | under 20 s | under 2 min |
-| `gain_mode` (`gain_mode_settling`), LNA and bias alone | 2.45 us, 40 ps at reltol 1e-3 | 5 | about 1 min | about 5 min |
-| Still to enter before they are built | the low-gain model bench and the transistor compression bench | | | |
-
-With these about 22 CPU minutes, the slower of the two runs above would come to about 205 CPU minutes, over the
-limit. The latch-state start-up runs were cut from 15 to 10 ns to make room, about 5 CPU minutes, which brings
-it back to about 200, and the benches still to be built need more taken out of the existing runs first.
-
-The limits are 30 minutes on 8 cores and 200 CPU minutes. The two runs differ by a fifth in time on the same
-machine, so plan against the slower. The eight mismatch draws at each corner are the
-largest share, and the extracted core with 511 MOS devices sets the time of each run
-(`doc/records/finger_check.txt`). The `divider_swing` row adds no runs, since the divider bench prints the swing
-beside the ratio. Any new row enters its runs in this table before it is built.
+The limits are 30 minutes on 8 cores and 200 CPU minutes. The first two runs, with the same figures, differ by a
+fifth in time on the same machine, so plan against the slower. The low-gain rows added about 12 CPU minutes, and
+cutting the latch-state start-up runs from 15 to 10 ns took about 5 back. At 191 CPU minutes and 27 minutes
+there is no room for the low-gain model runs and the compression bench still to be built, so CPU time must come
+out of the existing runs first. The eight mismatch draws at each corner are the largest share, and the extracted
+core with 511 MOS devices sets the time of each run (`doc/records/finger_check.txt`).

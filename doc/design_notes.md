@@ -131,6 +131,20 @@ runs of the commits named, with the LNA and bias network on schematic. The budge
 | In `make crossings` on the redrawn extracted core, the power-up and re-enable runs at ss, 1.08 V and bcs passives, at 85 C and -20 C, gave no value, because the divider had not settled to I leading Q when the runs stopped 60 ns after `en` (`doc/records/crossings.txt`). | In copies of those runs lengthened to 135 ns after `en`, power-up settled in 92.1 and 87.4 ns and a re-enable in 76.2 and 71.9 ns. At 85 C the divider gives I leading Q from about 30 ns, divides by four from about 60 to 88 ns while the bias settles, and then divides by two again. The load and tail bias lines of the redrawn divider were not probed, so which of them lets the latches fall to four is not traced. | Not fixed. The figures meet the 100 ns limit by 7.9 ns, and the CI corners take at most 30.2 ns. The start-up bench keeps its 60 ns after `en`, so a start as slow as this fails its run rather than passing. |
 | Over 32 draws at tt the I/Q phase error has a sigma of 0.875 degrees and a worst draw of -2.73 degrees (`doc/records/chain_mismatch_tt.txt`), against 0.66 and -1.74 before the redraw. | Not traced. The redrawn core's phase error with no mismatch is -0.37 degree at tt, and the lighter latch load leaves the divider more sensitive. | Not fixed. The 8 draws that CI runs stay within 1.25 degrees at tt. |
 
+## Low-gain mode
+
+The low-gain path was sized in AC runs of the LNA alone with a 0.26 pF stand-in on `lna_out`, at tt, ss_hot
+and ff_cold, in both modes, and then checked with `signoff sim signoff/whippet_rx.toml lna_ac --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic --at gain_low=0,1` and the same chain runs.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| With M1 off and a resistive path of about 450 ohm from M1's gate to `lna_out`, S11 in low gain was -8 to -12 dB and the gain from the pin to `lna_out` -6 to -8 dB, a conversion gain near 0 dB at ff_cold. | The input's impedance was about 33 + j16 ohm at tt. M1 off still leaves about 0.54 pF on its gate, most of it Cex, so the gate's reactance was too small for a match through Lg, and the resistive path sent only a quarter of its power into the tank's 95 ohm. | A switch (160 um) takes Cex out of the match in low gain, and the path is two capacitors (0.86 and 0.73 pF) and a 20 um switch with no resistor, so the gate sees about 36 - j123 ohm and most of the power reaches the tank. S11 in low gain is -11.5 to -22 dB and the conversion gain 5.7 to 7.0 dB on the schematic. |
+| With Cex switched, the high-gain S11 at ss_hot fell from -16.0 to -11.1 dB and the noise figure rose 0.6 dB. | The three 28 kohm resistors that hold the switched nodes at DC were 2000 um of rsil, whose substrate capacitance loaded the source of M1 and the path. | The holding resistors are 10 um of rhigh. High gain then keeps S11 at -15.5 dB or better, the noise figure at 2.9 dB or better, and loses 0.3 to 0.6 dB of LNA gain to the switches. |
+| A series resistor in the path, to bring the low gain nearer the middle of its window, broke the match at ss_hot: -9.4 dB with 25 ohm and -7.7 dB with 60 ohm. | The path's resistance adds to the tank's, and the match through Lg needs a fixed conductance at the gate. | No resistor. The low gain sits 2 to 3 dB above the middle of the 0 to 8 dB window on the schematic, and the extracted core's lower mixer gain brings it nearer. |
+| With the low-gain path, the high-gain chain at the slow bcs crossings fell from 19.81 to 19.01 dB at 85 C and from 19.44 to 18.79 dB at -20 C (`doc/records/crossings.txt`), and the LNA's gain settled 0.05 to 0.1 us later after `en` (`doc/records/lna_enable.txt`). | The Cex switch's 4 ohm and its junctions in the input match, and the series switch in the LNA's bias line. | Not fixed. The crossings still meet the specification's 18 dB, and the LNA settles within 1.3 us of `en`. Raising the damping resistor would win the gain back at the cost of the high-gain compression point. |
+| The gain-mode bench at tt read the change back to high gain 70 ns sooner with 200 ns in low gain than with 600 ns. | The LNA's bias lines had not discharged after 200 ns, so the re-bias started from part way. | The bench holds low gain for 600 ns, within 10 ns of a run held 1.45 us (`doc/records/step_check.txt`). |
+
 ## I/Q phase spread
 
 Over the 8 fixed-seed draws, the I/Q phase error of the first schematic had a sigma of 1.16 degrees at tt and a

@@ -105,10 +105,13 @@ stops the bench with a non-zero exit.
 
 ## Agreement with the transistors
 
-In the clean-clone run of `.ci/run` on commit 63f680e the model's conversion gain at -50 dBm lies within 0.026,
-0.050, 0.048, 0.021 and 0.023 dB of the transistor chain's at tt, ss_hot, ss_cold, ff_cold and ff_hot, against
-the specification's 1 dB. Its input 1 dB compression point is -21.7, -22.6, -21.3, -19.5 and -20.6 dBm at the
+In the clean-clone run of `.ci/run` on commit 7ad8c3d the model's conversion gain at -50 dBm lies within 0.016,
+0.037, 0.038, 0.014 and 0.031 dB of the transistor chain's at tt, ss_hot, ss_cold, ff_cold and ff_hot, against
+the specification's 1 dB. Its input 1 dB compression point is -21.5, -22.4, -21.2, -19.3 and -20.4 dBm at the
 same corners. The recorded `make model-compression` run (`doc/records/model_compression.txt`, against the model
-sweep of that run) puts the transistor chain at tt 0.10 dB below the model at -24 dBm and 0.03 dB below it at
+sweep of that run) puts the transistor chain at tt 0.09 dB below the model at -24 dBm and 0.02 dB below it at
 -21 dBm, so the model's compression holds to that near its 1 dB point. The mixers' input stage sets it, since the LNA alone loses only
 hundredths of a dB at -22 dBm.
+
+The model takes the high-gain mode only. The low-gain mode's model and its compression row stand in
+`signoff/pending`.
