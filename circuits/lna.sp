@@ -1,8 +1,9 @@
 * Cascode LNA
 .subckt lna rf_in out ibias low low_b vdd vss
 * low is high in the low-gain mode and low_b its inverse, both from the bias network.
-* In low gain M1 carries no current, M2's gate is at vss, and the input power goes into
-* a series path from M1's gate to out, whose resistance Lg transforms to about 50 ohm.
+* In low gain M1 carries no current, M2's gate is at vss, and the input power goes through
+* a capacitive path from M1's gate into the tank on out, whose resistance Lg transforms to
+* about 50 ohm.
 
 * Block DC at the pin
 * 8 pF is -j8 ohm at 2.44 GHz, absorbed in Lg
@@ -31,8 +32,8 @@ XCex gate ex_bottom cap_cmim w=15.0u l=15.0u
 XLs source vss coil l=0.665n
 * Take Cex out in low gain
 * With M1 off, Cex alone would leave the gate 0.1 pF too large for a match through Lg.
-* 160 um (about 4 ohm against Cex's 190 ohm) costs 0.2 to 0.4 dB of gain in high gain;
-* 40 um cost 1.3 dB. The resistor holds ex_bottom at DC while the switch is open.
+* 160 um is about 4 ohm against Cex's 190 ohm. With the low-gain path it costs 0.3 to 0.6 dB
+* of LNA gain in high gain, and 40 um cost 0.4 to 1.1 dB more. The resistor holds ex_bottom at DC while the switch is open.
 XMex ex_bottom low_b source vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u
 XRex ex_bottom source vss rhigh w=0.5u l=10u b=0
 
@@ -65,7 +66,7 @@ XRdamp out vdd vss rsil w=2u l=42u b=0
 * -11.7 dB at the band edge), and larger capacitors lower the gain and the match elsewhere.
 * A 100 ohm series resistor made the gain about 4 dB lower and the match worse.
 * The holding resistors are rhigh, since 28 kohm of rsil loaded the nodes with its
-* substrate capacitance and cost 5 dB of S11 in high gain at ss_hot.
+* substrate capacitance and cost about 7 dB of S11 in high gain at ss_hot.
 XCgain_in gate gain_in cap_cmim w=24u l=24u
 * 20 um, about 25 ohm, is small against the path, and its 20 fF off loads M1's gate little
 XMgain gain_in low gain_mid vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
