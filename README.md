@@ -228,6 +228,7 @@ The low-gain rows' runs were entered in this table, with estimates, before those
 | Commit 63f680e, the redrawn core | 183.3 min (10949 s user, 49 s system) | 26 min 34 s |
 | Commit 8f64ac3, the same circuits and benches | 150.5 min (8991 s user, 40 s system) | 22 min 35 s |
 | Commit 7ad8c3d, with the low-gain mode | 191.2 min (11423 s user, 49 s system) | 26 min 57 s |
+| Commit aeabd96, the same circuits with LNA comments and fault patches remade | 172.1 min (10278 s user, 46 s system) | 24 min 21 s, every figure equal to the run of 7ad8c3d |
 
 The limits are 30 minutes on 8 cores and 200 CPU minutes. The first two runs, with the same figures, differ by a
 fifth in time on the same machine, so plan against the slower. The low-gain rows added about 12 CPU minutes, and
