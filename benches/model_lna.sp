@@ -1,14 +1,15 @@
 * whippet-rx model bench, LNA small signal
-.param vdd=1.2 f_rf=2.46e9
+.param vdd=1.2 gain_low=0 f_rf=2.46e9
 .csparam f_low={f_rf-10e6}
 .csparam f_high={f_rf+10e6}
 .csparam f_rf={f_rf}
 .include circuits/whippet_rx.sp
 .include benches/if_stage.sp
 
-* Feed supply, enable and reference current
+* Feed supply, enable, gain selection and reference current
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
+vgain gain_low 0 {gain_low*vdd}
 iref vdd iref 20u
 
 * Hold the LO pins through 50 ohm at DC
@@ -22,7 +23,7 @@ rrf rf_source rf_in 50 noisy=0
 * Inject at lna_out for its impedance, idle until the last run
 iprobe 0 xdut.lna_out dc 0 ac 0
 
-xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en 0 vdd 0 whippet_rx
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en gain_low vdd 0 whippet_rx
 xif_i if_ip if_in 0 if_stage
 xif_q if_qp if_qn 0 if_stage
 

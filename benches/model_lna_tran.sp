@@ -1,5 +1,5 @@
 * whippet-rx model bench, LNA compression
-.param vdd=1.2 f_rf=2.46e9 rf_amp=2m start=15n stop=20n
+.param vdd=1.2 gain_low=0 f_rf=2.46e9 rf_amp=2m start=15n stop=20n
 .csparam f_rf={f_rf}
 .csparam rf_amp={rf_amp}
 .csparam start={start}
@@ -7,9 +7,10 @@
 .include circuits/whippet_rx.sp
 .include benches/if_stage.sp
 
-* Feed supply, enable and reference current
+* Feed supply, enable, gain selection and reference current
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
+vgain gain_low 0 {gain_low*vdd}
 iref vdd iref 20u
 
 * Hold the LO pins through 50 ohm at DC
@@ -20,7 +21,7 @@ rlo_n lo_n 0 50
 vrf rf_source 0 sin(0 {rf_amp} {f_rf})
 rrf rf_source rf_in 50
 
-xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en 0 vdd 0 whippet_rx
+xdut rf_in lo_p lo_n if_ip if_in if_qp if_qn iref en gain_low vdd 0 whippet_rx
 xif_i if_ip if_in 0 if_stage
 xif_q if_qp if_qn 0 if_stage
 

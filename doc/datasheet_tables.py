@@ -77,10 +77,14 @@ GROUPS = [
             "at most -10", "lna_ac", 1),
         Row("gain_mode_settling", "LNA gain within 1 dB after a change of gain_low, the slower change",
             "ns", "at most 2000", "gain_mode", 0, source="schematic LNA and bias"),
+        Row("low_gain_compression", "Low-gain conversion gain drop from -50 to -10 dBm available, tt", "dB",
+            "-1 to 1", "compression", 2),
+        Row("low_gain_p1db", "Input 1 dB compression point with gain_low high", "dBm", "at least -10", "model",
+            1, source="model"),
     ]),
     ("Model", [
-        Row("model_agreement", "Model against transistors, conversion gain error", "dB", "at most 1",
-            "model", 2, source="model"),
+        Row("model_agreement", "Model against transistors, conversion gain error, larger of the two modes",
+            "dB", "at most 1", "model", 2, source="model"),
         Row("input_p1db", "Input 1 dB compression point (stretch)", "dBm", "at least -25", "model", 1,
             source="model"),
     ]),
@@ -96,6 +100,11 @@ CASCADE_LINES = [
     ("if_pole_mhz", "IF pole of the output load, LO frozen", "MHz"),
     ("conversion_gain_db", "Conversion gain of the transistors", "dB"),
     ("model_gain_db", "Conversion gain of the model", "dB"),
+    ("low_gain_lna_gain_db", "Low gain: LNA voltage gain, rf_in pin to lna_out", "dB"),
+    ("low_gain_lna_nf_db", "Low gain: LNA noise figure", "dB"),
+    ("low_gain_cascade_nf_db", "Low gain: cascade noise figure (Friis), estimate", "dB"),
+    ("low_gain_conversion_gain_db", "Low gain: conversion gain of the transistors", "dB"),
+    ("low_gain_model_gain_db", "Low gain: conversion gain of the model", "dB"),
 ]
 
 

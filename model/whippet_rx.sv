@@ -57,6 +57,7 @@ endpackage
 
 module whippet_rx_model (
     input  real source_voltage,
+    input  bit  gain_low,
     input  real time_s,
     input  real time_step,
     input  bit  restart,
@@ -75,12 +76,16 @@ module whippet_rx_model (
   real pin_ratio;
   real lna_gain;
   real lna_limit;
+  real pin_ratio_low;
+  real lna_gain_low;
+  real lna_limit_low;
   real mixer_gain;
   real mixer_limit;
   real imbalance_db;
   real phase_error_deg;
   real if_pole;
   real noise_density;
+  real noise_density_low;
   integer seed;
 
   real q_scale;
@@ -101,15 +106,23 @@ module whippet_rx_model (
     read_positive("pin_ratio", pin_ratio, failures);
     read_positive("lna_gain", lna_gain, failures);
     read_positive("lna_limit", lna_limit, failures);
+    read_positive("pin_ratio_low", pin_ratio_low, failures);
+    read_positive("lna_gain_low", lna_gain_low, failures);
+    read_positive("lna_limit_low", lna_limit_low, failures);
     read_positive("mixer_gain", mixer_gain, failures);
     read_positive("mixer_limit", mixer_limit, failures);
     read_real("imbalance_db", imbalance_db, failures);
     read_real("phase_error_deg", phase_error_deg, failures);
     read_positive("if_pole", if_pole, failures);
     read_real("noise_density", noise_density, failures);
+    read_real("noise_density_low", noise_density_low, failures);
     read_integer("seed", seed, failures);
     if (noise_density < 0.0) begin
       $display("error: plusarg +noise_density=%g must not be negative", noise_density);
+      failures = failures + 1;
+    end
+    if (noise_density_low < 0.0) begin
+      $display("error: plusarg +noise_density_low=%g must not be negative", noise_density_low);
       failures = failures + 1;
     end
 
@@ -135,12 +148,17 @@ module whippet_rx_model (
   // Take one time step
   // $dist_normal returns an integer, so the noise is drawn in millionths of its sigma.
   always @(posedge advance) begin
-    noise = noise_density * $sqrt(1.0 / (2.0 * time_step))
+    noise = (gain_low ? noise_density_low : noise_density) * $sqrt(1.0 / (2.0 * time_step))
             * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
 
-    // Drive the pin and LNA
-    v_pin = pin_ratio * (source_voltage + noise);
-    v_lna = lna_limit * $tanh(lna_gain * v_pin / lna_limit);
+    // Drive the pin and LNA in the selected mode
+    if (gain_low) begin
+      v_pin = pin_ratio_low * (source_voltage + noise);
+      v_lna = lna_limit_low * $tanh(lna_gain_low * v_pin / lna_limit_low);
+    end else begin
+      v_pin = pin_ratio * (source_voltage + noise);
+      v_lna = lna_limit * $tanh(lna_gain * v_pin / lna_limit);
+    end
 
     // Limit and switch in the mixers
     v_rf = mixer_limit * $tanh(v_lna / mixer_limit);

@@ -14,6 +14,8 @@ module whippet_rx_tb;
   real settle;
   real step;
 
+  integer gain_mode;
+  bit gain_low;
   real source_voltage;
   real time_s;
   real time_step;
@@ -32,6 +34,7 @@ module whippet_rx_tb;
 
   whippet_rx_model model (
       .source_voltage(source_voltage),
+      .gain_low(gain_low),
       .time_s(time_s),
       .time_step(time_step),
       .restart(restart),
@@ -120,7 +123,12 @@ module whippet_rx_tb;
     read_positive("p_step_db", p_step_db, failures);
     read_real("settle", settle, failures);
     read_positive("step", step, failures);
+    read_integer("gain_low", gain_mode, failures);
     if (failures == 0) begin
+      if (gain_mode != 0 && gain_mode != 1) begin
+        $display("error: plusarg +gain_low=%0d must be 0 or 1", gain_mode);
+        failures = failures + 1;
+      end
       if (f_rf == f_lo) begin
         $display("error: f_rf and f_lo are equal, so there is no IF tone to measure");
         failures = failures + 1;
@@ -144,6 +152,8 @@ module whippet_rx_tb;
       time_step = 1.0 / (f_if * period_steps);
       settle_steps = $rtoi($ceil(settle / time_step - 1.0e-6));
       point_count = $rtoi($floor((p_stop_dbm - p_start_dbm) / p_step_db + 1.0e-6)) + 1;
+
+      gain_low = (gain_mode == 1);
 
       // Wait for the model's parameters
       wait (ready);

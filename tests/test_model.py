@@ -63,14 +63,21 @@ def known():
     return read_args(KNOWN)
 
 
-def test_known_gain_imbalance_and_phase(model_vvp, known):
-    print("running the known case at one small input")
+# Parameters of the LNA in each gain mode
+MODE_SUFFIX = {"0": "", "1": "_low"}
+
+
+@pytest.mark.parametrize("mode", ["0", "1"])
+def test_known_gain_imbalance_and_phase(model_vvp, known, mode):
+    print(f"running the known case at one small input with gain_low={mode}")
+    known["gain_low"] = mode
     assert float(known["noise_density"]) == 0.0
     assert float(known["phase_error_deg"]) != 0.0
     gain_i, gain_q, q_lead = points(run_model(model_vvp, known))[0][1:]
     f_if = float(known["f_rf"]) - float(known["f_lo"])
+    lna_gain = float(known["lna_gain" + MODE_SUFFIX[mode]])
     expected = 20 * math.log10(
-        float(known["lna_gain"]) * float(known["mixer_gain"]) / math.sqrt(1 + (f_if / float(known["if_pole"])) ** 2)
+        lna_gain * float(known["mixer_gain"]) / math.sqrt(1 + (f_if / float(known["if_pole"])) ** 2)
     )
     print(f"gain_i {gain_i:.4f} dB against {expected:.4f} dB, q_lead {q_lead:.4f} deg")
     assert gain_i == pytest.approx(expected, abs=0.05)
@@ -85,19 +92,21 @@ def test_swapped_phase_error_sign(model_vvp, known):
     assert q_lead == pytest.approx(90.0 + float(known["phase_error_deg"]), abs=0.1)
 
 
-@pytest.mark.parametrize("stage", ["lna", "mixer"])
-def test_compression_follows_tanh(model_vvp, known, stage):
-    small, large = -60.0, -10.0
-    known.update(p_start_dbm=small, p_stop_dbm=large, p_step_db=large - small)
-    drive = {power: float(known["pin_ratio"]) * float(known["lna_gain"]) * source_amplitude(power)
+@pytest.mark.parametrize("stage, mode, large", [("lna", "0", -10.0), ("mixer", "0", -10.0),
+                                                 ("lna", "1", 10.0), ("mixer", "1", 10.0)])
+def test_compression_follows_tanh(model_vvp, known, stage, mode, large):
+    small = -60.0
+    suffix = MODE_SUFFIX[mode]
+    known.update(p_start_dbm=small, p_stop_dbm=large, p_step_db=large - small, gain_low=mode)
+    drive = {power: float(known["pin_ratio" + suffix]) * float(known["lna_gain" + suffix]) * source_amplitude(power)
              for power in (small, large)}
     if stage == "lna":
         known["mixer_limit"] = "1e6"
-        limit = float(known["lna_limit"])
+        limit = float(known["lna_limit" + suffix])
     else:
-        known["lna_limit"] = "1e6"
+        known["lna_limit" + suffix] = "1e6"
         limit = float(known["mixer_limit"])
-    print(f"running {small} and {large} dBm with only the {stage} stage limiting at {limit} V")
+    print(f"running {small} and {large} dBm with gain_low={mode} and only the {stage} stage limiting at {limit} V")
     rows = points(run_model(model_vvp, known))
     measured = rows[1][1] - rows[0][1]
     expected = 20 * math.log10(first_harmonic_ratio(drive[large], limit) / first_harmonic_ratio(drive[small], limit))
@@ -121,7 +130,7 @@ def test_noise_is_repeatable(model_vvp, known):
     assert points(first) != other
 
 
-@pytest.mark.parametrize("name", ["if_pole", "seed", "f_rf", "step"])
+@pytest.mark.parametrize("name", ["if_pole", "seed", "f_rf", "step", "lna_gain_low", "gain_low"])
 def test_missing_plusarg_fails(model_vvp, known, name):
     print(f"running without +{name}")
     del known[name]
@@ -139,6 +148,10 @@ def test_missing_plusarg_fails(model_vvp, known, name):
     ("settle", ""),
     ("if_pole", "0"),
     ("step", "-2e-12"),
+    ("lna_limit_low", "0"),
+    ("noise_density_low", "-1e-9"),
+    ("gain_low", "2"),
+    ("gain_low", "1.5"),
 ])
 def test_garbled_plusarg_fails(model_vvp, known, name, value):
     print(f"running with +{name}={value}")

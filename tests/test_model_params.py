@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 from whippet_rx import MeasurementError
+from whippet_rx.compression_bench import gain_drop
+from whippet_rx.compression_bench import main as compression_main
 from whippet_rx.model_bench import main
 from whippet_rx.model_params import (available_dbm, cascade_density, compression, compression_point,
                                      gain_before_pole, gain_error, noise_figure_from_density, pole_frequency,
@@ -152,3 +154,20 @@ def test_gain_error_is_a_magnitude_in_either_order():
     assert gain_error(22.7, 18.7) == pytest.approx(4.0)
     with pytest.raises(MeasurementError):
         gain_error(math.nan, 22.7)
+
+
+def test_compression_bench_without_its_run_folder_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert compression_main([]) == 2
+    assert "not given" in capsys.readouterr().err
+
+
+def test_gain_drop_keeps_its_sign():
+    # A drop is the small-input gain minus the large-input gain, so an expansion reads negative
+    assert gain_drop(5.63, 5.25) == pytest.approx(0.38)
+    assert gain_drop(5.25, 5.63) == pytest.approx(-0.38)
+    with pytest.raises(MeasurementError):
+        gain_drop(5.63, math.nan)
+    with pytest.raises(MeasurementError):
+        gain_drop(math.inf, 5.25)

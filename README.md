@@ -221,7 +221,8 @@ The low-gain rows' runs were entered in this table, with estimates, before those
 | `model` | AC and noise runs, four transients, the chain and the model, up to five side by side | 5 corners | 5.2 to 7.2 min a corner | |
 | `signoff/rx_core.toml` | DRC, LVS, extraction, `core` at 10 runs, one fault | | | about 2 min of its own wall time |
 | Four planted faults, each on its shortest bench | | 4 | | 3.9 min of wall time |
-| Still to enter before they are built | the low-gain model runs and the transistor compression bench | | | |
+| `model`, low-gain runs added (`model_agreement` in both modes, `low_gain_p1db`), estimate | the chain, an AC and noise run and two LNA transients with `gain_low` high | 5 corners | 175 s of CPU a corner, timed on the high-gain runs at tt alone | about 15 min |
+| `compression` (`low_gain_compression`), estimate | two chains of 60 ns at 10 ps with `gain_low` high | 1 | 77 s each, timed on one chain at tt alone | about 3 min |
 
 | Whole `.ci/run` on a clean clone, empty HOME | CPU time | Wall time on 8 cores |
 |---|---|---|

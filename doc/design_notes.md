@@ -244,3 +244,4 @@ draw of -0.24 dB.
 | The model bench stopped on its first transients, which logged 'singular matrix'. | The bench failed on that text, but the warning comes from the operating point of every run of the extracted core and is cleared by gmin stepping, as in the chain bench. | The bench fails on ngspice errors, aborted runs and 'timestep too small', and on a missing or unreadable record, and no longer on that warning. |
 | The mixer noise run with the LO frozen found the latches balanced, not in the state that `.nodeset` asked for. | With a still clock the divider has no latched operating point, so the operating point settles at the balanced one. | The noise deck holds the four latch outputs through switched sources at the balanced level plus or minus 0.25 V. The sources are noiseless, and they short only the divider's own noise, which is LO phase noise. |
 | The mixer noise run wrote no spectra after its first noise analysis. | ngspice numbers its plots across analysis types, so the spectra were not in noise1, noise3 and so on. | Each spectrum is written right after its analysis, from the plot before the current one (`setplot previous`). |
+| In low gain the model read 0.20 to 0.28 dB under the transistors at every corner, with 0.39 dB of I/Q imbalance and 2.3 degrees of phase error at tt that the transistor chain did not show. | The model's added noise. The low-gain cascade density, 13.8 nV/sqrt(Hz) at the source (an estimate), lay only about 30 dB under the -50 dBm tone in the one-period fit, and the fixed seed gave nearly the same offset at every corner. A copy of the chain deck that saved `lna_out` read the LNA's gain within 0.05 dB of the AC run in both modes and the mixers' gain from `lna_out` within 0.01 dB, so neither block run was at fault. The same offset moved the reference of the low-gain compression point. | The model bench sweeps the model without noise, as the transistor runs it is compared with are silent in transient. The noiseless model gives 5.627 dB at tt against the transistors' 5.631 dB. The densities go to `cascade.txt`, and the corner's whole parameter set with its noise to `model/parameters.plusargs` in the run folder. |
