@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings crossings-low-gain swing-budget pytest test layout layout-png datasheet datasheet-tables
+.PHONY: model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings crossings-low-gain swing-budget linearity pytest test layout layout-png datasheet datasheet-tables
 
 # Python environment
 VENV := build/venv
@@ -127,6 +127,42 @@ swing-budget: $(VENV_READY)
 	 echo "# then $(PYTHON) doc/swing_budget.py build/swing_budget/spec --loads $(SWING_LOADS)"; \
 	 $(PYTHON) doc/swing_budget.py build/swing_budget/spec --loads $(SWING_LOADS)) > build/swing_budget.txt
 	mv build/swing_budget.txt doc/records/swing_budget.txt
+
+# Two-tone IIP3 and IIP2 at tt in both gain modes, on the extracted core as drawn
+# Each mode runs its two levels with two tones and with one (the floor), then the fixed-seed draws
+# at the upper level. Failed runs are part of the record, so make goes on to the table, and fails
+# after it if the table is not whole. Levels are source amplitudes of each tone: -45 and -40 dBm
+# available in high gain, -30 and -25 dBm in low gain.
+HIGH_GAIN_LOWER := 0.00355656
+HIGH_GAIN_UPPER := 0.00632456
+LOW_GAIN_LOWER := 0.02
+LOW_GAIN_UPPER := 0.0355656
+LINEARITY_DRAWS := 8
+LINEARITY_SIM = signoff sim doc/records/linearity.toml two_tone --corner tt -j 4 --out build/linearity
+HIGH_GAIN_LEVELS = $(LINEARITY_SIM)/high_gain_levels --samples 0 --at gain_low=0 \
+	--at rf_amp=$(HIGH_GAIN_LOWER),$(HIGH_GAIN_UPPER) --at tone_two=0,1
+HIGH_GAIN_DRAWS = $(LINEARITY_SIM)/high_gain_draws --samples $(LINEARITY_DRAWS) --at gain_low=0 \
+	--at rf_amp=$(HIGH_GAIN_UPPER)
+LOW_GAIN_LEVELS = $(LINEARITY_SIM)/low_gain_levels --samples 0 --at gain_low=1 \
+	--at rf_amp=$(LOW_GAIN_LOWER),$(LOW_GAIN_UPPER) --at tone_two=0,1
+LOW_GAIN_DRAWS = $(LINEARITY_SIM)/low_gain_draws --samples $(LINEARITY_DRAWS) --at gain_low=1 \
+	--at rf_amp=$(LOW_GAIN_UPPER)
+LINEARITY_RECORD = $(PYTHON) doc/linearity_record.py build/linearity \
+	--high-gain $(HIGH_GAIN_LOWER),$(HIGH_GAIN_UPPER) --low-gain $(LOW_GAIN_LOWER),$(LOW_GAIN_UPPER) \
+	--draws $(LINEARITY_DRAWS)
+linearity: $(VENV_READY)
+	mkdir -p build/linearity
+	rm -f build/linearity/record.status
+	(echo "# make linearity, extracted core (LNA and bias on schematic), $$(date -u +%Y-%m-%d)"; \
+	 echo "# Each line starting ## is the command that printed the lines below it."; \
+	 echo "## $(HIGH_GAIN_LEVELS)"; $(HIGH_GAIN_LEVELS) || echo "make: signoff sim exited $$?"; \
+	 echo "## $(HIGH_GAIN_DRAWS)"; $(HIGH_GAIN_DRAWS) || echo "make: signoff sim exited $$?"; \
+	 echo "## $(LOW_GAIN_LEVELS)"; $(LOW_GAIN_LEVELS) || echo "make: signoff sim exited $$?"; \
+	 echo "## $(LOW_GAIN_DRAWS)"; $(LOW_GAIN_DRAWS) || echo "make: signoff sim exited $$?"; \
+	 echo "## $(LINEARITY_RECORD)"; $(LINEARITY_RECORD); echo $$? > build/linearity/record.status; \
+	 echo "## times: CPU time, user then system, of make's shell and then of every run it started"; \
+	 times) 2>&1 | tee doc/records/linearity.txt
+	[ "$$(cat build/linearity/record.status 2>/dev/null)" = 0 ] || { echo "make: the linearity record is not whole"; exit 1; }
 
 # Real-number model under Icarus
 model:

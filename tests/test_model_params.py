@@ -141,10 +141,11 @@ def test_garbled_model_output_fails(text):
         read_points(text)
 
 
-def test_bench_without_its_run_folder_fails(monkeypatch, capsys):
+@pytest.mark.parametrize("bench_main", [main, compression_main], ids=["model", "compression"])
+def test_bench_without_its_run_folder_fails(monkeypatch, capsys, bench_main):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert main([]) == 2
+    assert bench_main([]) == 2
     assert "not given" in capsys.readouterr().err
 
 
@@ -154,13 +155,6 @@ def test_gain_error_is_a_magnitude_in_either_order():
     assert gain_error(22.7, 18.7) == pytest.approx(4.0)
     with pytest.raises(MeasurementError):
         gain_error(math.nan, 22.7)
-
-
-def test_compression_bench_without_its_run_folder_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert compression_main([]) == 2
-    assert "not given" in capsys.readouterr().err
 
 
 def test_gain_drop_keeps_its_sign():

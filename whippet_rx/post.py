@@ -13,6 +13,7 @@ import numpy as np
 from . import MeasurementError
 from .crossings import divider_figures, rising_crossings
 from .gain_mode import mode_settling
+from .model_params import available_dbm
 from .noise import noise_figure_db, s11_db
 from .quadrature import chain_figures, window_mean, window_min
 from .stability import k_min
@@ -20,6 +21,8 @@ from .startup import (REENABLE_STATES, check_initial_state, cm_error, enable_ris
                       settle_time)
 from .step import overshoot_pct
 from .swing import latch_swing
+from .tone import fit_tone
+from .two_tone import fundamental_db, level_db, products_iip2_dbm, two_tone_products, worst_iip3_dbm
 from .waveform import read_columns
 from .worst import largest, least
 
@@ -197,8 +200,55 @@ def gain_mode(folder):
     report("settle_ns", 1e9 * max(to_low, to_high))
 
 
+def two_tone_figures(folder):
+    """Figures of one two-tone run, by name, in the order they are printed."""
+    figures = {}
+    params = read_params(folder, "two_tone", ["f_one", "f_two", "f_lo", "rf_amp", "gain_low", "tone_two",
+                                              "start", "stop", "state"])
+    data = read_columns(Path(folder) / "two_tone.dat", ["pin", "if_i", "if_q", "latch_i", "latch_q"])
+    check_initial_state(int(params["state"]), data["latch_i"][0], data["latch_q"][0])
+    time, start, stop = data["time"], params["start"], params["stop"]
+
+    # Input as the available power of each tone
+    input_dbm = available_dbm(params["rf_amp"])
+    figures["input_dbm"] = input_dbm
+
+    # Gain from the pin at the first tone, as the chain bench defines it
+    # The mixers see the divided LO.
+    f_lo = params["f_lo"] / 2
+    pin = fit_tone(time, data["pin"], params["f_one"], start, stop).amplitude
+    for side in ("i", "q"):
+        products = two_tone_products(time, data[f"if_{side}"], params["f_one"], params["f_two"], f_lo,
+                                     start, stop)
+        first_if = abs(params["f_one"] - f_lo)
+        output = products.fundamental[products.frequencies["fundamental"].index(first_if)]
+        figures[f"gain_{side}_db"] = level_db(output) - level_db(pin)
+        if params["tone_two"] == 0:
+            figures[f"fundamental_{side}_db"] = level_db(output)
+        else:
+            figures[f"fundamental_{side}_db"] = fundamental_db(products)
+        figures[f"third_low_{side}_db"] = level_db(products.third_order[0])
+        figures[f"third_high_{side}_db"] = level_db(products.third_order[1])
+        figures[f"second_{side}_db"] = level_db(products.second_order)
+        # One tone leaves no products to refer, only the floor
+        if params["tone_two"] != 0:
+            figures[f"iip3_{side}_dbm"] = worst_iip3_dbm(input_dbm, products)
+            figures[f"iip2_{side}_dbm"] = products_iip2_dbm(input_dbm, products)
+    return figures
+
+
+def two_tone(folder):
+    params = read_params(folder, "two_tone", ["gain_low", "tone_two", "start", "stop", "state"])
+    tones = 2 if params["tone_two"] != 0 else 1
+    print(f"# two_tone: gain_low {params['gain_low']:g}, {tones} tones, latch state "
+          f"{int(params['state'])}, fitting {params['start'] * 1e9:g} to {params['stop'] * 1e9:g} ns")
+    for name, value in two_tone_figures(folder).items():
+        report(name, value)
+
+
 BENCHES = {"chain": chain, "divider": divider, "core": core, "startup": startup, "lna_ac": lna_ac,
-           "cmfb_step": cmfb_step, "lna_enable": lna_enable, "gain_mode": gain_mode}
+           "cmfb_step": cmfb_step, "lna_enable": lna_enable, "gain_mode": gain_mode,
+           "two_tone": two_tone}
 
 
 def main(arguments=None):
