@@ -241,7 +241,7 @@ The plan for the next stage (the LO path redraw, the CI budget and a low-gain mo
 specification and the circuits by hand calculation, and each finding was checked against the project's records.
 The redraw of the LO path settled N2, and its acceptance runs cover N4, whose half-drive row is still listed. The
 CI time was cut in the same stage. N1, N3 and N5 belong to the low-gain mode, whose rows cover them, and the
-low-gain figures come from the clean-clone CI run of commit 7ad8c3d. Figures come from the clean-clone CI run named in the README,
+low-gain figures come from the clean-clone CI run of commit 2304525. Figures come from the clean-clone CI run named in the README,
 unless a recorded run is named.
 
 .. list-table::
@@ -264,10 +264,12 @@ unless a recorded run is named.
        both modes before the sizes were fixed. A resistive path of about 450 ohm, the plan's attenuator, gave
        -8 to -12 dB of S11 and a conversion gain near 0 dB (``doc/design_notes.md``, section Low-gain mode).
      - ``low_gain_s11`` at every corner: -11.7 dB at worst (ss_hot), and -12.7 dB at worst over the 14
-       crossings (``doc/records/crossings_low_gain.txt``). Compression on the transistors at -10 dBm
-       available: 0.24 to 0.53 dB of gain drop at tt, ss_hot and ff_cold on the schematic
-       (``doc/records/low_gain_compression.txt``). The compression row from the model, ``low_gain_p1db``,
-       stands in ``signoff/pending`` until the model takes the low-gain mode.
+       crossings (``doc/records/crossings_low_gain.txt``). ``low_gain_p1db`` from the model at every corner:
+       -7.44 dBm at worst (ss_hot) against -10 dBm. ``low_gain_compression`` from the ``compression`` bench,
+       the transistor chain at tt on the extracted core: 0.43 dB of gain drop from -50 to -10 dBm available,
+       where the model gives 0.38 dB. Schematic runs at tt, ss_hot and ff_cold gave 0.24 to 0.53 dB
+       (``doc/records/low_gain_compression.txt``). IIP3 in low gain is +2.4 dBm at tt
+       (``doc/records/linearity.txt``).
    * - N2
      - Moving the buffers alone cannot bring the latch swing to 0.38 V. The latch outputs' own 26 to 30 fF of
        wiring and the buffer input behind the 0.29 pF coupling capacitor held the extracted swing at ss_hot and

@@ -8,6 +8,7 @@ A plot whose inputs are missing is skipped with a message, and the script then e
 """
 import argparse
 import csv
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -131,27 +132,40 @@ def read_compression_points(path):
     return points
 
 
-def compression_plot(points_path):
-    """Gain compression of the model at tt, with the transistor points"""
-    sweep = RUNS / "model/tt/sweep.dat"
-    if not sweep.is_file():
-        raise MissingInput(f"{sweep}: no model sweep, the model bench has not run")
-    data = read_columns(sweep, ["gain_db"], scale="input_dbm")
-    points = read_compression_points(points_path)
-    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    axis.plot(data["input_dbm"], data["gain_db"], label="model, tt", linewidth=1.0)
-    axis.plot([point[0] for point in points], [point[1] for point in points], "o",
-              label="transistors, tt", markersize=5, fillstyle="none")
+def read_compression_bench(path):
+    """Low-gain transistor points of the compression bench's log as (input_dbm, gain_db) pairs"""
+    if not path.is_file():
+        raise MissingInput(f"{path}: no log of the compression bench")
+    pattern = re.compile(r"^# compression: (\S+) dBm available, .* conversion gain (\S+) dB,")
+    points = [(float(match.group(1)), float(match.group(2)))
+              for match in map(pattern.match, path.read_text().splitlines()) if match]
+    if len(points) != 2:
+        raise MissingInput(f"{path}: {len(points)} level lines of the compression bench, two expected")
+    return points
 
-    # Mark the 1 dB point of the model
-    compression = compression_point(data["input_dbm"], data["gain_db"])
-    axis.axvline(compression, color="0.5", linestyle=":", linewidth=0.8)
-    axis.text(compression - 0.5, data["gain_db"][0] - 6, f"model P1dB {compression:.1f} dBm",
-              fontsize=8, ha="right")
-    axis.axvline(-25, color="0.5", linestyle="--", linewidth=0.8)
-    axis.text(-24.5, data["gain_db"][0] - 9, "-25 dBm", fontsize=8)
-    save(figure, axis, "input power (dBm)", "conversion gain (dB)",
-         "Gain compression, model and transistors at tt", "model_compression.png")
+
+def compression_plot(points_path):
+    """Gain compression of the model at tt in both modes, with the transistor points"""
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    modes = [("high gain", "sweep.dat", read_compression_points(points_path)),
+             ("low gain", "sweep_low.dat", read_compression_bench(RUNS / "compression/tt/command.log"))]
+    for (mode, name, points), color in zip(modes, ("C0", "C1")):
+        sweep = RUNS / "model/tt" / name
+        if not sweep.is_file():
+            raise MissingInput(f"{sweep}: no model sweep, the model bench has not run")
+        data = read_columns(sweep, ["gain_db"], scale="input_dbm")
+        axis.plot(data["input_dbm"], data["gain_db"], color=color, label=f"model, {mode}", linewidth=1.0)
+        axis.plot([point[0] for point in points], [point[1] for point in points], "o", color=color,
+                  label=f"transistors, {mode}", markersize=5, fillstyle="none")
+
+        # Mark the 1 dB point of the model
+        compression = compression_point(data["input_dbm"], data["gain_db"])
+        axis.axvline(compression, color=color, linestyle=":", linewidth=0.8)
+        axis.text(compression + 0.5, data["gain_db"][0] + 2, f"P1dB {compression:.1f} dBm", fontsize=8,
+                  color=color)
+    axis.set_ylim(top=30)
+    save(figure, axis, "input power available (dBm)", "conversion gain (dB)",
+         "Gain compression at tt, model and transistors", "model_compression.png")
 
 
 def read_sensitivity(path):

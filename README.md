@@ -27,10 +27,11 @@ current and gated by `en`, biases every block.
 
 The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from its C-only extraction, with the LNA
 and the bias network on schematic. Every figure below comes from the clean-clone run of `.ci/run` on commit
-7ad8c3d (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
+2304525 (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
 draws at each corner, and the table gives the worst draw. The start-up rows give the worst of the eight start
 states. The LNA rows are on the schematic, as the specification asks. The model rows come from the
-real-number model, whose parameters the `model` bench takes from block runs at the same corner.
+real-number model, whose parameters the `model` bench takes from block runs at the same corner in both gain
+modes.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -49,12 +50,14 @@ real-number model, whose parameters the `model` bench takes from block runs at t
 | CMFB step overshoot (%) | at most 10 | 0.36 | 0.61 | 0.42 | 0.17 | 0.30 | `cmfb_step` |
 | Divider settling, worst state (ns) | at most 100 | 21.8 | 30.8 | 30.0 | 23.0 | 19.8 | `startup` |
 | Common-mode error after start-up (mV) | at most 50 | 2.67 | 8.62 | 7.60 | 1.03 | 0.73 | `startup` |
-| Model against transistors, conversion gain error (dB) | at most 1 | 0.016 | 0.037 | 0.038 | 0.014 | 0.031 | `model` |
+| Model against transistors, conversion gain error, larger of the two gain modes (dB) | at most 1 | 0.049 | 0.085 | 0.076 | 0.048 | 0.007 | `model` |
 | Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 2.0000 | 1.9998 | 2.0000 | 2.0000 | 1.9999 | `divider` |
-| Input 1 dB compression, from the model (stretch, dBm) | at least -25 | -21.45 | -22.45 | -21.16 | -19.30 | -20.36 | `model` |
+| Input 1 dB compression, from the model (stretch, dBm) | at least -25 | -21.60 | -22.66 | -21.33 | -19.45 | -20.52 | `model` |
 | Low-gain conversion gain (dB, project row) | 0 to 8 | 5.63 | 4.56 | 5.31 | 4.26 | 4.74 | `chain` |
 | Low-gain Q leading I (deg, project row) | 60 to 120 | 89.78 | 89.77 | 89.76 | 89.74 | 89.84 | `chain` |
 | Low-gain S11, 2.40 to 2.48 GHz (dB, project row) | at most -10 | -15.2 | -11.7 | -14.4 | -22.2 | -16.0 | `lna_ac` |
+| Low-gain input 1 dB compression, from the model (dBm, project row) | at least -10 | -5.49 | -7.44 | -6.34 | -3.59 | -4.06 | `model` |
+| Low-gain gain drop from -50 to -10 dBm available (dB, project row) | -1 to 1 | 0.43 | | | | | `compression` |
 | LNA gain settled after a change of `gain_low` (ns, project row) | at most 2000 | 690 | 860 | 820 | 540 | 560 | `gain_mode` |
 
 signoff's summary lines call these rows met or missed "on the schematic", yet each run's `cells.spice` holds
@@ -76,17 +79,22 @@ divider, holds the steps.
 A low-gain mode, selected by `gain_low`, takes the largest inputs. M1 is off and its cascode's gate at vss, a
 switch takes Cex out of the input match, and a capacitive path from M1's gate to `lna_out` is matched to 50 ohm
 through the input coil. Its conversion gain is 4.26 to 5.63 dB at the five corners and 1.67 to 7.18 dB over the
-14 crossings (`make crossings-low-gain`, `doc/records/crossings_low_gain.txt`), inside its 0 to 8 dB window, and
-on the schematic the chain loses at most 0.53 dB at -10 dBm available (`doc/records/low_gain_compression.txt`).
-The switches cost the high gain about 0.5 dB, so the chain in high gain now gives 19.01 dB at the crossing of ss
-transistors, 1.08 V and 85 C with bcs passives, and 18.79 dB at the same crossing at -20 C, against the
-specification's 18 dB (`doc/records/crossings.txt`). The low-gain model, its compression row, the transistor
-compression bench and the two-tone records are not built yet and stand in `signoff/pending`.
+14 crossings (`make crossings-low-gain`, `doc/records/crossings_low_gain.txt`), inside its 0 to 8 dB window. The
+model puts its input 1 dB compression point at -7.44 dBm at worst (ss_hot), and the `compression` bench runs the
+transistor chain at tt at -50 and -10 dBm available and finds the gain 0.43 dB lower at -10 dBm, where the
+model gives 0.38 dB. The switches cost the high gain about 0.5 dB, so the chain in high gain now gives 19.01 dB
+at the crossing of ss transistors, 1.08 V and 85 C with bcs passives, and 18.79 dB at the same crossing at
+-20 C, against the specification's 18 dB (`doc/records/crossings.txt`).
+
+The two-tone record `make linearity` (`doc/records/linearity.txt`, extracted core at tt) gives an IIP3 of
+-13.9 dBm in high gain and +2.4 dBm in low gain, each from two input levels whose third-order products rise
+2.94 to 2.98 dB per dB. The IIP2 over 8 fixed-seed mismatch draws is 14.4 dBm at worst in high gain and
+30.6 dBm in low gain. Both are per tone, referred to the power available from the 50 ohm source.
 
 The datasheet, with the electrical characteristics, the ports and their levels and every plot, is
 [whippet-rx datasheet](doc/datasheet.md), remade by `make datasheet` and `make datasheet-tables`.
 
-`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 7ad8c3d.
+`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 2304525.
 
 ![Whole chain at tt](doc/chain_tt.png)
 
@@ -139,8 +147,8 @@ extracted core.
 | Folder | Content |
 |---|---|
 | `circuits/` | One SPICE subcircuit a block: `whippet_rx` (top), `lna`, `coil`, `bias`, `rx_core`, `divider`, `latch`, `lo_buffer`, `mixer`, `cmfb_amp` |
-| `benches/` | ngspice decks `chain`, `divider`, `startup`, `lna_ac`, `cmfb_step`, `core` (rx_core alone), the model bench's block decks `model_lna`, `model_lna_tran`, `model_mixer` and `model_mixer_noise`, the LNA enable run `lna_enable`, the gain-mode change run `gain_mode`, and the IF-stage load `if_stage` |
-| `whippet_rx/` | Measurements that the benches call as post scripts (sine fits, stability factor, divider crossings, settling and overshoot, gain-mode settling), and the model bench `model_bench` with the extraction of the model's parameters `model_params` |
+| `benches/` | ngspice decks `chain`, `divider`, `startup`, `lna_ac`, `cmfb_step`, `core` (rx_core alone), the model bench's block decks `model_lna`, `model_lna_tran`, `model_mixer` and `model_mixer_noise`, the LNA enable run `lna_enable`, the gain-mode change run `gain_mode`, the two-tone run `two_tone`, and the IF-stage load `if_stage` |
+| `whippet_rx/` | Measurements that the benches call as post scripts (sine fits, stability factor, divider crossings, settling and overshoot, gain-mode settling, two-tone products and intercepts), the model bench `model_bench` with the extraction of the model's parameters `model_params`, and the low-gain compression bench `compression_bench` |
 | `model/` | The real-number model `whippet_rx_model` and its power-sweep testbench `whippet_rx_tb`, for Icarus, described in `doc/model.md` |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | The KLayout script that draws `rx_core` and the one that renders its picture, described in `doc/rx_core_layout.md` |
@@ -189,6 +197,7 @@ made it.
 | `make swing-budget` | the divider at ss_hot and 4.96 GHz with 0 to 40 fF on each latch output, on the schematic | `swing_budget.txt` |
 | `make model-compression` | the chain at tt at -24 and -21 dBm available, beside the model sweep of a whole run | `model_compression.txt` |
 | `make lna-enable` | the LNA and bias network from the rise of `en`, at the five corners, on the schematic | `lna_enable.txt` |
+| `make linearity` | two tones at tt in both gain modes on the extracted core, at two levels for IIP3 and over 8 fixed-seed draws for IIP2, with a one-tone run for the floor | `linearity.txt` |
 
 Three more records hold runs made once while the LO path was redrawn, each with the commands that made it at
 its head. `redraw_acceptance.txt` holds half drive at ss_hot and 4.8 GHz and the 3.6 GHz point, on the schematic

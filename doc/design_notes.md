@@ -52,6 +52,7 @@ at the corner named.
 | The `divider`, `startup` and `chain` benches took about seven times as long on the extracted core as on the schematic. | Magic extracts every finger as its own device, so rx_core holds about 630 devices and 1,400 capacitors. | KLU in the transient benches halves a divider run (91 s to 50 s at tt). |
 | In one clean-clone CI run (commit f69f94b) the load clock phase fault could not be judged: its copy's `make layout` stopped with "No such file or directory: '/tmp/bondpad_code_pre.py'" and "PCell ptap1 not made", while the Q buffer fault's copy drew its layout at the same time. The previous CI run had passed the same step. | The kit's KLayout PCell library writes each preprocessed module under a fixed name in the temporary folder and removes it after loading (read in its `sg13g2_pycell_lib/__init__.py`), and signoff sets TMPDIR to /tmp, so two KLayout runs at once can remove each other's files. Twelve concurrent builds here did not repeat it. | `make layout` and `make layout-png` give each KLayout run a temporary folder of its own. |
 | The whole CI run took 483 CPU minutes and 82 minutes on 8 cores (commit 1aacd16). | Every transient ran gear at 2 or 4 ps on an extracted core of 563 MOS devices, the power-up runs lasted 110 and 120 ns, the divider bench ran without KLU, the Q buffer and load clock phase faults reran 5 and 15 runs, and the model bench ran its eight simulations one after another at the end of the run. | The trapezoidal rule at 10 to 12 ps, checked against the gear steps (`doc/records/step_check.txt`), KLU in the divider bench, 511 MOS devices (`doc/records/finger_check.txt`), power-up and re-enable runs that stop 60 ns after en, latch-state runs of 15 ns, faults aimed at the typical function row and the swing row, the model bench's independent runs side by side, and the two configurations side by side. The README's CPU table gives the result. |
+| The two-tone runs' third-order slope check failed in both gain modes, with slopes of 1.4 to 2.5 dB per dB, when the fit ran from 10 to 210 ns as in the chain bench. | A one-tone run, which has no products, still held a level only about 62 dB below the tone at 15 and 30 MHz, rising with the input. Fits over short windows showed the IF tone's phase moving 0.15 degree and its amplitude 0.1 % until about 40 ns, and that settling leaks into the product frequencies. | The two-tone bench fits from 50 to 250 ns, still a whole number of periods of every tone and product. The one-tone floor then lies 21 to 49 dB below every product, and the slopes are 2.94 to 2.98 dB per dB (`doc/records/linearity.txt`). |
 
 ## Divider over corners and mismatch
 

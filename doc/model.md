@@ -119,13 +119,20 @@ stops the bench with a non-zero exit.
 
 ## Agreement with the transistors
 
-In the clean-clone run of `.ci/run` on commit 7ad8c3d the model's conversion gain at -50 dBm lies within 0.016,
-0.037, 0.038, 0.014 and 0.031 dB of the transistor chain's at tt, ss_hot, ss_cold, ff_cold and ff_hot, against
-the specification's 1 dB. Its input 1 dB compression point is -21.5, -22.4, -21.2, -19.3 and -20.4 dBm at the
-same corners. The recorded `make model-compression` run (`doc/records/model_compression.txt`, against the model
-sweep of that run) puts the transistor chain at tt 0.09 dB below the model at -24 dBm and 0.02 dB below it at
--21 dBm, so the model's compression holds to that near its 1 dB point. The mixers' input stage sets it, since the LNA alone loses only
-hundredths of a dB at -22 dBm.
+In the clean-clone run of `.ci/run` on commit 2304525 the model's conversion gain at -50 dBm lies within 0.049,
+0.085, 0.076, 0.048 and 0.006 dB of the transistor chain's in high gain at tt, ss_hot, ss_cold, ff_cold and
+ff_hot, and within 0.005, 0.013, 0.008, 0.009 and 0.007 dB in low gain, against the specification's 1 dB. Its
+input 1 dB compression point is -21.6, -22.7, -21.3, -19.5 and -20.5 dBm in high gain and -5.5, -7.4, -6.3, -3.6
+and -4.1 dBm in low gain at the same corners.
 
-The model takes the high-gain mode only. The low-gain mode's model and its compression row stand in
-`signoff/pending`.
+The recorded `make model-compression` run (`doc/records/model_compression.txt`, against the model sweep of that
+run) compares the transistor chain at tt with the model at -24 and -21 dBm in high gain. In low gain the
+`compression` bench, a row of the CI run, finds the transistor chain at tt 0.43 dB lower at -10 dBm available
+than at -50 dBm, and the model's sweep of the same run 0.38 dB lower. In both modes the mixers' input stage sets
+the compression, since the LNA alone loses only hundredths of a dB at -22 dBm in high gain and 0.08 dB at -6 dBm
+in low gain.
+
+The bench sweeps the model with its noise densities at zero, because the transistor runs that it is compared
+with are silent in transient. With the low-gain density in place, the one-period fit at -50 dBm read 0.2 dB low
+at every corner (`doc/design_notes.md`, section Real-number model). The corner's parameters with their noise
+densities are left in `model/parameters.plusargs` in the bench's run folder, for your own runs of the model.
