@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings crossings-low-gain swing-budget linearity pytest test layout layout-png datasheet datasheet-tables
+.PHONY: extraction model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings crossings-low-gain swing-budget linearity pytest test layout layout-png datasheet datasheet-tables
 
 # Python environment
 VENV := build/venv
@@ -31,10 +31,10 @@ $(DOC_READY): doc/requirements.txt $(VENV_READY)
 	touch $@
 
 # Main job: the whole chain at the typical corner, on the freshly drawn core
-chain: $(VENV_READY) layout
+chain: $(VENV_READY) extraction
 	signoff sim $(CONFIG) chain --corner tt
 
-divider startup lna_ac cmfb_step: $(VENV_READY)
+divider startup lna_ac cmfb_step: $(VENV_READY) extraction
 	signoff sim $(CONFIG) $@ --corner tt
 
 # Recorded runs outside CI
@@ -43,14 +43,14 @@ chain-probes: $(VENV_READY)
 	signoff sim $(CONFIG) chain --corner tt,ss_cold --schematic --samples 0 --at probes=1 --out build/chain_probes -j $(JOBS)
 
 # 32 fixed-seed draws, recorded in doc/records/chain_mismatch_tt.txt
-chain-mismatch: $(VENV_READY)
+chain-mismatch: $(VENV_READY) extraction
 	signoff sim $(CONFIG) chain --corner tt --samples 32 --out build/chain_mismatch -j $(JOBS)
 
 # Transistor chain at two large inputs near the model's compression point, at tt
 # -24 and -21 dBm available, against the model sweep of a whole run
 MODEL_RUN ?= build/signoff/whippet_rx/spec
 COMPRESSION_SIM = signoff sim $(CONFIG) chain --corner tt --samples 0 --at rf_amp=0.0399052,0.0563677 --out build/model_compression -j 2
-model-compression: $(VENV_READY)
+model-compression: $(VENV_READY) extraction
 	-$(COMPRESSION_SIM)
 	(echo "# make model-compression, extracted core, $$(date -u +%Y-%m-%d)"; echo "# $(COMPRESSION_SIM)"; \
 	 echo "# then $(PYTHON) doc/compression_record.py build/model_compression/spec $(MODEL_RUN)/model/tt/sweep.dat"; \
@@ -74,6 +74,16 @@ KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) klayout -zz -r
 layout:
 	$(KLAYOUT_RUN) layout/rx_core.py; status=$$?; rm -rf $$tmp; exit $$status
 
+# Magic's extraction of the drawn core, with the fingers of each schematic instance merged
+# Both configurations simulate build/merged/rx_core.spice, so every drawing is extracted and
+# merged again before a run, the planted layout faults' copies included.
+RX_CORE_SCHEMATIC := circuits/rx_core.sp circuits/divider.sp circuits/latch.sp circuits/lo_buffer.sp \
+	circuits/mixer.sp circuits/cmfb_amp.sp
+extraction: $(VENV_READY) layout
+	signoff extract signoff/rx_core.toml rx_core
+	$(PYTHON) -m whippet_rx.extraction build/extracted/rx_core.spice --drawing build/gds/rx_core.gds \
+	  --schematic $(RX_CORE_SCHEMATIC) --out build/merged/rx_core.spice
+
 layout-png: layout
 	$(KLAYOUT_RUN) layout/render_png.py; status=$$?; rm -rf $$tmp; exit $$status
 
@@ -83,7 +93,7 @@ SENSITIVITY_CORES ?= 3
 SENSITIVITY_SWEEP = signoff sim $(CONFIG) divider --corner tt,ss_hot,ss_cold,ff_cold,ff_hot \
 	--at f_lo=3.6e9,4.2e9,4.8e9,5.4e9,6.0e9 --at lo_amp=0.05,0.07,0.1,0.14,0.2 \
 	--samples 0 --out build/sensitivity -j $(SENSITIVITY_CORES)
-sensitivity: $(VENV_READY) layout
+sensitivity: $(VENV_READY) extraction
 	-$(SENSITIVITY_SWEEP)
 	(echo "# make sensitivity: $(SENSITIVITY_SWEEP)"; \
 	 echo "# extracted core, then $(PYTHON) doc/sensitivity.py build/sensitivity/spec"; \
@@ -93,7 +103,7 @@ sensitivity: $(VENV_READY) layout
 # The crossing corners live in doc/records/crossings.toml. Misses are part of the record, so make goes on.
 CROSSINGS := ss_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,sf_cold_high,sf_hot_high,fs_cold_low,fs_hot_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs
 CROSSINGS_SIM = signoff sim doc/records/crossings.toml --corner $(CROSSINGS) --samples 0 -j $(JOBS)
-crossings: $(VENV_READY) layout
+crossings: $(VENV_READY) extraction
 	mkdir -p build/crossings
 	(echo "# make crossings, extracted core (LNA and bias on schematic), $$(date -u +%Y-%m-%d)"; \
 	 echo "# $(CROSSINGS_SIM) --out build/crossings/BENCH BENCH [--at ...], for each line below"; \
@@ -106,7 +116,7 @@ crossings: $(VENV_READY) layout
 
 # The low-gain mode at the same crossings, on the extracted core
 # The divider bench does not depend on gain_low, so make crossings covers it.
-crossings-low-gain: $(VENV_READY) layout
+crossings-low-gain: $(VENV_READY) extraction
 	mkdir -p build/crossings_low_gain
 	(echo "# make crossings-low-gain, extracted core (LNA and bias on schematic), $$(date -u +%Y-%m-%d)"; \
 	 echo "# $(CROSSINGS_SIM) --out build/crossings_low_gain/BENCH BENCH --at gain_low=1, for each line below"; \
@@ -150,7 +160,7 @@ LOW_GAIN_DRAWS = $(LINEARITY_SIM)/low_gain_draws --samples $(LINEARITY_DRAWS) --
 LINEARITY_RECORD = $(PYTHON) doc/linearity_record.py build/linearity \
 	--high-gain $(HIGH_GAIN_LOWER),$(HIGH_GAIN_UPPER) --low-gain $(LOW_GAIN_LOWER),$(LOW_GAIN_UPPER) \
 	--draws $(LINEARITY_DRAWS)
-linearity: $(VENV_READY)
+linearity: $(VENV_READY) extraction
 	mkdir -p build/linearity
 	rm -f build/linearity/record.status
 	(echo "# make linearity, extracted core (LNA and bias on schematic), $$(date -u +%Y-%m-%d)"; \
@@ -185,7 +195,7 @@ pytest: $(VENV_READY)
 # What CI runs
 # The two configurations run side by side, the short rx_core one with its lines marked.
 # Either failing fails the test.
-test: $(VENV_READY) pytest layout
+test: $(VENV_READY) pytest extraction
 	status=0; rm -f build/rx_core.status; \
 	( signoff run signoff/rx_core.toml; echo $$? > build/rx_core.status ) 2>&1 | sed -u 's/^/rx_core: /' & \
 	signoff run $(CONFIG) || status=1; \

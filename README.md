@@ -26,7 +26,9 @@ current and gated by `en`, biases every block.
 ## Results
 
 The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from its C-only extraction, with the LNA
-and the bias network on schematic. Every figure below comes from the clean-clone run of `.ci/run` on commit
+and the bias network on schematic. Magic's netlist gives every finger its own device, and `make extraction`
+merges the fingers of each schematic instance back into one device repeated by `m`, which both configurations
+simulate (`doc/design_notes.md`, section Extraction for simulation). Every figure below comes from the clean-clone run of `.ci/run` on commit
 2304525 (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
 draws at each corner, and the table gives the worst draw. The start-up rows give the worst of the eight start
 states. The LNA rows are on the schematic, as the specification asks. The model rows come from the
@@ -148,7 +150,7 @@ extracted core.
 |---|---|
 | `circuits/` | One SPICE subcircuit a block: `whippet_rx` (top), `lna`, `coil`, `bias`, `rx_core`, `divider`, `latch`, `lo_buffer`, `mixer`, `cmfb_amp` |
 | `benches/` | ngspice decks `chain`, `divider`, `startup`, `lna_ac`, `cmfb_step`, `core` (rx_core alone), the model bench's block decks `model_lna`, `model_lna_tran`, `model_mixer` and `model_mixer_noise`, the LNA enable run `lna_enable`, the gain-mode change run `gain_mode`, the two-tone run `two_tone`, and the IF-stage load `if_stage` |
-| `whippet_rx/` | Measurements that the benches call as post scripts (sine fits, stability factor, divider crossings, settling and overshoot, gain-mode settling, two-tone products and intercepts), the model bench `model_bench` with the extraction of the model's parameters `model_params`, and the low-gain compression bench `compression_bench` |
+| `whippet_rx/` | Measurements that the benches call as post scripts (sine fits, stability factor, divider crossings, settling and overshoot, gain-mode settling, two-tone products and intercepts), the model bench `model_bench` with the extraction of the model's parameters `model_params`, the low-gain compression bench `compression_bench`, and the finger merge of the extracted core `extraction` |
 | `model/` | The real-number model `whippet_rx_model` and its power-sweep testbench `whippet_rx_tb`, for Icarus, described in `doc/model.md` |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | The KLayout script that draws `rx_core` and the one that renders its picture, described in `doc/rx_core_layout.md` |
@@ -162,14 +164,15 @@ the project needs but does not contain: it judges each figure against the specif
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
-The main job draws the core and then runs the whole chain at the typical corner on the extracted core and
-prints its figures:
+The main job draws the core, extracts it, merges its fingers and then runs the whole chain at the typical corner
+on the extracted core and prints its figures:
 
 ```
 make chain
 ```
 
-The test command, which CI runs, tests the measurements and the model with pytest, draws the core, and then runs
+The test command, which CI runs, tests the measurements and the model with pytest, draws, extracts and merges the
+core, and then runs
 `signoff run` on both configurations: `signoff/whippet_rx.toml` (every row of the whole receiver, with the drawn
 core extracted) and `signoff/rx_core.toml` (DRC, LVS, extraction and the divider of the drawn core alone):
 

@@ -246,3 +246,19 @@ draw of -0.24 dB.
 | The mixer noise run with the LO frozen found the latches balanced, not in the state that `.nodeset` asked for. | With a still clock the divider has no latched operating point, so the operating point settles at the balanced one. | The noise deck holds the four latch outputs through switched sources at the balanced level plus or minus 0.25 V. The sources are noiseless, and they short only the divider's own noise, which is LO phase noise. |
 | The mixer noise run wrote no spectra after its first noise analysis. | ngspice numbers its plots across analysis types, so the spectra were not in noise1, noise3 and so on. | Each spectrum is written right after its analysis, from the plot before the current one (`setplot previous`). |
 | In low gain the model read 0.20 to 0.28 dB under the transistors at every corner, with 0.39 dB of I/Q imbalance and 2.3 degrees of phase error at tt that the transistor chain did not show. | The model's added noise. The low-gain cascade density, 13.8 nV/sqrt(Hz) at the source (an estimate), lay only about 30 dB under the -50 dBm tone in the one-period fit, and the fixed seed gave nearly the same offset at every corner. A copy of the chain deck that saved `lna_out` read the LNA's gain within 0.05 dB of the AC run in both modes and the mixers' gain from `lna_out` within 0.01 dB, so neither block run was at fault. The same offset moved the reference of the low-gain compression point. | The model bench sweeps the model without noise, as the transistor runs it is compared with are silent in transient. The noiseless model gives 5.627 dB at tt against the transistors' 5.631 dB. The densities go to `cascade.txt`, and the corner's whole parameter set with its noise to `model/parameters.plusargs` in the run folder. |
+
+## Extraction for simulation
+
+Magic extracts every finger as its own device, so the extracted rx_core holds 511 MOS devices against the
+schematic's 139 instances. `make extraction` runs `signoff extract` on the fresh drawing and then
+`whippet_rx.extraction`, which gives each schematic instance's fingers back as one device, and both
+configurations simulate that netlist through the cell's `extracted` key.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The first merge wrote each instance as one device of the summed width with `ng`, and the chain at tt gave 23.593 dB and 11.417 mA against 23.053 dB and 11.576 mA on Magic's netlist. | Written with `ng`, the kit's PSP device has less gate capacitance than the same fingers as separate devices, at equal DC current. A two-device ngspice test of the mixer switch (24 fingers of 2 um at 0.13 um) gave 41.5 fF against 59.8 fF at 2.44 GHz, so the LO buffers swung the switch gates further. | Each instance is written as one finger repeated by `m`, with the fingers' mean junction areas and perimeters. The chain at tt then gives Magic's figures to the last printed digit (23.053 dB, 89.62 degrees, 11.576 mA) in 34 s of CPU against about 77 s. |
+
+Written with `m`, an instance draws its threshold and length errors once, as in the schematic, where Magic's
+netlist draws them once for each finger. The kit's 4 nm width error is also drawn once and applied to each
+copy, which weighs it by the finger's width rather than the instance's. For a 1 um finger that is 0.4 % of
+drain current, against about 2.9 % from the threshold draw of a 7 um instance.
