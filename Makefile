@@ -80,7 +80,7 @@ layout:
 RX_CORE_SCHEMATIC := circuits/rx_core.sp circuits/divider.sp circuits/latch.sp circuits/lo_buffer.sp \
 	circuits/mixer.sp circuits/cmfb_amp.sp
 extraction: $(VENV_READY) layout
-	signoff extract signoff/rx_core.toml rx_core
+	signoff extract layout/extract.toml rx_core
 	$(PYTHON) -m whippet_rx.extraction build/extracted/rx_core.spice --drawing build/gds/rx_core.gds \
 	  --schematic $(RX_CORE_SCHEMATIC) --out build/merged/rx_core.spice
 

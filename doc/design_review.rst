@@ -313,3 +313,66 @@ unless a recorded run is named.
      - ``low_gain_conversion_gain`` at every corner: 4.26 to 5.63 dB. Over the 14 crossings with ``gain_low``
        high it spans 1.67 dB (ss, 1.08 V, 85 C, bcs passives) to 7.18 dB (ff, 1.32 V, 85 C, wcs passives),
        inside the window at both ends (``make crossings-low-gain``, ``doc/records/crossings_low_gain.txt``).
+
+Review of the LO robustness and hard macro plan
+-----------------------------------------------
+
+The plan for the I/Q spread, a faster extraction for simulation and the hard macro was read against the
+specification, the locked limits, the circuits, the kit's mismatch models and signoff's rules, and each finding
+was checked against the kit's model files and the project's records. The extraction for simulation is built and
+covers M1, M2 and part of M5. The 32-draw rows of M4 and the hard macro of M3 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A finger merge across instances would undo the length averaging built into the schematic. The kit draws
+       the length error per instance at 2 nm whatever the area, so merging each buffer's twelve 2.5 um
+       amplifiers into one 30 um device gives one length draw in place of twelve.
+     - risks the I/Q rows and the CI budget
+     - ``whippet_rx.extraction`` merges only the fingers of one schematic instance. Parallel instances with the
+       same nets and length come back as separate devices, so the twelve amplifiers stay twelve devices and
+       each mixer side's four RF devices stay four. Each instance is one finger repeated by ``m``, because a
+       device written with ``ng`` has less gate capacitance than its fingers apart and moved the gain at tt
+       by 0.54 dB (``doc/design_notes.md``, section Extraction for simulation).
+     - The merge's tests (``tests/test_extraction.py``), with parallel instances kept apart. The acceptance
+       record ``doc/records/extraction_acceptance.txt``: every nominal figure of the chain at tt and ss_hot,
+       the divider at ss_hot and 4.96 GHz and start-up states 0 and 5 to 7 at ff_hot equal to Magic's netlist,
+       and the phase sigma over 32 draws 0.821 against 0.816 degrees at tt and 1.098 against 0.970 degrees at
+       ff_cold.
+   * - M2
+     - A layout fault would simulate a stale merged netlist, because the fault's build redrew only the drawing.
+     - blocks CI
+     - ``make extraction`` draws the core, runs ``signoff extract`` and merges, and the merge refuses an
+       extraction older than the drawing. ``make test``, ``make chain`` and the build of every layout fault
+       call it.
+     - The faults ``load_clock_phase``, ``q_buffer_phase`` and ``short_load_capacitor`` in CI, and the merge's
+       test of an extraction older than its drawing.
+   * - M3
+     - One flat top cell in place of the leaves would break the benches that wire the blocks apart, and a C-only
+       extraction is not the stricter reading of S11, noise figure and K.
+     - blocks ``cmfb_stability`` and ``model_agreement`` if done so
+     - Belongs to the hard macro, which is not drawn yet. The plan keeps ``lna``, ``bias`` and ``rx_core`` as
+       leaves and gives the top cell a configuration of its own.
+     - Not built yet.
+   * - M4
+     - A 3-sigma row on 8 draws cannot enforce a 3-sigma limit, since the sample sigma of 8 draws lies between
+       0.61 and 1.36 times the true one (90 %).
+     - risks the I/Q rows
+     - Project rows over 32 draws at ff_cold, and a 32-draw record at every corner.
+     - Not built yet. Over 32 draws on the merged netlist the phase error at ff_cold has a mean of -0.589 and a
+       sigma of 1.098 degrees, so mean minus 3 sigma is -3.88 degrees, outside the 3 degree limit
+       (``doc/records/extraction_acceptance.txt``).
+   * - M5
+     - The CI budget started from the faster of two runs and left out what the hard macro adds.
+     - risks the 200 CPU minute and 30 minute limits
+     - The merged extraction came first. The README's CPU table holds each run with its commit.
+     - The README's CPU table: the low-gain model and compression runs took the whole ``.ci/run`` to 246.4 CPU
+       minutes and 34 minutes on the per-finger netlist (commit d6a7b5d), over both limits, and the merged
+       extraction brought it back (the clean-clone run named there).
