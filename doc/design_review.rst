@@ -350,10 +350,11 @@ covers M1, M2 and part of M5. The 32-draw rows of M4 and the hard macro of M3 ar
      - A layout fault would simulate a stale merged netlist, because the fault's build redrew only the drawing.
      - blocks CI
      - ``make extraction`` draws the core, runs ``signoff extract`` and merges, and the merge refuses an
-       extraction older than the drawing. ``make test``, ``make chain`` and the build of every layout fault
-       call it.
-     - The faults ``load_clock_phase``, ``q_buffer_phase`` and ``short_load_capacitor`` in CI, and the merge's
-       test of an extraction older than its drawing.
+       extraction older than the drawing. ``make test``, ``make chain`` and the build of every layout fault that
+       simulates call it. ``short_load_capacitor`` builds the drawing alone, because ``signoff extract`` refuses
+       a drawing that does not match its schematic, and its LVS check simulates nothing.
+     - The faults ``load_clock_phase`` and ``q_buffer_phase`` in CI, and the merge's test of an extraction older
+       than its drawing.
    * - M3
      - One flat top cell in place of the leaves would break the benches that wire the blocks apart, and a C-only
        extraction is not the stricter reading of S11, noise figure and K.
