@@ -61,8 +61,8 @@ First review
        at fixed current.
      - risks iq_gain_imbalance
      - RF devices at L of 0.26 um, each built from four separate instances. 8 mismatch draws, each at five corners.
-     - ``chain`` with 8 samples at each corner. Phase error -1.36 to 0.96 degrees and gain imbalance -0.19 to
-       0.22 dB over the 8 draws at tt, and the recorded 32-draw run ``make chain-mismatch``.
+     - ``chain`` with 8 samples at each corner. Phase error -1.26 to 0.96 degrees and gain imbalance -0.19 to
+       0.12 dB over the 8 draws at tt, and the recorded 32-draw run ``make chain-mismatch``.
    * - R7
      - A 50 ohm port on lna_out shunts the tank, so one two-port run cannot give S11 and noise figure with the
        mixers as load.
@@ -184,8 +184,8 @@ named in the README unless a recorded run is named.
        2.5 um devices. The section "I/Q phase spread" of ``doc/design_notes.md`` says how this was found.
      - The 8-draw rows at every corner, and the recorded 32-draw run ``make chain-mismatch`` in
        ``doc/records/chain_mismatch_tt.txt``, sigma 0.875 degrees over 32 draws at tt on the redrawn
-       extracted core, worst draw -2.73 degrees. Worst of 8 draws on the extracted core: -1.36, -0.94, -1.29,
-       -1.62 and -1.39 degrees at tt, ss_hot, ss_cold, ff_cold and ff_hot. The sense tails of 22/0.4 um came
+       extracted core, worst draw -2.73 degrees. Worst of 8 draws on the merged extracted core: -1.26, -1.11,
+       1.35, -1.74 and -1.72 degrees at tt, ss_hot, ss_cold, ff_cold and ff_hot. The sense tails of 22/0.4 um came
        from a later spread at ff_cold (``doc/design_notes.md``, section Swing of the drawn divider).
    * - T5
      - The load region of the divider's PMOS loads had been read at tt only.
@@ -241,7 +241,7 @@ The plan for the next stage (the LO path redraw, the CI budget and a low-gain mo
 specification and the circuits by hand calculation, and each finding was checked against the project's records.
 The redraw of the LO path settled N2, and its acceptance runs cover N4, whose half-drive row is still listed. The
 CI time was cut in the same stage. N1, N3 and N5 belong to the low-gain mode, whose rows cover them, and the
-low-gain figures come from the clean-clone CI run of commit 2304525. Figures come from the clean-clone CI run named in the README,
+low-gain figures come from the clean-clone CI runs of commits 2304525 and 96b1a63, which gave the same figures. Figures come from the clean-clone CI run named in the README,
 unless a recorded run is named.
 
 .. list-table::
@@ -292,8 +292,9 @@ unless a recorded run is named.
        bench's runs side by side, and the two configurations of ``make test`` side by side.
      - The README's CPU table: the whole ``.ci/run`` on a clean clone took 183.3 CPU minutes and 26 minutes 34 s
        on 8 cores before the low-gain mode, and 191.2 CPU minutes and 26 minutes 57 s with its rows (commit
-       7ad8c3d), the latch-state start-up runs cut from 15 to 10 ns to make room. The low-gain model runs and
-       the compression bench are not built, and they do not fit until more time comes out of the existing runs.
+       7ad8c3d), the latch-state start-up runs cut from 15 to 10 ns to make room. With the low-gain model runs
+       and the compression bench it took 246.4 CPU minutes and 34 minutes (commit d6a7b5d), over both limits, and
+       on the merged extraction 76.2 CPU minutes and 10 minutes 52 s (commit 96b1a63).
    * - N4
      - The half-drive miss is not a swing problem. The latches' speed against a weak clock, not their swing,
        decides it, and the schematic crossings missed it too.
@@ -376,4 +377,5 @@ covers M1, M2 and part of M5. The 32-draw rows of M4 and the hard macro of M3 ar
      - The merged extraction came first. The README's CPU table holds each run with its commit.
      - The README's CPU table: the low-gain model and compression runs took the whole ``.ci/run`` to 246.4 CPU
        minutes and 34 minutes on the per-finger netlist (commit d6a7b5d), over both limits, and the merged
-       extraction brought it back (the clean-clone run named there).
+       extraction brought the same circuits and rows to 76.2 CPU minutes and 10 minutes 52 s (commit 96b1a63).
+       The 32-draw rows are entered there with their estimate before they are built.

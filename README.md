@@ -29,7 +29,7 @@ The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from it
 and the bias network on schematic. Magic's netlist gives every finger its own device, and `make extraction`
 merges the fingers of each schematic instance back into one device repeated by `m`, which both configurations
 simulate (`doc/design_notes.md`, section Extraction for simulation). Every figure below comes from the clean-clone run of `.ci/run` on commit
-2304525 (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
+96b1a63 (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
 draws at each corner, and the table gives the worst draw. The start-up rows give the worst of the eight start
 states. The LNA rows are on the schematic, as the specification asks. The model rows come from the
 real-number model, whose parameters the `model` bench takes from block runs at the same corner in both gain
@@ -39,8 +39,8 @@ modes.
 |---|---|---|---|---|---|---|---|
 | Quadrature IF, Q leading I (deg) | 60 to 120 | 89.62 | 89.71 | 89.71 | 89.56 | 89.60 | `chain` |
 | Conversion gain, pin to I output (dB) | at least 18 | 23.05 | 21.95 | 22.03 | 20.44 | 21.97 | `chain` |
-| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | -1.36 | -0.94 | -1.29 | -1.62 | -1.39 | `chain` |
-| I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | 0.22 | -0.15 | 0.22 | -0.25 | 0.21 | `chain` |
+| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | -1.26 | -1.11 | 1.35 | -1.74 | -1.72 | `chain` |
+| I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | -0.19 | -0.24 | -0.18 | -0.24 | -0.16 | `chain` |
 | Divide ratio, 4.8 to 4.96 GHz | 1.99 to 2.01 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | `divider` |
 | LO I lead over Q, 4.8 to 4.96 GHz, farthest from 90 (deg) | 60 to 120 | 89.98 | 89.72 | 89.92 | 89.83 | 90.23 | `divider` |
 | Latch swing, 4.8 and 4.96 GHz, least (V, project row) | at least 0.38 | 0.729 | 0.415 | 0.573 | 0.906 | 0.732 | `divider` |
@@ -49,7 +49,7 @@ modes.
 | LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.26 | 2.89 | 2.15 | 1.91 | 2.53 | `lna_ac` |
 | LNA stability factor K, least | above 1 | 44.8 | 37.5 | 52.6 | 55.3 | 36.6 | `lna_ac` |
 | Supply current (mA) | at most 16 at tt | 11.58 | | | | | `chain` |
-| CMFB step overshoot (%) | at most 10 | 0.36 | 0.61 | 0.42 | 0.17 | 0.30 | `cmfb_step` |
+| CMFB step overshoot (%) | at most 10 | 0.35 | 0.61 | 0.42 | 0.22 | 0.31 | `cmfb_step` |
 | Divider settling, worst state (ns) | at most 100 | 21.8 | 30.8 | 30.0 | 23.0 | 19.8 | `startup` |
 | Common-mode error after start-up (mV) | at most 50 | 2.67 | 8.62 | 7.60 | 1.03 | 0.73 | `startup` |
 | Model against transistors, conversion gain error, larger of the two gain modes (dB) | at most 1 | 0.049 | 0.085 | 0.076 | 0.048 | 0.007 | `model` |
@@ -63,8 +63,8 @@ modes.
 | LNA gain settled after a change of `gain_low` (ns, project row) | at most 2000 | 690 | 860 | 820 | 540 | 560 | `gain_mode` |
 
 signoff's summary lines call these rows met or missed "on the schematic", yet each run's `cells.spice` holds
-the C-only extraction of `rx_core` (its header reads "extracted by Magic"), so the figures here are labelled by
-reading the run decks.
+the merged C-only extraction of `rx_core` (its header reads "extracted by the project"), so the figures here are
+labelled by reading the run decks.
 
 Every binding row is met at every corner, and so are both stretch rows. The project's swing row
 (`divider_swing`) holds the smaller of the I and Q differential latch peaks at 0.38 V or more, the load budget
@@ -96,7 +96,7 @@ The two-tone record `make linearity` (`doc/records/linearity.txt`, extracted cor
 The datasheet, with the electrical characteristics, the ports and their levels and every plot, is
 [whippet-rx datasheet](doc/datasheet.md), remade by `make datasheet` and `make datasheet-tables`.
 
-`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 2304525.
+`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 96b1a63.
 
 ![Whole chain at tt](doc/chain_tt.png)
 
@@ -211,30 +211,30 @@ at tt and ss_hot and the divider at ss_hot.
 
 ## CPU time
 
-Read on this machine (8 cores, one ngspice thread a run) from the clean-clone run of `.ci/run` on commit 7ad8c3d
+Read on this machine (8 cores, one ngspice thread a run) from the clean-clone run of `.ci/run` on commit 96b1a63
 with an empty HOME, under `/usr/bin/time -v`. The time of one run is the span between its deck being written and
-its log being closed, with eight runs sharing the 8 cores. The transient benches run on the extracted core with
-the trapezoidal rule at the step given, each ending half a step past its stop (`doc/records/step_check.txt`).
-The low-gain rows' runs were entered in this table, with estimates, before those rows were built.
+its log being closed, with up to eight runs sharing the 8 cores, and the `model` bench running up to nine of its
+own beside them. The transient benches run on the merged extraction of the drawn core with the trapezoidal rule
+at the step given, each ending half a step past its stop (`doc/records/step_check.txt`). Each row's runs were
+entered in this table, with estimates, before the row was built.
 
 | Run | Simulated time, step | Runs in CI | Time of one run | Sum |
 |---|---|---|---|---|
-| `chain`, no mismatch | 60 ns, 10 ps | 5 | 1.8 to 2.0 min | 9.4 min |
-| `chain`, mismatch draws | 60 ns, 10 ps | 40 | 1.2 to 1.6 min | 55.2 min |
-| `chain` with `gain_low` high (`low_gain_conversion_gain`, `low_gain_function`) | 60 ns, 10 ps | 5 | 1.3 to 1.6 min | 7.0 min |
-| `divider` | 12 ns, 10 ps | 45 | 18 to 72 s | 23.6 min |
-| `startup`, power-up (state 0) | 75 ns, 10 ps | 5 | 1.7 to 4.4 min | 13.8 min |
-| `startup`, re-enable (state 7) | 75 ns, 10 ps | 5 | 2.0 to 3.7 min | 12.8 min |
-| `startup`, states 1 to 6 | 10 ns, 10 ps | 30 | 18 to 42 s | 11.2 min |
-| `cmfb_step` | 40 ns, 12 ps | 5 | 53 to 76 s | 5.1 min |
-| `lna_ac` | AC, noise and S-parameters | 5 | 15 to 20 s | 1.4 min |
-| `lna_ac` with `gain_low` high (`low_gain_s11`) | AC, noise and S-parameters | 5 | 14 to 18 s | 1.3 min |
-| `gain_mode` (`gain_mode_settling`), LNA and bias alone | 2.45 us, 40 ps at reltol 1e-3 | 5 | 37 to 39 s | 3.1 min |
-| `model` | AC and noise runs, four transients, the chain and the model, up to five side by side | 5 corners | 5.2 to 7.2 min a corner | |
-| `signoff/rx_core.toml` | DRC, LVS, extraction, `core` at 10 runs, one fault | | | about 2 min of its own wall time |
-| Four planted faults, each on its shortest bench | | 4 | | 3.9 min of wall time |
-| `model`, low-gain runs added (`model_agreement` in both modes, `low_gain_p1db`), estimate | the chain, an AC and noise run and two LNA transients with `gain_low` high | 5 corners | 175 s of CPU a corner, timed on the high-gain runs at tt alone | about 15 min |
-| `compression` (`low_gain_compression`), estimate | two chains of 60 ns at 10 ps with `gain_low` high | 1 | 77 s each, timed on one chain at tt alone | about 3 min |
+| `chain`, no mismatch | 60 ns, 10 ps | 5 | 35 to 39 s | 3.0 min |
+| `chain`, mismatch draws | 60 ns, 10 ps | 40 | 24 to 34 s | 17.9 min |
+| `chain` with `gain_low` high (`low_gain_conversion_gain`, `low_gain_function`) | 60 ns, 10 ps | 5 | 32 to 43 s | 3.2 min |
+| `divider` | 12 ns, 10 ps | 45 | 6 to 20 s | 8.5 min |
+| `startup`, power-up (state 0) | 75 ns, 10 ps | 5 | 27 to 117 s | 5.2 min |
+| `startup`, re-enable (state 7) | 75 ns, 10 ps | 5 | 27 to 107 s | 5.1 min |
+| `startup`, states 1 to 6 | 10 ns, 10 ps | 30 | 5 to 10 s | 3.0 min |
+| `cmfb_step` | 40 ns, 12 ps | 5 | 14 to 18 s | 1.3 min |
+| `lna_ac`, both gain modes | AC, noise and S-parameters | 10 | 5 to 27 s | 1.7 min |
+| `gain_mode` (`gain_mode_settling`), LNA and bias alone | 2.45 us, 40 ps at reltol 1e-3 | 5 | 37 to 43 s | 3.3 min |
+| `model`, both gain modes | AC and noise runs, six LNA transients, two chains, the model | 5 corners | 2.6 to 3.5 min of wall time a corner | |
+| `compression` (`low_gain_compression`) | two chains of 60 ns at 10 ps with `gain_low` high | 1 | 32 s of wall time | |
+| `signoff/rx_core.toml` | DRC, LVS, extraction, `core` at 10 runs, one fault | | | about 1 min of its own wall time |
+| Four planted faults, each on its shortest bench | | 4 | | 77 s of wall time |
+| `iq_phase_3sigma` and `iq_gain_3sigma`, estimate | 24 more `chain` draws at ff_cold | 24 | about 30 s, as the draws above | about 12 min |
 
 | Whole `.ci/run` on a clean clone, empty HOME | CPU time | Wall time on 8 cores |
 |---|---|---|
@@ -242,10 +242,12 @@ The low-gain rows' runs were entered in this table, with estimates, before those
 | Commit 8f64ac3, the same circuits and benches | 150.5 min (8991 s user, 40 s system) | 22 min 35 s |
 | Commit 7ad8c3d, with the low-gain mode | 191.2 min (11423 s user, 49 s system) | 26 min 57 s |
 | Commit aeabd96, the same circuits with LNA comments and fault patches remade | 172.1 min (10278 s user, 46 s system) | 24 min 21 s, every figure equal to the run of 7ad8c3d |
+| Commit d6a7b5d, with the low-gain model and the compression bench, on Magic's netlist | 246.4 min (14783 s user, 61 s system) | 34 min 12 s, over both limits |
+| Commit 96b1a63, the same circuits on the merged extraction | 76.2 min (4537 s user, 38 s system) | 10 min 52 s |
 
-The limits are 30 minutes on 8 cores and 200 CPU minutes. The first two runs, with the same figures, differ by a
-fifth in time on the same machine, so plan against the slower. The low-gain rows added about 12 CPU minutes, and
-cutting the latch-state start-up runs from 15 to 10 ns took about 5 back. At 191 CPU minutes and 27 minutes
-there is no room for the low-gain model runs and the compression bench still to be built, so CPU time must come
-out of the existing runs first. The eight mismatch draws at each corner are the largest share, and the extracted
-core with 511 MOS devices sets the time of each run (`doc/records/finger_check.txt`).
+The limits are 30 minutes on 8 cores and 200 CPU minutes. Two runs of the same circuits have differed by a fifth
+in time on the same machine, so plan against the slower. The low-gain model and compression runs took the whole
+run over both limits on Magic's netlist, where `rx_core` simulated 511 MOS devices, one a finger. Merging the
+fingers of each schematic instance back into one device brought `rx_core` to 139 devices and the whole run to
+76 CPU minutes, which leaves room for the 32-draw rows and the hard macro's runs
+(`doc/records/extraction_acceptance.txt`).
