@@ -42,9 +42,23 @@ divider startup lna_ac cmfb_step: $(VENV_READY) extraction
 chain-probes: $(VENV_READY)
 	signoff sim $(CONFIG) chain --corner tt,ss_cold --schematic --samples 0 --at probes=1 --out build/chain_probes -j $(JOBS)
 
-# 32 fixed-seed draws, recorded in doc/records/chain_mismatch_tt.txt
+# 32 fixed-seed draws at each of the five corners, on the extracted core
+# Failed draws are part of the record, so make goes on to the table, and fails after it if a draw is missing.
+MISMATCH_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+MISMATCH_DRAWS := 32
+MISMATCH_SIM = signoff sim $(CONFIG) chain --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_DRAWS) \
+	--out build/chain_mismatch -j $(JOBS)
+MISMATCH_RECORD = $(PYTHON) doc/mismatch_record.py build/chain_mismatch/spec --corners $(MISMATCH_CORNERS) \
+	--draws $(MISMATCH_DRAWS)
 chain-mismatch: $(VENV_READY) extraction
-	signoff sim $(CONFIG) chain --corner tt --samples 32 --out build/chain_mismatch -j $(JOBS)
+	rm -f build/chain_mismatch.status
+	(echo "# make chain-mismatch, extracted core (LNA and bias on schematic), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits layout benches || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)"; \
+	 echo "# Each line starting ## is the command that printed the lines below it."; \
+	 echo "## $(MISMATCH_SIM)"; $(MISMATCH_SIM) || echo "make: signoff sim exited $$?"; \
+	 echo "## $(MISMATCH_RECORD)"; $(MISMATCH_RECORD); echo $$? > build/chain_mismatch.status; \
+	 echo "## times: CPU time, user then system, of make's shell and then of every run it started"; \
+	 times) 2>&1 | tee doc/records/chain_mismatch.txt
+	[ "$$(cat build/chain_mismatch.status 2>/dev/null)" = 0 ] || { echo "make: the mismatch record is not whole"; exit 1; }
 
 # Transistor chain at two large inputs near the model's compression point, at tt
 # -24 and -21 dBm available, against the model sweep of a whole run

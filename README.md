@@ -192,7 +192,7 @@ made it.
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make chain-mismatch` | the chain with 32 fixed-seed draws at tt | `chain_mismatch_tt.txt` |
+| `make chain-mismatch` | the chain with 32 fixed-seed draws at each of the five corners, with mean, sigma, worst draw and mean ± 3 sigma | `chain_mismatch.txt`, and `chain_mismatch_tt.txt` from the same target at tt alone, before the merged extraction |
 | `make chain-probes` | the chain on the schematic at tt and ss_cold with the buffer current and RF drain probes | `chain_probes.txt` |
 | `make sensitivity` | the least LO drive that divides from 3.6 to 6.0 GHz at the five corners, on the extracted core | `sensitivity.txt` |
 | `make crossings` | each block's shortest bench at 14 crossings of the supply, temperature and process ranges, on the extracted core | `crossings.txt` |
