@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: extraction model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings crossings-low-gain swing-budget linearity pytest test layout layout-png datasheet datasheet-tables
+.PHONY: extraction model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings crossings-low-gain swing-budget linearity phase-attribution phase-sensitivity pytest test layout layout-png datasheet datasheet-tables
 
 # Python environment
 VENV := build/venv
@@ -59,6 +59,21 @@ chain-mismatch: $(VENV_READY) extraction
 	 echo "## times: CPU time, user then system, of make's shell and then of every run it started"; \
 	 times) 2>&1 | tee doc/records/chain_mismatch.txt
 	[ "$$(cat build/chain_mismatch.status 2>/dev/null)" = 0 ] || { echo "make: the mismatch record is not whole"; exit 1; }
+
+# I/Q phase sensitivity to each device's threshold and length, on the schematic at ff_cold and tt
+SENSITIVITY_CORNERS := ff_cold tt
+phase-sensitivity: $(VENV_READY)
+	mkdir -p build/phase_sensitivity
+	rm -f build/phase_sensitivity/status
+	(echo "# make phase-sensitivity, schematic, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)"; \
+	 for corner in $(SENSITIVITY_CORNERS); do \
+	   echo "## $(PYTHON) doc/phase_sensitivity.py --corner $$corner --out build/phase_sensitivity -j $(JOBS)"; \
+	   $(PYTHON) doc/phase_sensitivity.py --corner $$corner --out build/phase_sensitivity -j $(JOBS) \
+	     || echo $$corner >> build/phase_sensitivity/status; \
+	 done; \
+	 echo "## times: CPU time, user then system, of make's shell and then of every run it started"; \
+	 times) 2>&1 | tee doc/records/phase_sensitivity.txt
+	[ ! -s build/phase_sensitivity/status ] || { echo "make: the sensitivity record is not whole"; exit 1; }
 
 # Transistor chain at two large inputs near the model's compression point, at tt
 # -24 and -21 dBm available, against the model sweep of a whole run
@@ -187,6 +202,17 @@ linearity: $(VENV_READY) extraction
 	 echo "## times: CPU time, user then system, of make's shell and then of every run it started"; \
 	 times) 2>&1 | tee doc/records/linearity.txt
 	[ "$$(cat build/linearity/record.status 2>/dev/null)" = 0 ] || { echo "make: the linearity record is not whole"; exit 1; }
+
+# Where the I/Q phase spread and its mean come from: one device group's mismatch off at a time over
+# 16 fixed-seed draws on the schematic at ff_cold and tt and on the extracted core at tt, groups
+# paired draw by draw over 8 draws at ff_cold, the sizes of before the redraw at tt, the extracted
+# core's nominal phase at ff_cold with parts of its wiring removed, and the LO drive raised at ff_cold
+# as a probe. 483 runs, about 4.5 CPU hours. The script writes the record, failed runs listed, and
+# fails after it if any run gave no value.
+PHASE_ATTRIBUTION = $(PYTHON) doc/phase_attribution.py --out build/phase_attribution \
+	--record doc/records/phase_attribution.txt -j $(JOBS)
+phase-attribution: $(VENV_READY) extraction
+	$(PHASE_ATTRIBUTION)
 
 # Real-number model under Icarus
 model:

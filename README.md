@@ -201,6 +201,8 @@ made it.
 | `make model-compression` | the chain at tt at -24 and -21 dBm available, beside the model sweep of a whole run | `model_compression.txt` |
 | `make lna-enable` | the LNA and bias network from the rise of `en`, at the five corners, on the schematic | `lna_enable.txt` |
 | `make linearity` | two tones at tt in both gain modes on the extracted core, at two levels for IIP3 and over 8 fixed-seed draws for IIP2, with a one-tone run for the floor | `linearity.txt` |
+| `make phase-sensitivity` | the chain on the schematic at ff_cold and tt without mismatch, once more for each device role with its threshold raised by 5 mV and with its length raised by 2 nm, and each role's share of the phase variance | `phase_sensitivity.txt` |
+| `make phase-attribution` | the chain over 16 fixed-seed draws with one device group's mismatch off at a time, on the schematic at ff_cold and tt and on the extracted core at tt, groups paired draw by draw over 8 draws at ff_cold, the extracted core's nominal phase at ff_cold with parts of its wiring removed, and the LO drive raised to 0.3 and 0.4 V at ff_cold as a probe | `phase_attribution.txt` |
 
 Three more records hold runs made once while the LO path was redrawn, each with the commands that made it at
 its head. `redraw_acceptance.txt` holds half drive at ss_hot and 4.8 GHz and the 3.6 GHz point, on the schematic

@@ -74,7 +74,7 @@ give. At ss transistors, 1.08 V and bcs passives, which lie inside the operating
 to 92 ns and a re-enable up to 76 ns (`doc/records/crossings.txt`), against the specification's 100 ns. The LNA takes
 longer, because its 20 uA bias replica charges the LNA's gate network alone. In the recorded run
 `make lna-enable` (`doc/records/lna_enable.txt`, LNA and bias network on schematic) the LNA's gain comes within
-0.1 dB of its final value 1.03 us after `en` rises at tt, and 0.75 to 1.30 us over the five corners, the slowest
+0.1 dB of its final value 1.02 us after `en` rises at tt, and 0.75 to 1.27 us over the five corners, the slowest
 at ss_hot. Allow 1.3 us from `en` until the conversion gain has settled.
 
 `gain_low` may be high or low when `en` rises, and `en` low forces the high-gain state of the switches while

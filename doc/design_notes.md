@@ -130,6 +130,7 @@ runs of the commits named, with the LNA and bias network on schematic. The budge
 | After the redraw, one of the 8 fixed-seed draws at ff_cold gave an I/Q phase error of -3.93 degrees on the extracted core, sigma 2.34 degrees (commit 0429e46); other seeds gave 1.0 and 1.66. | Runs on the schematic at ff_cold, with the mismatch of one group switched off at a time, gave a sigma of 1.51 degrees with every device drawn, 0.44 without the divider's mismatch, 0.74 without the latch tails' and 0.66 without the sense tails' alone. The sense tails set how fast each latch tracks, and their mismatch moves the master against the slave. | The sense tails are 22/0.4 um, the hold tails' current with 2.2 times their area. On the schematic the sigma fell to 1.00 degree, and on the extracted core to 1.06 at ff_cold (worst draw -1.81), 0.64 at ff_hot and 0.54 at ss_cold (commit d416f89). Tried first on the schematic: both tails at 28/0.28 um with their mirrors (1.24 degrees), both at 40/0.4 um (1.10, but half drive at ff_hot stopped dividing), the sense tails at 28/0.28 um (0.76, but 45 % more current and a power-up of 51 ns at ff_hot against 18.5 ns), at 24/0.28 um (0.94, power-up 45 ns) and at 20/0.28 um (1.18). |
 | Half drive at ff_hot and 4.96 GHz stopped dividing (ratio 2.787) with the 22/0.4 um sense tails, after the redraw had divided at half drive at every corner. | The larger sense tails load the clock lines, and at ff_hot the latches then run free of a 0.1 V clock. | Not fixed. The project row stands in `signoff/pending`, because the binding I/Q phase row needs the tails. |
 | In `make crossings` on the redrawn extracted core, the power-up and re-enable runs at ss, 1.08 V and bcs passives, at 85 C and -20 C, gave no value, because the divider had not settled to I leading Q when the runs stopped 60 ns after `en` (`doc/records/crossings.txt`). | In copies of those runs lengthened to 135 ns after `en`, power-up settled in 92.1 and 87.4 ns and a re-enable in 76.2 and 71.9 ns. At 85 C the divider gives I leading Q from about 30 ns, divides by four from about 60 to 88 ns while the bias settles, and then divides by two again. The load and tail bias lines of the redrawn divider were not probed, so which of them lets the latches fall to four is not traced. | Not fixed. The figures meet the 100 ns limit by 7.9 ns, and the CI corners take at most 30.2 ns. The start-up bench keeps its 60 ns after `en`, so a start as slow as this fails its run rather than passing. |
+| The same power-up, traced further. At ss_hot_bcs the divider divided by four from about 58 to 88 ns after the start of the run, and at ss_cold_bcs from about 62 to 80 ns. | In a copy of the ss_hot_bcs power-up deck that saves the bias lines, the bias network's timed kick, which is shortest at bcs passives, left the NMOS gate line at 0.22 V 5 ns after `en` against 0.379 V settled, and the 20 uA reference then charged it for about 100 ns. The PMOS line followed at 0.64 V against 0.47 V, so the divider's feed `ib_div` was 3.6 uA when the preset released at 30 ns and 7.4 uA at 50 ns. The divider's own kick had held its tail line at 0.66 V until the release, and it then sagged to 0.57 V against 0.685 V settled. The load-gate replica draws two copies of the tail current, so it left its headroom limit and raised `load_bias` from 0.07 to 0.21 V against 0.043 V settled, and the loads' resistance rose as the tail current fell. The latch swing fell from 0.45 to 0.27 V by 55 ns, and at 58 ns the latches fell to division by four with 0.67 V of swing, until the tail line reached 0.64 V and `load_bias` fell back to 0.12 V at 88 ns. With `load_bias` forced to its settled 0.045 V (scratch, ideal source) the latches did not divide by four but decayed to balance from 50 to 70 ns. With the NMOS gate line forced to its settled level from `en` (scratch) power-up settled in 29.4 ns. The lagging tail current is the cause, and the replica's answer to it turns it into division by four. At ff_hot_wcs the same kick overshot the NMOS line to 0.445 V against 0.305 V, `ib_div` peaked at 87 uA, and the divider waited balanced until 68 ns. | An amplifier in `circuits/bias.sp` drives the NMOS gate line for about 25 ns after `en` at bcs passives and 33 ns at wcs. A 3 kohm rsil now closes the reference diode, so the line's charging current shows as a voltage between the reference drain and the line, and a PMOS pair compares the two. It drives the line until the reference carries `iref` at every corner and pulls it back from an overshoot. It replaces the NMOS line's timed kick. The PMOS line's kick keeps its timer, which a PMOS now charges in place of the 20 kohm rsil, so it runs longer where the devices are slow. At ss_hot_bcs the feed reaches 18 uA 11 ns after `en`, `load_bias` stays below 0.06 V after the preset's release, and power-up settles in 29.6 ns from the start of the run (14.6 ns after `en`) and a re-enable in 15.0 ns. At ss_cold_bcs the figures are 28.4 and 14.1 ns, and at ff_hot_wcs 20.2 and 5.1 ns, where the PMOS line's kick still lifts `ib_div` to 56 uA (87 uA before) but the divider no longer waits balanced. All 28 start-up runs of the crossings settle within 22 ns of `en` (`signoff sim doc/records/crossings.toml startup --corner CROSSINGS --samples 0 --at state=0,7`, extracted), and all 40 at the five corners within 31.5 ns of the start of the run (`signoff sim signoff/whippet_rx.toml startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`). No run shows a window of division by four. The amplifier is off in the steady state, and the `divider` rows at 4.8 and 4.96 GHz, at full and half drive, and the nominal schematic chain at tt and ff_cold, read as before. The bias network gains 14 devices, and every mismatch draw after them moves, so the fixed-seed draws of the chain give new values. |
 | Over 32 draws at tt the I/Q phase error has a sigma of 0.875 degrees and a worst draw of -2.73 degrees (`doc/records/chain_mismatch_tt.txt`), against 0.66 and -1.74 before the redraw. | Not traced. The redrawn core's phase error with no mismatch is -0.37 degree at tt, and the lighter latch load leaves the divider more sensitive. | Not fixed. The 8 draws that CI runs stay within 1.25 degrees at tt. |
 
 ## Low-gain mode
@@ -236,6 +237,94 @@ worst draw of 1.42 degrees, and the gain imbalance a sigma of 0.088 dB with a wo
 drawn core with the later divider loads, `make chain-mismatch` (recorded in `doc/records/chain_mismatch_tt.txt`,
 extracted core) gives a sigma of 0.66 degrees with a worst draw of -1.74 degrees, and 0.097 dB with a worst
 draw of -0.24 dB.
+
+### Attribution on the redrawn core
+
+`make phase-attribution` (`doc/records/phase_attribution.txt`) runs the chain on the schematic at ff_cold and tt
+over signoff's draws 1 to 16 with one group's mismatch off at a time. A device with `mm_ok=0` draws no random
+number, so every later device takes another draw, and two sets of 16 draws then differ by sampling alone. Read
+that way, no group is resolved at ff_cold, where the largest ratio of variances is 1.95 (LO buffers off) against
+the 2.4 needed. The record therefore adds paired sets on draws 1 to 8 at ff_cold. The group's instances are taken to
+copies of the kit subcircuits that still draw their random numbers, at a variance of 1e-20, so every other device
+keeps its draw, and the difference from the same draw with every device on is the group's own part. The groups'
+differences add up to that of all three top groups within 0.013 degrees RMS, and with all three quiet the draws
+keep 0.047 degrees of sigma, so the LNA, the bias network, the mixers' loads and their CMFB amplifiers do not
+count. `mm_ok=0` also switches off a `cap_cmim` instance's area mismatch with ngspice 45 and this kit, contrary to
+the search above, and a check deck in the record shows it.
+
+| Group | Own sigma at ff_cold, 8 paired draws (deg) | Share of the variance | Sigma alone from leave-one-out, ff_cold and tt, 16 draws (deg) |
+|---|---|---|---|
+| Divider sense and hold tails | 0.79 | 0.47 | 0.52 and 0.38 (sense), none and none (hold) |
+| Mixer RF pairs | 0.52 | 0.20 | 0.76 and 0.58 |
+| Divider loads | 0.48 | 0.17 | 0.70 and 0.57 |
+| LO buffers | 0.34 | 0.09 | 0.78 and 0.66 |
+| Divider sense and cross-coupled pairs | 0.25 | 0.05 | none and 0.52 (sense), none and 0.14 (cross) |
+| Mixer switches | 0.15 | 0.02 | 0.59 and 0.37 |
+| Divider clock coupling, bias, enable and preset | 0.06 | 0.00 | 0.59 and 0.57 |
+| Everything else | 0.05 | 0.00 | |
+
+The share is each own variance over their sum, 1.15 degrees. Over 8 draws each own sigma lies within 0.61 to
+1.36 times its true value (90 %). The schematic's draws at ff_cold and tt are the same devices' draws, and each
+draw at ff_cold is 1.25 times its value at tt (correlation 0.94), so the split at tt is close to that of ff_cold
+scaled by 0.8. The RF pairs also set the gain imbalance. With them off its sigma falls from 0.104 to 0.023 dB at
+ff_cold and from 0.081 to 0.019 dB at tt.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| With no mismatch, the extracted core's phase error at ff_cold is -0.437 degrees, against -0.066 on the schematic. | The drawing's wiring on the latch outputs. Without rx_core's wiring the extracted nominal is -0.011, without that on `div_*` alone -0.089, and with the four couplings between the I and Q outputs made even alone -0.245. `div_in` carries 0.88 fF to `div_qn` against 0.32 fF to `div_qp`, so 0.62 fF couples the I output's difference into the Q output's. The master and slave lines match within 0.11 fF. Mismatch itself moves the schematic's mean by -0.04 degrees (160 draws at ff_cold, standard error 0.08), which is not resolved. | Not fixed. Even couplings between the I and Q outputs take about 0.19 degrees off the mean. |
+| The sigma at tt rose from 0.66 to 0.875 degrees with the redraw (32 draws each, on the per-finger extraction). | The redraw's circuit changes, not its drawing. Over draws 1 to 8 at tt on the schematic, today's sizes give 1.045 degrees and the sizes of before the redraw 0.892, the same devices' draws, a ratio of variances of 1.37. Over draws 1 to 16 the schematic gives 0.844 and the merged extraction 0.883. Leave-one-out on the extracted core (divider off 1.19, buffers off 0.85) resolves nothing. Which of the 22/0.4 um sense tails, the 8 um coupling capacitor and the 5.5 um buffer load raised it was not split. | Not fixed. |
+| A larger clock at the clocked gates was expected to shrink the spread as dV / (2 A). | At ff_cold on the schematic, 0.3 and 0.4 V of LO on each side, a sensitivity probe and not a permitted drive, raise the sigma from 1.12 to 1.24 and 1.39 degrees. The draws are the same devices' draws, and each grows 1.08 and 1.16 times. Eight of the 16 draws shrink with the drive and eight grow, so the threshold term that a larger clock shrinks is there, but a term that grows with the clock is larger. | A larger clock is no lever by itself. |
+
+To bring the ff_cold sigma from 1.10 (32 draws, extracted) to 0.8 degrees, you must remove about half its
+variance. Scaled from the shares above, four times the area of the divider's tails alone would give about 0.89
+degrees, four times the area of the tails and of the mixers' RF pairs about 0.77, and the loads as well about
+0.67. At the same W/L these devices keep their currents, which their mirrors and the replicas set, so the supply
+current does not rise. The cost is gate capacitance. Each tail line now drives 12.8 um2 of tail gate (one
+22/0.4 um sense tail and one 20/0.2 um hold tail) and would drive 51 um2 behind the same 16 um coupling
+capacitor, so the clock at the tails falls unless that capacitor grows with it, which loads the 50 ohm source
+further where the half-drive row already misses at ff_hot. An LO input amplifier that restores the clock there
+costs of the order of 1.2 mA a side (the architecture's C V f estimate), inside the 16 mA limit but not the
+13 mA aim. The RF pairs at four times the area load `lna_out` through their 0.6 pF coupling capacitors. They sit
+outside the LO path, so no LO lever reaches their part, and how their mismatch turns into I/Q phase was not
+traced. Confirm the split on 32 paired draws for the tails (sense and hold apart), the RF pairs and the loads
+before resizing.
+
+### Sensitivity of each device
+
+`make phase-sensitivity` (`doc/records/phase_sensitivity.txt`) needs no draws. On the schematic without
+mismatch, it raises one device's threshold by 5 mV, and in a second run its length by 2 nm, the kit's one-sigma
+length error, and reads the change of the phase error. Scaled to the kit's threshold sigma for the device's
+area and summed over the devices drawn independently, the shares give a phase sigma of 1.15 degrees at ff_cold
+and 0.75 at tt, against 1.12 and 0.84 over 16 draws. The kit's mobility term is left out.
+
+| Device | Devices | Variance at ff_cold (deg2) | Variance at tt (deg2) |
+|---|---|---|---|
+| Latch sense tail M5, threshold 1.31 mV, phase 0.54 degree a sigma at ff_cold | 2 | 0.650 | 0.156 |
+| Mixer RF device on the driven side | 8 | 0.181 | 0.088 |
+| Latch loads M7 and M8, mostly their length | 4 | 0.178 | 0.059 |
+| Buffer amplifiers, twelve a buffer | 48 | 0.114 | 0.098 |
+| Latch sense pairs M1 and M2 | 4 | 0.092 | 0.107 |
+| Latch hold tail M6 | 2 | 0.037 | 0.020 |
+| Mixer switches | 8 | 0.037 | 0.018 |
+| Every other device in the table | | 0.039 | 0.013 |
+| Sum | | 1.328 | 0.559 |
+
+The sense tail is twice as sensitive at ff_cold as at tt. In copies of the ff_cold deck that also wrote the
+latch outputs and the buffered LO, 5 mV on the master's sense tail moved the latch outputs' I/Q phase by 1.6
+degrees and the buffered LO's by 1.85, so the tail's current sets how far the master lags the slave. 5 mV on a
+driven RF device of the I mixer moved the IF phase by 0.26 degrees with the buffered LO unchanged within 0.004
+degrees, so that part arises inside the mixer, from the RF device's current. The reference side's devices carry
+no RF and give a tenth of it.
+
+| What was tried | Result | Why not taken |
+|---|---|---|
+| Every latch device split into one instance a finger, so that each finger takes its own length draw (`signoff sim signoff/whippet_rx.toml chain --schematic --corner ff_cold --samples 16` in a copy with the change). | Sigma 1.03 degrees against 1.12. | Within the spread of 16 draws. The table above puts the loads' and tails' length share at about 0.17 of 1.33 deg2, so the split alone gains about 7 %. |
+| Sense tails at 44/0.8 um, four times the area at the same W/L (`chain --schematic --corner ff_cold --samples 0` and `divider --schematic --corner ss_hot,ff_hot` in a copy with the change). | The chain at ff_cold gave -4.7 dB with no mismatch, as the divider lost its division, and at ss_hot the divider missed 3.6 GHz and half drive at 4.8 GHz. Half drive at ff_hot divided. | The longer tail draws less current at the same gate voltage, so the sense and hold currents no longer match. A larger tail needs its mirror and coupling capacitor changed with it. |
+| A larger LO drive, as a probe (the attribution above). | Sigma rises with the drive. | A larger clock alone is no lever. |
+
+The lever left is the tails' operating point. The tails sit at the overdrive of the 0.5/0.2 um mirror diode,
+so a larger diode overdrive with tails of lower W/L and the same current would lower the current error a
+millivolt gives, at less gate area than four times. That and the RF devices' share are still to be tried.
 
 ## Real-number model
 
