@@ -392,12 +392,11 @@ def mixer_items(name, lo_p, lo_n, out_p, out_n):
 # short channels of the block. From the bottom up:
 #
 #   clock_low      Metal3 lo_p and lo_n under the tail capacitors
-#   caps_low       tail resistors, tail capacitors, buffer input capacitors
+#   caps_low       tail capacitors, tail resistors, buffer input capacitors
 #   caps_side      tracks of the capacitor and resistor pins below the latches
 #   gate_side      tracks of the latch gates
 #   nmos           tail devices of both latches at the ends, pairs in the middle
-#   drain_side     tracks of the NMOS drains and sources
-#   load_side      tracks of the PMOS drains and sources
+#   drains         tracks of the NMOS and PMOS drains and sources
 #   pmos           latch loads and preset devices, flipped
 #   load_gates     tracks of the PMOS gates
 #   load_caps      tracks of the load capacitor and resistor pins
@@ -408,6 +407,13 @@ def mixer_items(name, lo_p, lo_n, out_p, out_n):
 # by a Metal4 riser at the x given for it below. Nets leaving the block go down
 # on a Metal4 riser to a Metal2 pad at the bottom edge, where the core's
 # channel scheme picks them up.
+#
+# The divider's own symmetry is not the mirror. A quarter LO period later the
+# master is the slave with its clock inverted: div_ip becomes div_qp, div_qp
+# becomes div_in, div_in div_qn and div_qn div_ip. The mirror already maps
+# each I net to its Q partner, so the wiring keeps the divider's symmetry when
+# each latch's P and N outputs also see the same neighbours over the same
+# lengths.
 
 BLOCK_PITCH = 0.6     # tracks in the block, 0.2 wide with 0.4 space
 BLOCK_RISER = 0.6     # risers in the block
@@ -417,6 +423,27 @@ class Block(Item):
     def __init__(self, name):
         Item.__init__(self, name)
         self.labels = []  # (net, x, y)
+
+
+class Shield:
+    """A track of a quiet net with no pins, as wide as the outputs' tracks of its channel."""
+
+    def __init__(self, net):
+        self.net = net
+
+
+class Twist:
+    """Two nets on neighbouring tracks that swap tracks in the middle of the block.
+
+    first runs on the lower track at the left, climbs on a Metal4 jog at x = jog
+    and runs on the upper track at the right. second runs on the upper track at
+    the left, goes down to Metal2 at x = cross[0], runs between the tracks and
+    comes up to the lower track at x = cross[1]. Each net then runs half its
+    length on either track, as the mirror image of the other."""
+
+    def __init__(self, first, second, jog, cross):
+        self.first, self.second = first, second
+        self.jog, self.cross = jog, cross
 
 
 def put(block, item, x, y, flip=False, mirror=False):
@@ -475,6 +502,7 @@ def divider_block():
     LOAD_W, LOAD_L, LOAD_NG = 14, 0.26, 4       # latch XM7 XM8 w=14u l=0.26u ng=4
     p = "div_"
     ip, in_, qp, qn = "div_ip", "div_in", "div_qp", "div_qn"
+    outputs = (ip, in_, qp, qn)
     tail_p, tail_n, load_p, load_n = p + "tail_p", p + "tail_n", p + "load_p", p + "load_n"
     load_bias, preset, ibias = p + "load_bias", p + "preset", "ib_div"
     block = Block("divider")
@@ -535,25 +563,33 @@ def divider_block():
 
     # X plan, about the block's middle line x = 0
     MIDDLE_GAP = 4.2     # room for the six exit risers
+    # The PMOS halves stand 0.85 um further out than the NMOS halves. Both outputs of a latch share
+    # the drains channel, and there no PMOS drain of one output may sit over an NMOS drain of the other.
+    PMOS_SHIFT = 0.85
     left_width = row_width(left_nmos, ITEM_GAP)
     nmos_left_x = -MIDDLE_GAP / 2 - left_width
     nmos_right_x = MIDDLE_GAP / 2
-    low_left = [r1, c1, buffer_caps[0], buffer_caps[1]]
-    low_right = mirrored([r2, c2, buffer_caps[3], buffer_caps[2]])
-    low_left_x = -MIDDLE_GAP / 2 - row_width(low_left, CAP_GAP)
+    # The tail resistors stand between the tail and buffer capacitors, so neither buffer capacitor
+    # of a side has a clocked plate beside it. div_ip's and div_qp's capacitors face each other
+    # across the middle, and 1.2 um more gap on either side took 0.2 fF off the coupling between
+    # them, an I to Q coupling that div_in and div_qn do not have.
+    CAPS_SPREAD = 1.2
+    low_left = [c1, r1, buffer_caps[0], buffer_caps[1]]
+    low_right = mirrored([c2, r2, buffer_caps[3], buffer_caps[2]])
+    low_left_x = -MIDDLE_GAP / 2 - CAPS_SPREAD - row_width(low_left, CAP_GAP)
     high_left = [r4, c4]
     high_right = mirrored([r3, c3])
     high_left_x = -MIDDLE_GAP / 2 - row_width(high_left, CAP_GAP)
-    pmos_left_x = -MIDDLE_GAP / 2 - row_width(left_pmos, ITEM_GAP)
+    pmos_left_x = -MIDDLE_GAP / 2 - PMOS_SHIFT - row_width(left_pmos, ITEM_GAP)
 
     # Y plan, bottom up
     EXIT_Y = 0.0
-    clock_low = [0.8, 0.8 + BLOCK_PITCH]
+    clock_low_y = 0.8
     caps_low_y = 2.6   # the flipped tail capacitors' clock pins sit 0.64 above the row's bottom
-    pins = {}
     # caps_low: resistors and tail capacitors flipped so their bias ends face up
     flips_left = [True, True, False, False]
     flips_right = [False, False, True, True]
+
     # origin heights so that every item's outline starts at caps_low_y
     def place_caps(items, x, flips, bottom):
         out, outline = [], pya.DBox()
@@ -566,29 +602,43 @@ def divider_block():
             x = box.right + CAP_GAP
         return out, outline
     low_pins, low_box = place_caps(low_left, low_left_x, flips_left, caps_low_y)
-    more, box = place_caps(low_right, MIDDLE_GAP / 2, flips_right, caps_low_y)
+    more, box = place_caps(low_right, MIDDLE_GAP / 2 + CAPS_SPREAD, flips_right, caps_low_y)
     low_pins += more
     low_box += box
-    # A pair in one entry shares a track, the I net at the left and its Q partner at the right.
-    # The tails on top keep the preset and ibias tracks off the outputs' crossing tracks in gate_side.
-    caps_side_nets = [ibias, (ip, qp), None, (in_, qn), (tail_p, tail_n)]
+    # The outputs' risers stand in pairs about the middle of their side's two buffer capacitors, so
+    # each output runs the same length to its capacitor.
+    RISER_SPREAD = 1.54
+    cap_x = {net: x for net, x, y, side in low_pins if side == "up" and net in outputs}
+    cap_middle = (cap_x[ip] + cap_x[in_]) / 2
+    output_riser_x = {}
+    for net, partner_net in ((ip, qp), (in_, qn)):
+        x = snap(cap_middle + RISER_SPREAD if cap_x[net] > cap_middle else cap_middle - RISER_SPREAD)
+        output_riser_x[net], output_riser_x[partner_net] = x, -x
+    # All four outputs share one track, each from its riser to its capacitor.
+    caps_side_nets = [ibias, (in_, ip, qp, qn), (tail_p, tail_n)]
     caps_side_y = snap(low_box.top + 0.6)
-    gate_side_nets = [preset, (tail_p, tail_n), ip, None, in_, "vss", qn, None, qp]
+    # The outputs cross the middle to the other latch's gates on full-width tracks. Each output
+    # has, one track away, a vss track on one side and the opposite output of its own latch on the
+    # other, and two vss tracks keep the I pair from the Q pair.
+    gate_side_nets = [(tail_p, preset, tail_n), Shield("vss"), None, ip, None, in_, None, Shield("vss"),
+                      Shield("vss"), None, qp, None, qn, None, "vss"]
     gate_side_y = snap(caps_side_y + len(caps_side_nets) * BLOCK_PITCH + 0.2)
     nmos_y = snap(gate_side_y + (len(gate_side_nets) - 1) * BLOCK_PITCH + 0.6 + 0.66)
     nmos_pins, nmos_box = put_row(block, left_nmos, nmos_left_x, nmos_y, ITEM_GAP)
     more, box = put_row(block, right_nmos, nmos_right_x, nmos_y, ITEM_GAP)
     nmos_pins += more
     nmos_box += box
+    # Drains of both rows meet in one channel. The P output runs one track from vss and the N
+    # output one track from vdd, an empty track between them, and the sources run below.
     # Each hold source runs from its tail at one end of the row to its pair at the other, so they cannot share.
-    drain_side_nets = [(master + "sense_source", slave + "sense_source"), (ip, qp), "vss", (in_, qn),
-                       master + "hold_source", slave + "hold_source"]
-    drain_side_y = snap(nmos_box.top + 0.5)
-    load_side_nets = [(in_, qn), "vdd", (ip, qp)]
-    load_side_y = snap(drain_side_y + len(drain_side_nets) * BLOCK_PITCH + 0.2)
-    pmos_y = snap(load_side_y + (len(load_side_nets) - 1) * BLOCK_PITCH + 0.5 + 3.81)
+    drains_nets = [master + "hold_source", slave + "hold_source",
+                   (master + "sense_source", slave + "sense_source"), "vss", None, (ip, qp), None, (in_, qn),
+                   None, "vdd"]
+    drains_y = snap(nmos_box.top + 0.5)
+    pmos_y = snap(drains_y + (len(drains_nets) - 1) * BLOCK_PITCH + 0.5 + 3.81)
     pmos_pins, left_pbox = put_row(block, left_pmos, pmos_left_x, pmos_y, ITEM_GAP, [True] * len(left_pmos))
-    more, right_pbox = put_row(block, right_pmos, MIDDLE_GAP / 2, pmos_y, ITEM_GAP, [True] * len(right_pmos))
+    more, right_pbox = put_row(block, right_pmos, MIDDLE_GAP / 2 + PMOS_SHIFT, pmos_y, ITEM_GAP,
+                               [True] * len(right_pmos))
     pmos_pins += more
     block.add_box("NWell", left_pbox)
     block.add_box("NWell", right_pbox)
@@ -608,36 +658,46 @@ def divider_block():
         return [pin for pin in pin_list if pin[3] == side]
     channels = {
         "clock_low": ([pin for pin in facing(low_pins, "down") if not pin[0].startswith("buf_")],
-                      ["lo_p", "lo_n"], clock_low[0]),
+                      [("lo_p", "lo_n")], clock_low_y),
         "caps_side": (facing(low_pins, "up"), caps_side_nets, caps_side_y),
         "gate_side": (facing(nmos_pins, "down"), gate_side_nets, gate_side_y),
-        "drain_side": (facing(nmos_pins, "up"), drain_side_nets, drain_side_y),
-        "load_side": (facing(pmos_pins, "down"), load_side_nets, load_side_y),
+        "drains": (facing(nmos_pins, "up") + facing(pmos_pins, "down"), drains_nets, drains_y),
         "load_gates": (facing(pmos_pins, "up"), load_gates_nets, load_gates_y),
         "load_caps": (facing(high_pins, "down"), load_caps_nets, load_caps_y),
         "clock_high": (facing(high_pins, "up"), ["lo_p", "lo_n"], clock_high[0]),
     }
+    # Twisted pairs: the hold sources in drains and the clock over the load capacitors, where each
+    # runs from one end of the block past the middle. The Metal4 jogs and Metal2 crossings sit in
+    # the middle, clear of the exit risers.
+    twists = {"drains": [Twist(master + "hold_source", slave + "hold_source", -0.3, (-1.0, 0.7))],
+              "clock_high": [Twist("lo_p", "lo_n", 0.0, (-0.7, 0.7))]}
+    # The outputs and the vss tracks of gate_side all run the full width of the outputs' gates
+    gate_pins = [abs(x) for net, x, y, side in channels["gate_side"][0] if net in outputs]
+    output_width = {"gate_side": snap(max(gate_pins) + 0.2)}
+    wide_nets = {"gate_side": ("vss",) + outputs}
+    # en has pins at the left only, so its track runs as far right, where load_p crosses it as load_n does
+    even_nets = {"load_gates": ("en",)}
+
     # Risers: net, x, channels joined, and whether it leaves at the bottom edge
     left_end = min(low_box.left, nmos_box.left, high_box.left) - 1.0
     right_end = max(low_box.right, nmos_box.right, high_box.right) + 1.0
     risers = [
         ("lo_p", left_end, ["clock_low", "clock_high"], False),
         ("lo_n", right_end, ["clock_low", "clock_high"], False),
-        (ip, -3.0, ["caps_side", "gate_side", "drain_side", "load_side"], False),
-        (in_, -4.4, ["caps_side", "gate_side", "drain_side", "load_side"], False),
-        (qp, 3.0, ["caps_side", "gate_side", "drain_side", "load_side"], False),
-        (qn, 4.4, ["caps_side", "gate_side", "drain_side", "load_side"], False),
+        (ip, output_riser_x[ip], ["caps_side", "gate_side", "drains"], False),
+        (in_, output_riser_x[in_], ["caps_side", "gate_side", "drains"], False),
+        (qp, output_riser_x[qp], ["caps_side", "gate_side", "drains"], False),
+        (qn, output_riser_x[qn], ["caps_side", "gate_side", "drains"], False),
         (tail_p, nmos_left_x + 6.0, ["caps_side", "gate_side"], False),
         (tail_n, -(nmos_left_x + 6.0), ["caps_side", "gate_side"], False),
         (load_n, high_left_x + 4.0, ["load_gates", "load_caps"], False),
         (load_p, -(high_left_x + 4.0), ["load_gates", "load_caps"], False),
-        # The risers that pass the outputs' track ends sit in mirrored pairs, load_bias with en
-        # and vss with vdd, so div_ip and div_qp see the same quiet lines.
+        # The exit risers sit in mirrored pairs, load_bias with en and vss with vdd
         (load_bias, -1.5, ["load_caps"], True),
-        ("vss", -0.9, ["gate_side", "drain_side"], True),
+        ("vss", -0.9, ["gate_side", "drains"], True),
         (ibias, -0.3, ["caps_side"], True),
         (preset, 0.3, ["gate_side"], True),
-        ("vdd", 0.9, ["load_side", "load_gates"], True),
+        ("vdd", 0.9, ["drains", "load_gates"], True),
         ("en", 1.5, ["load_gates"], True),
     ]
     riser_x = {}
@@ -645,40 +705,63 @@ def divider_block():
         for name in names:
             riser_x.setdefault((name, net), []).append(snap(x))
 
-    # The two hold sources each run from their tail at one end of the row to their pair at the
-    # other, so they cannot share a track. They swap tracks in the middle of the block, the
-    # master's on a Metal4 jog and the slave's under it on Metal2, so each runs half its length
-    # on either track, as the mirror image of the other.
-    twists = {"drain_side": (master + "hold_source", slave + "hold_source")}
-    twist_y = {}
-    TWIST_JOG = -0.3      # free of exit risers at the height of drain_side
-    TWIST_CROSS = (-1.0, 0.7)
+    # Track heights
+    track_y = {}    # (channel, net): height of the net's track
+    shield_y = {}   # (channel, net): heights of the net's shield tracks
+    twist_y = {}    # (channel, net, right half): height of a twisted net's track
+    for name, (channel_pins, nets, y0) in channels.items():
+        for index, entry in enumerate(nets):
+            yt = snap(y0 + index * BLOCK_PITCH)
+            if entry is None:
+                # an empty track, so that two nets do not run side by side
+                continue
+            if isinstance(entry, Shield):
+                shield_y.setdefault((name, entry.net), []).append(yt)
+                continue
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                track_y[(name, net)] = yt
+        for twist in twists.get(name, []):
+            low, high = sorted((track_y[(name, twist.first)], track_y[(name, twist.second)]))
+            twist_y.update({(name, twist.first, False): low, (name, twist.first, True): high,
+                            (name, twist.second, False): high, (name, twist.second, True): low})
 
-    def draw_twist(name, first, second):
+    def track_at(name, net, x):
+        return twist_y.get((name, net, x > 0), track_y[(name, net)])
+
+    def span(name, net, xs):
+        if not xs:
+            raise RuntimeError("divider block: %s has nothing on %s" % (name, net))
+        x_low, x_high = min(xs) - 0.2, max(xs) + 0.2
+        if x_high - x_low < 0.8:
+            middle = (x_low + x_high) / 2
+            x_low, x_high = middle - 0.4, middle + 0.4
+        return x_low, x_high
+
+    def draw_twist(name, twist):
         channel_pins = channels[name][0]
-        low, high = sorted((track_y[(name, first)], track_y[(name, second)]))
+        low = twist_y[(name, twist.first, False)]
+        high = twist_y[(name, twist.first, True)]
         middle = snap((low + high) / 2)
-        twist_y.update({(first, False): low, (first, True): high, (second, False): high, (second, True): low})
 
-        def track(net, right, x_from, x_to):
+        def track(net, right, x_from):
             xs = [x for n, x, y, side in channel_pins if n == net and (x > 0) == right]
+            xs += [x for x in riser_x.get((name, net), []) if (x > 0) == right]
             if not xs:
                 raise RuntimeError("divider block: %s has nothing on one side of %s" % (name, net))
-            x_low, x_high = sorted((x_from, min(xs) if right else max(xs)))
-            x_low = min(x_low, min(xs)) - 0.2
-            x_high = max(x_high, max(xs)) + 0.2
-            yt = twist_y[(net, right)]
+            x_low, x_high = span(name, net, xs + [x_from])
+            yt = twist_y[(name, net, right)]
             block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
         # first: low track at the left, Metal4 jog, high track at the right
-        track(first, False, TWIST_JOG, TWIST_JOG)
-        track(first, True, TWIST_JOG, TWIST_JOG)
-        block.add_box("Metal4", pya.DBox(TWIST_JOG - WIRE / 2, low - 0.145, TWIST_JOG + WIRE / 2, high + 0.145))
-        block.add_box("Via3", via_box(TWIST_JOG, low))
-        block.add_box("Via3", via_box(TWIST_JOG, high))
+        jog = twist.jog
+        track(twist.first, False, jog)
+        track(twist.first, True, jog)
+        block.add_box("Metal4", pya.DBox(jog - WIRE / 2, low - 0.145, jog + WIRE / 2, high + 0.145))
+        block.add_box("Via3", via_box(jog, low))
+        block.add_box("Via3", via_box(jog, high))
         # second: high track at the left, down to Metal2 between the tracks, low track at the right
-        left, right = TWIST_CROSS
-        track(second, False, left, left)
-        track(second, True, right, right)
+        left, right = twist.cross
+        track(twist.second, False, left)
+        track(twist.second, True, right)
         block.add_box("Metal2", pya.DBox(left - WIRE / 2, middle - WIRE / 2, left + WIRE / 2, high + 0.145))
         block.add_box("Metal2", pya.DBox(left - WIRE / 2, middle - WIRE / 2, right + WIRE / 2, middle + WIRE / 2))
         block.add_box("Metal2", pya.DBox(right - WIRE / 2, low - 0.145, right + WIRE / 2, middle + WIRE / 2))
@@ -686,55 +769,71 @@ def divider_block():
         block.add_box("Via2", via_box(right, low))
 
     # Tracks and the stubs to them
-    track_y = {}
     for name, (channel_pins, nets, y0) in channels.items():
-        flat = []
-        twist = twists.get(name)
-        for index, entry in enumerate(nets):
-            if entry is None:
-                # an empty track between two latch outputs of opposite phase
+        twisted = [net for twist in twists.get(name, []) for net in (twist.first, twist.second)]
+        width = output_width.get(name)
+        spans = {}
+        for entry in nets:
+            if entry is None or isinstance(entry, Shield):
                 continue
-            yt = snap(y0 + index * BLOCK_PITCH)
-            spans = []
             for net in (entry if isinstance(entry, tuple) else (entry,)):
-                flat.append(net)
-                track_y[(name, net)] = yt
-                if twist and net in twist:
+                if net in twisted:
                     continue
                 xs = [x for n, x, y, side in channel_pins if n == net] + riser_x.get((name, net), [])
-                if not xs:
-                    raise RuntimeError("divider block: %s has nothing on %s" % (name, net))
-                x_low, x_high = min(xs) - 0.2, max(xs) + 0.2
-                if x_high - x_low < 0.8:
-                    middle = (x_low + x_high) / 2
-                    x_low, x_high = middle - 0.4, middle + 0.4
-                spans.append((snap(x_low), snap(x_high)))
-                block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
-            if len(spans) == 2 and spans[0][1] + TRACK_GAP > spans[1][0]:
-                raise RuntimeError("divider block: %s shares a track with overlapping spans %s" % (name, entry))
-        if twist:
-            draw_twist(name, *twist)
+                spans[net] = span(name, net, xs)
+                if width and net in wide_nets.get(name, ()):
+                    spans[net] = (min(spans[net][0], -width), max(spans[net][1], width))
+                if net in even_nets.get(name, ()):
+                    reach = max(-spans[net][0], spans[net][1])
+                    spans[net] = (-reach, reach)
+        for entry in nets:
+            if entry is None or isinstance(entry, Shield):
+                continue
+            shared = [spans[net] for net in (entry if isinstance(entry, tuple) else (entry,)) if net in spans]
+            for (a_low, a_high), (b_low, b_high) in zip(sorted(shared), sorted(shared)[1:]):
+                if a_high + TRACK_GAP > b_low:
+                    raise RuntimeError("divider block: %s shares a track with overlapping spans %s" % (name, entry))
+        for net, (x_low, x_high) in spans.items():
+            yt = track_y[(name, net)]
+            block.add_box("Metal3", pya.DBox(snap(x_low), yt - WIRE / 2, snap(x_high), yt + WIRE / 2))
+        for (channel, net), ys in shield_y.items():
+            if channel == name:
+                for yt in ys:
+                    block.add_box("Metal3", pya.DBox(-width, yt - WIRE / 2, width, yt + WIRE / 2))
+        for twist in twists.get(name, []):
+            draw_twist(name, twist)
         # In gate_side the outputs cross each other on separate tracks. Every output's gate stub
         # runs down to the lowest output track, so each crosses the same tracks over the same length.
-        outputs = (ip, in_, qp, qn)
         floor = None
         if name == "gate_side":
             floor = min(track_y[(name, net)] for net in outputs)
+        stubs = []   # (net, x, y_low, y_high, track height)
         for net, x, y, side in channel_pins:
-            if net not in flat:
+            if (name, net) not in track_y:
                 raise RuntimeError("divider block: %s has no track for %s" % (name, net))
-            yt = track_y[(name, net)]
-            if twist and net in twist:
-                yt = twist_y[(net, x > 0)]
+            yt = track_at(name, net, x)
             y_low, y_high = sorted((y, yt))
             if floor is not None and net in outputs:
                 y_low = min(y_low, floor)
             block.add_box("Metal2", pya.DBox(x - WIRE / 2, y_low - 0.145, x + WIRE / 2, y_high + 0.145))
-            block.add_box("Via2", via_box(x, yt))
+            # In drains an NMOS and a PMOS drain of one output can stand closer than the Via2
+            # space. Their stubs then share one via and are joined where both run.
+            near = [s for s in stubs if s[0] == net and s[4] == yt and abs(s[1] - x) < VIA + 0.22]
+            if near:
+                other = near[0]
+                low, high = max(y_low, other[2]), min(y_high, other[3])
+                x_low, x_high = sorted((x, other[1]))
+                block.add_box("Metal2", pya.DBox(x_low, low - 0.145, x_high, high + 0.145))
+            else:
+                block.add_box("Via2", via_box(x, yt))
+            stubs.append((net, x, y_low, y_high, yt))
     # Risers and exits
     for net, x, names, leaves in risers:
         x = snap(x)
-        ys = [track_y[(name, net)] for name in names]
+        ys = []
+        for name in names:
+            ys.append(track_at(name, net, x))
+            ys += shield_y.get((name, net), [])
         if leaves:
             ys.append(EXIT_Y)
             block.add_box("Metal3", pad_box(x, EXIT_Y, 0.15, 0.3))
@@ -749,8 +848,9 @@ def divider_block():
         if net.startswith("buf_"):
             block.pins.append((net, x, y, "down"))
     # Port labels
-    for net in (ip, in_, qp, qn):
-        block.labels.append((net, riser_x[("caps_side", net)][0], track_y[("caps_side", net)]))
+    for net in outputs:
+        x = output_riser_x[net]
+        block.labels.append((net, x, track_at("caps_side", net, x)))
     block.labels.append(("lo_p", snap(left_end), track_y[("clock_low", "lo_p")]))
     block.labels.append(("lo_n", snap(right_end), track_y[("clock_low", "lo_n")]))
     return block

@@ -108,6 +108,7 @@ In a tt divider run from the forced state, the master's PMOS load on the low out
 | lo_ip carried 41 fF against 33 fF on lo_in, and lo_qp 42 fF against 36 fF on lo_qn (`signoff extract signoff/rx_core.toml rx_core`). | lo_ip's trunk stood 34 um from its load and resistor, so its track ran beside mixer drain and gate nets, while lo_in's trunk stood beside its load. | The lo trunks either side of the amplifier groups, the load resistors back to back, and lanes of their own with empty tracks between where lo_ip and lo_in run side by side. The four lo nets carry 34.1 to 34.7 fF. |
 | buf_in_gate and buf_qn_gate carried 37.7 fF against 27.1 fF on buf_ip_gate and buf_qp_gate (`signoff extract signoff/rx_core.toml rx_core`). | Their trunks stood one place from the trunks of their buffers' load gates over about 100 um, 20 fF of coupling. | An empty place beside every LO and buffer gate trunk. The four buffer gates carry 23.0 to 25.1 fF. |
 | The master's hold source carried 18.1 fF against 16.6 fF on the slave's (`signoff extract signoff/rx_core.toml rx_core`). | Both run the whole width of the row on neighbouring tracks, so they had different neighbours. | The two swap tracks in the middle of the block, 17.3 fF each. |
+| The extracted chain with no mismatch gave an I/Q phase error of -0.380 degree at tt and -0.437 at ff_cold, against -0.047 and -0.066 on the schematic (`signoff sim signoff/whippet_rx.toml chain --corner tt,ff_cold --samples 0 --at gain_low=0`, commit 18c1d34, extracted and with `--schematic`). | The divider block was drawn as a mirror image, but the divider's own symmetry maps div_ip to div_qp, div_qp to div_in, div_in to div_qn and div_qn to div_ip. In copies of the tt run with 1 fF added in one place, the error moves 0.13 degree a fF with the I outputs' wiring against the Q outputs', 0.42 with div_ip to div_in against div_qp to div_qn, and 0.26 with each I output's coupling to the Q output of its own polarity against the other. A P against N difference costs nothing to first order. The block had 0.62 fF more I to Q coupling of one polarity than of the other. | The block redrawn (`doc/rx_core_layout.md`, section The divider's own symmetry): full-width gate tracks with equal neighbours and vss between the I and Q pairs, NMOS and PMOS drains in one channel, equal lengths to the buffer capacitors, the buffer capacitors 1.2 um further apart and lo_p twisted with lo_n. The three sums are within 0.03 fF, and the same command gives -0.156 at tt and -0.174 at ff_cold. Tried first: twisted output pairs, -0.418 and -0.516, because each twist couples the twisted I and Q outputs and made the I outputs 0.6 fF heavier. Outputs 0.4 um from vss gave -0.160 and -0.189 but a swing of 0.383 V at ss_hot and 4.96 GHz. With an empty track on either side of each output the swing is 0.417 V. |
 
 ## Gain at ss_hot on the drawn core
 

@@ -38,34 +38,58 @@ their dummies and the four buffer input capacitors as one block, wired by hand n
 NMOS row, master at the left and slave at the right. The two tail devices of each clocked line sit together at one
 end (XM5 of the master with XM6 of the slave on tail_p at the left, their partners on tail_n at the right), and
 the sense and cross-coupled pairs sit in the middle, so each latch output reaches the other latch's sense gates
-within a few microns. The PMOS loads are flipped above the NMOS row with their drains facing it.
+within a few microns. The PMOS loads are flipped above the NMOS row with their drains facing it, 0.85 um further
+from the middle than the NMOS halves, so that no PMOS drain of one output stands over an NMOS drain of the other.
 
 The slave half is the exact mirror image of the master half about the block's middle line, with div_qp in the
 place of div_ip and div_qn in the place of div_in. The dummies XM26 to XM29 stand where the presets XM6 to XM9
 stand in the master half, and the right-hand resistors and capacitors are mirrored too. Where an I output and
 its Q partner never overlap, they share one track, div_ip at the left and div_qp at the right, so they see the
-same neighbours. Three places need more than that.
+same neighbours.
+
+### The divider's own symmetry
+
+The mirror is not the divider's own symmetry. A quarter LO period later the master is the slave with its clock
+inverted, so div_ip becomes div_qp, div_qp becomes div_in, div_in becomes div_qn and div_qn becomes div_ip, and
+wiring that breaks this symmetry adds an I/Q phase error. Copies of the extracted chain run at tt, with the
+divider's wiring capacitors averaged over the symmetry and then 1 fF added in one place, show what counts.
+
+| 1 fF added | Change of the I/Q phase error at tt (deg) |
+|---|---|
+| from div_ip or div_in to vss | -0.13 |
+| from div_qp or div_qn to vss | +0.13 |
+| between div_ip and div_in | -0.42 |
+| between div_ip and div_qp | -0.26 |
+| between div_qp and div_in | +0.26 |
+
+So three sums must match. The I outputs must carry as much wiring to other nets as the Q outputs, div_ip and
+div_in as much coupling to each other as div_qp and div_qn, and each I output as much coupling to the Q output of
+its own polarity as to the Q output of the other. A difference between the P and N outputs of one latch costs
+nothing to first order. The block keeps the three sums equal in these places.
 
 | Where | What is drawn |
 |---|---|
-| gate_side | the outputs cross the middle to the other latch's gates, so they need four tracks. Every output's gate stub runs down to the lowest of the four, and each output crosses the other three and vss over the same length. |
-| drain_side | the two hold sources run from their tails at one end of the row to their pairs at the other. They swap tracks in the middle of the block, the master's on a Metal4 jog and the slave's under it on Metal2. |
-| exit risers | the risers that pass the outputs' track ends stand in pairs about the middle line, load_bias opposite en and vss opposite vdd. |
+| caps_side | all four outputs on one track, each from its riser to its buffer capacitor over the same length. The two risers of a side stand 1.54 um either side of the middle of its two buffer capacitors. |
+| gate_side | the outputs cross the middle to the other latch's gates on four full-width tracks, div_ip, div_in, div_qp and div_qn from the bottom. Each is one track from a vss track on one side and from the opposite output of its own latch on the other, and two vss tracks lie between div_in and div_qp. Every output's gate stub runs down to the lowest output track, so each output crosses the other three over the same length. |
+| drains | the NMOS and PMOS drains meet in one channel. div_ip and div_qp share a track one track above vss, div_in and div_qn one track below vdd, with an empty track between. The hold sources run below them and swap tracks in the middle of the block, the master's on a Metal4 jog and the slave's under it on Metal2. |
+| buffer capacitors | the tail resistors stand between the tail capacitors and the buffer capacitors, and the buffer capacitors stand 1.2 um further from the middle than the rest of the row would put them. div_ip's and div_qp's capacitors face each other across the middle, and the wider gap took 0.2 fF off the coupling between them. |
+| clock_high | lo_p and lo_n swap tracks in the middle of the block, so lo_p's track over the load capacitors is the mirror image of lo_n's. |
+| exit risers | the risers that leave the block stand in pairs about the middle line, load_bias opposite en and vss opposite vdd. en's track in load_gates runs as far right as left, so load_p's stubs cross it as load_n's do. |
 
 | Level, bottom up | What it holds |
 |---|---|
-| clock_low | lo_p and lo_n on Metal3 under the tail capacitors |
-| caps_low | tail resistors XR1 and XR2, tail capacitors XC1 and XC2, the four buffer input capacitors |
-| caps_side, gate_side | tracks of the tails, the latch outputs, ib_div and the preset gate |
+| clock_low | lo_p and lo_n on one Metal3 track under the tail capacitors |
+| caps_low | tail capacitors XC1 and XC2, tail resistors XR1 and XR2, the four buffer input capacitors |
+| caps_side, gate_side | tracks of the tails, the latch outputs, ib_div, the preset gate and vss |
 | NMOS row | tail devices at the ends, hold and sense pairs in halves, presets XM6 and XM7, dummies XM26 and XM27 |
-| drain_side, load_side | tracks of the outputs, the sense and hold sources, vss and vdd |
+| drains | tracks of the outputs, the sense and hold sources, vss and vdd |
 | PMOS row | latch loads in halves, presets XM8 and XM9 and dummies XM28 and XM29, flipped |
 | load_gates, load_caps | tracks of load_p, load_n, load_bias and en |
 | caps_high | load resistors XR3 and XR4 and load capacitors XC3 and XC4 |
 | clock_high | lo_p and lo_n on Metal3 over the load capacitors |
 
-Each level lists its nets in track order in the script, a pair in one entry sharing a track, and an empty track
-or a supply track separates two outputs of opposite phase. A net on several levels is joined by a Metal4 riser at an x given beside it. load_p and load_n never share
+Each level lists its nets in track order in the script. A pair in one entry shares a track, an empty entry keeps
+two nets apart, and a shield entry is a vss track with no pins. A net on several levels is joined by a Metal4 riser at an x given beside it. load_p and load_n never share
 a level with each other's capacitor, and only meet end to end on the tracks they share in load_gates and load_caps.
 The nets that leave the block (ib_div, div_preset, div_load_bias, en, vdd, vss and the four buffer gates) drop
 on Metal4 risers in the middle of the block to Metal2 pads on its bottom edge. The ports div_ip, div_in, div_qp,
@@ -160,10 +184,6 @@ div_qn, and all couplings between an I net and a Q net add up to 2.6 fF, all of 
 the divider block. lo_ip and lo_in carry 4.8 fF to each other and lo_qp and lo_qn 4.8 fF. The hold sources carry
 17.9 fF each, the sense sources 10.2 fF, the tail lines 14.4 and 14.3 fF and the load lines 12.8 and 12.7 fF.
 
-div_in and div_qn still carry about 3 fF more than div_ip and div_qp. They sit between vss and the hold sources
-in drain_side, where div_ip and div_qp sit between vss and the sense sources. This is the same on both sides and
-does not show as an I/Q error.
-
 The whole chain on the extracted core in the same CI run, with no mismatch:
 
 | Corner | Phase error (deg) | Conversion gain (dB) |
@@ -177,8 +197,50 @@ The whole chain on the extracted core in the same CI run, with no mismatch:
 The steps that brought the first floorplan's phase error from -6.0 to -0.43 degrees at tt are in
 `doc/design_notes.md`, section Drawn core, and those of the redraw in its section Swing of the drawn divider.
 
+### Divider block drawn for its own symmetry
+
+The divider block of the section above replaced one drawn as the mirror image alone, the block of commit
+6eeeb18, which the Before columns show. The rest of the core is unchanged, except that the buffer gates start
+1.2 um further out with their capacitors. The figures are from `make extraction` (build/merged/rx_core.spice),
+`signoff run signoff/rx_core.toml -j 2` and `signoff sim signoff/whippet_rx.toml BENCH --corner CORNERS
+--samples 0` with the options given.
+
+| Check or figure | Result |
+|---|---|
+| DRC, LVS, extraction, spec, planted layout fault | pass |
+| rx_core.area_um2 | 40199 (165.7 by 244.0 um in the script's outline) |
+| rx_core.wiring_fF | 1542 |
+| core_divide_by_two at the five corners, 4.8 and 4.96 GHz | 1.99999 to 2.00003 |
+| divider swing at ss_hot, 4.8 and 4.96 GHz (`divider --at f_lo=4.8e9,4.88e9,4.96e9 --at lo_amp=0.2`) | 0.444 and 0.417 V |
+| divider ratio and I lead at the five corners, 4.8, 4.88 and 4.96 GHz (same runs) | 2.0000 at every point, 89.89 to 90.08 degrees |
+
+Wiring of the latch outputs, with coupling counted on both nets:
+
+| Net | Before (fF) | to the opposite output | After (fF) | to the opposite output |
+|---|---|---|---|---|
+| div_ip | 24.98 | 3.66 | 24.76 | 4.97 |
+| div_in | 27.83 | 3.66 | 24.59 | 4.97 |
+| div_qp | 24.46 | 3.50 | 24.45 | 4.99 |
+| div_qn | 28.21 | 3.50 | 24.93 | 4.99 |
+
+| Sum that must match | Before (fF) | After (fF) |
+|---|---|---|
+| I outputs' wiring to other nets less the Q outputs' | -0.16 | +0.03 |
+| div_ip to div_in less div_qp to div_qn | +0.15 | -0.02 |
+| I to Q coupling of one polarity less that of opposite polarity | +0.62 | +0.02 |
+
+The whole chain with no mismatch (`chain --corner tt,ff_cold --at gain_low=0`, extracted and with `--schematic`):
+
+| Corner | Before (deg) | After (deg) | Schematic (deg) | Conversion gain after (dB) |
+|---|---|---|---|---|
+| tt | -0.380 | -0.156 | -0.047 | 23.05 |
+| ff_cold | -0.437 | -0.174 | -0.066 | 20.44 |
+
 ### Still open
 
-The chain's phase error with no mismatch is -0.28 to -0.43 degrees over the corners, inside the half degree the
-drawn LO path may add. The divider's share of it has not been traced to a device or a net on the redrawn core.
+With the block above the chain's phase error with no mismatch is 0.11 degree from the schematic's at tt and
+ff_cold. The other three corners, the start-up bench and the mismatch draws have not been rerun on it. A copy
+of the tt run with the divider's wiring capacitors averaged over its own symmetry gives -0.131 degree, so about
+0.025 degree of the rest is still the block's. It lies in nets other than the outputs and is not traced to one
+of them.
 The mixer rows' empty middle is unused area.
