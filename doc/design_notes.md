@@ -322,10 +322,33 @@ no RF and give a tenth of it.
 | Every latch device split into one instance a finger, so that each finger takes its own length draw (`signoff sim signoff/whippet_rx.toml chain --schematic --corner ff_cold --samples 16` in a copy with the change). | Sigma 1.03 degrees against 1.12. | Within the spread of 16 draws. The table above puts the loads' and tails' length share at about 0.17 of 1.33 deg2, so the split alone gains about 7 %. |
 | Sense tails at 44/0.8 um, four times the area at the same W/L (`chain --schematic --corner ff_cold --samples 0` and `divider --schematic --corner ss_hot,ff_hot` in a copy with the change). | The chain at ff_cold gave -4.7 dB with no mismatch, as the divider lost its division, and at ss_hot the divider missed 3.6 GHz and half drive at 4.8 GHz. Half drive at ff_hot divided. | The longer tail draws less current at the same gate voltage, so the sense and hold currents no longer match. A larger tail needs its mirror and coupling capacitor changed with it. |
 | A larger LO drive, as a probe (the attribution above). | Sigma rises with the drive. | A larger clock alone is no lever. |
+| The load lines' clock capacitors XC3 and XC4 at 8 um in place of 16 um, so that the load gates take a smaller clock, after the amplifier trial below. | On the schematic at ff_cold, draws 1 to 16, the sigma fell from 0.77 to 0.59 degrees (`signoff sim signoff/whippet_rx.toml chain --schematic --corner ff_cold --samples 16`, commit 5c9af30 and a copy with the change). On the drawn core, draws 1 to 32 at ff_cold, it fell only from 1.21 to 1.15 degrees, each draw within 0.33 degree of its value before (the same command with `--samples 32`, extracted, after `make extraction` in each copy), and the latch swing at ss_hot and 4.96 GHz fell from 0.417 to 0.395 V against the 0.38 V limit, while on the schematic it rose. Half drive at ff_hot still missed (2.793). | The drawn core gains 5 % of sigma and loses most of the swing margin. Why the schematic and the drawing differ here was not traced. |
 
 The lever left is the tails' operating point. The tails sit at the overdrive of the 0.5/0.2 um mirror diode,
 so a larger diode overdrive with tails of lower W/L and the same current would lower the current error a
 millivolt gives, at less gate area than four times. That and the RF devices' share are still to be tried.
+
+## LO input amplifier, a trial not taken yet
+
+An LO input amplifier was tried on the schematic in a copy of the project, between `lo_p`/`lo_n` and the
+divider's clock capacitors. It is not in the design yet, because it slows power-up and leaves the I/Q sigma at
+ff_cold above 0.8 degrees. Each side was a complementary common-source stage driven from the opposite input: a
+16/0.2 um NMOS (eight fingers), a 32 times mirror of the divider's tail diode biased from `ib_div` through about
+11 kohm of rhigh, and a 48/0.13 um PMOS (24 fingers), a diode at DC through its own 11 kohm rhigh feedback
+resistor, with 0.6 pF capacitors (20 um cap_cmim) coupling the inputs in. Each side drew 0.69 to 0.77 mA over the
+corners, and the supply current at tt rose from 11.48 to 13.16 mA. It was the last instance of `rx_core`, so the
+fixed-seed draws of every other device stayed those of the design without it, and the two compare draw by draw.
+Figures are from schematic runs of commit 6eeeb18, before the bias network's start-up drive, with and without
+the amplifier. Runs marked scratch used copies of the bench decks, with probes added and the seeds of the sample
+runs, and are not kept in the project.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A larger clock from the source widened the I/Q phase spread, as the attribution above found. With 0.35 V on each side in place of 0.2 V, draws 1 to 8 at ff_cold gave a sigma of 1.63 degrees against 1.42 (`signoff sim signoff/whippet_rx.toml chain --schematic --corner ff_cold --samples 8 --at lo_amp=0.35`). | The term that grows with the clock comes from the load gates. In scratch copies of the divider whose tail and load capacitors were driven from scaled copies of the clock, the sigma of the I/Q phase of the latch outputs' fundamental over draws 1 to 8 at ff_cold was 0.58 degrees with today's clock, 0.35 with twice the clock on the tail gates alone, 0.26 with three times, and 1.20 with twice the clock on the load gates alone. The zero crossings of the latch outputs moved towards quadrature in most draws, as dV / (2 A) predicts, but the buffers pass the fundamental. | The amplifier drives the tail capacitors, and the load capacitors are 4.5 um (31 fF) in place of 16 um, so the load gates get about 0.3 of the amplified clock: 0.25 V on the tails and 0.10 V on the loads at tt, against 0.13 and 0.15 V before. About 4 kohm of rhigh in place of the 1 kohm load resistors keeps the load clock within 2 degrees of the tail clock. |
+| On the schematic the half-drive row missed at ss_cold, 1.423 at 4.8 GHz and 1.482 at 4.96 GHz (`signoff sim signoff/whippet_rx.toml divider --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --at lo_amp=0.1 --at f_lo=4.8e9,4.96e9`). | 0.064 V of clock on the tail gates at ss_cold. | The amplifier puts 0.13 V there and every divider row passes at the five corners, half drive at 2.0000 to 2.0005 (`signoff sim signoff/whippet_rx.toml divider --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`). A 12 um NMOS, 1.3 mA in all, left 0.09 V there and missed half drive at ss_cold (scratch), so the NMOS is 16 um. |
+| The I/Q phase sigma over 16 draws fell from 1.116 to 0.891 degrees at ff_cold and from 0.844 to 0.793 at tt, short of the 0.8 aimed at ff_cold (`signoff sim signoff/whippet_rx.toml chain --schematic --corner ff_cold --samples 16`, and `--corner tt`, with and without the amplifier). | Most of what is left lies outside the divider. Over draws 1 to 8 at ff_cold the sigma of the I/Q phase of the latch outputs' fundamental fell from 0.58 to 0.27 degrees (scratch). In draw 5 at ff_cold without the amplifier the LO at the switch gates is 1.16 degrees off quadrature and the IF 2.16 degrees, and with a 12 um amplifier 0.86 and 1.82 degrees, so the mixers add about 1 degree there whatever the clock (scratch). In a 25 um version the amplifier's own mismatch added about 0.2 degree to the divider's part (scratch, with its mismatch switched off), and 20 or 25 um NMOS gave no less spread for their current. | Not fixed. Mean plus and minus 3 sigma at ff_cold is now -2.75 to 2.60 degrees against -3.41 to 3.28. The buffers and mixers are the next contributors to attribute. |
+| Power-up settled in 49.5 ns at ss_hot and 53.8 ns at ss_cold against 27.5 and 27.7 ns before, and a re-enable in 21.4 and 24.2 ns against 12.5 and 13.1 ns (`signoff sim signoff/whippet_rx.toml startup --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, and `--at state=0,7` without the amplifier). The run stops 60 ns after `en`. With the bias network's start-up drive, power-up takes 45.8 and 45.9 ns against 27.7 and 27.5 ns (`signoff sim signoff/whippet_rx.toml startup --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --at state=0`, commit f7eedd7 with and without the amplifier). | The amplifier's outputs sit at vdd while disabled and fall to 0.4 to 0.8 V as its mirror current comes up. Through the 384 fF tail capacitors that step draws about 0.5 pC out of the tail line, which the 20 uA and the divider's kick replace slowly, so the preset detector released the latches only about 45 ns into the power-up run at ss_cold (scratch, with the tail line and the preset probed). | Not fixed. Tried in scratch copies of the start-up deck: 0.2 pF NMOS coupling capacitors with 4 kohm bias resistors gave 48.5 ns at ss_cold, and with twice the divider's kick 46.0 ns. With the same capacitors and switches that hold the PMOS gates at vdd and the outputs at vss while `en` is low (six small MOS with their inverter), power-up settled in 21.6 to 35.4 ns and a re-enable in 7.2 to 18.9 ns at the five corners, but the held gates and outputs put vdd across the feedback resistors, and the receiver drew 149 uA while disabled against 21 uA. Two more switches that open the feedback while disabled brought that back to 21 uA, and power-up then took 27.7 to 51.7 ns and a re-enable 12.3 to 36.7 ns, worst at ff_hot. A stage with its PMOS mirrored from `ib_buf` and its NMOS as the diode would rest at vss while disabled with no switches and step up at enable, and is the next try. |
+| One chain run at tt took 46.2 s of CPU against 33.3 s, run side by side from the decks of the two tt runs above, and the 18 runs of each 16-draw command took 26 to 28 % longer. | The run took 6899 time points against 6017. Four MOS, four rhigh and four cap_cmim are added to every transient. | Not mended. It would add about a quarter to each chain run's CPU time. |
 
 ## Real-number model
 
