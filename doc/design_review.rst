@@ -220,7 +220,7 @@ The extracted core was run at 14 crossings of the specification's ranges with th
        attempts.
      - Mended again by the redraw (N2): the divider's swing at ss_hot is 0.415 V, the damping resistor is back
        to about 150 ohm, and that crossing gave 19.81 dB, the lowest crossing (ss, 1.08 V, -20 C, bcs) 19.44 dB.
-       With the low-gain path's switches in the LNA they give 19.01 and 18.79 dB in high gain.
+       With the low-gain path's switches in the LNA they give 19.03 and 18.78 dB in high gain.
        The chain gives 21.95 dB at ss_hot in the CI run, and the input compression point from the model is
        -22.4 dBm at worst, both with the low-gain path in the LNA.
    * - C2
@@ -229,10 +229,14 @@ The extracted core was run at 14 crossings of the specification's ranges with th
        the divider gives I leading Q from about 30 ns, divides by four from about 60 to 88 ns while the bias
        settles, and then divides by two again.
      - risks divider_startup at an allowed operating point
-     - Not mended. The figures meet the 100 ns limit by 7.9 ns. The start-up bench stops 60 ns after ``en``,
-       so such a start fails its run rather than reading under the limit.
-     - The longer runs at the end of ``doc/records/crossings.txt``, and ``doc/design_notes.md``, section
-       Swing of the drawn divider.
+     - Mended. The bias network's timed kick left its NMOS gate line 0.16 V low at bcs passives, so the
+       divider ran on too little tail current and its load replica weakened the loads. An amplifier in
+       ``circuits/bias.sp`` now drives that line for about 25 to 33 ns after ``en`` until the reference carries
+       ``iref``, at every corner.
+     - ``doc/records/crossings.txt`` (``make crossings``): power-up 29.8 and 28.4 ns from the start of the
+       run (``en`` at 15 ns) and a re-enable 14.2 and 13.3 ns at the two crossings, and every start-up of the 14
+       crossings within 23 ns of ``en``. ``doc/design_notes.md``, section Swing of the drawn divider, holds the
+       trace.
 
 Review of the next-stage plan
 -----------------------------

@@ -84,8 +84,8 @@ through the input coil. Its conversion gain is 4.26 to 5.63 dB at the five corne
 14 crossings (`make crossings-low-gain`, `doc/records/crossings_low_gain.txt`), inside its 0 to 8 dB window. The
 model puts its input 1 dB compression point at -7.44 dBm at worst (ss_hot), and the `compression` bench runs the
 transistor chain at tt at -50 and -10 dBm available and finds the gain 0.43 dB lower at -10 dBm, where the
-model gives 0.38 dB. The switches cost the high gain about 0.5 dB, so the chain in high gain now gives 19.01 dB
-at the crossing of ss transistors, 1.08 V and 85 C with bcs passives, and 18.79 dB at the same crossing at
+model gives 0.38 dB. The switches cost the high gain about 0.5 dB, so the chain in high gain now gives 19.03 dB
+at the crossing of ss transistors, 1.08 V and 85 C with bcs passives, and 18.78 dB at the same crossing at
 -20 C, against the specification's 18 dB (`doc/records/crossings.txt`).
 
 The two-tone record `make linearity` (`doc/records/linearity.txt`, extracted core at tt) gives an IIP3 of

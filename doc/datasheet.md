@@ -70,8 +70,8 @@ Raise `en` only once the supply and the reference current are up. While `en` is 
 divider latch is preset, so the divider always starts from a known state and gives I leading Q.
 
 The divider settles to I leading Q within tens of ns of `en` at the five corners, as the start-up rows below
-give. At ss transistors, 1.08 V and bcs passives, which lie inside the operating conditions, power-up takes up
-to 92 ns and a re-enable up to 76 ns (`doc/records/crossings.txt`), against the specification's 100 ns. The LNA takes
+give. Over the 14 crossings of the supply, temperature and process ranges in `doc/records/crossings.txt`, every
+power-up and re-enable settles within 23 ns of `en`, against the specification's 100 ns. The LNA takes
 longer, because its 20 uA bias replica charges the LNA's gate network alone. In the recorded run
 `make lna-enable` (`doc/records/lna_enable.txt`, LNA and bias network on schematic) the LNA's gain comes within
 0.1 dB of its final value 1.02 us after `en` rises at tt, and 0.75 to 1.27 us over the five corners, the slowest
@@ -159,13 +159,11 @@ source. The conversion gain is a voltage gain from the `rf_in` pin to the differ
 2.46 GHz, 2 mV peak behind 50 ohm, and LO at 4.88 GHz.
 
 The recorded run `make crossings` (`doc/records/crossings.txt`) takes 14 crossings of the supply, temperature
-and process ranges that lie outside the five corners, on the extracted core. Before the low-gain path was added
-the chain gave at least 19.44 dB there (ss, 1.08 V, -20 C, bcs passives). With it, the two slow bcs crossings
-give 18.79 dB at -20 C and 19.01 dB at 85 C in high gain, rerun at the end of the same record. Every divider,
-LNA, CMFB and start-up figure there meets its row, and the latch swing is at least 0.410 V. The slowest
-power-up, 92.1 ns at ss, 1.08 V, 85 C with bcs passives, needed a run longer than the start-up bench's, which
-the record gives at its end. Half drive misses
-at fs, 85 C, at both supplies (ratio up to 3.18), as it does at ff_hot.
+and process ranges that lie outside the five corners, on the extracted core. The chain gives at least 18.78 dB
+there, at ss, 1.08 V, -20 C with bcs passives, and 19.03 dB at the same crossing at 85 C. Every divider, LNA,
+CMFB and start-up figure there meets its row, the latch swing is at least 0.411 V, and every power-up and
+re-enable settles within 23 ns of `en`. Half drive misses at fs, 85 C, at both supplies (ratio up to 3.12), as
+it does at ff_hot.
 
 ## Low-gain mode
 

@@ -109,6 +109,7 @@ In a tt divider run from the forced state, the master's PMOS load on the low out
 | buf_in_gate and buf_qn_gate carried 37.7 fF against 27.1 fF on buf_ip_gate and buf_qp_gate (`signoff extract signoff/rx_core.toml rx_core`). | Their trunks stood one place from the trunks of their buffers' load gates over about 100 um, 20 fF of coupling. | An empty place beside every LO and buffer gate trunk. The four buffer gates carry 23.0 to 25.1 fF. |
 | The master's hold source carried 18.1 fF against 16.6 fF on the slave's (`signoff extract signoff/rx_core.toml rx_core`). | Both run the whole width of the row on neighbouring tracks, so they had different neighbours. | The two swap tracks in the middle of the block, 17.3 fF each. |
 | The extracted chain with no mismatch gave an I/Q phase error of -0.380 degree at tt and -0.437 at ff_cold, against -0.047 and -0.066 on the schematic (`signoff sim signoff/whippet_rx.toml chain --corner tt,ff_cold --samples 0 --at gain_low=0`, commit 18c1d34, extracted and with `--schematic`). | The divider block was drawn as a mirror image, but the divider's own symmetry maps div_ip to div_qp, div_qp to div_in, div_in to div_qn and div_qn to div_ip. In copies of the tt run with 1 fF added in one place, the error moves 0.13 degree a fF with the I outputs' wiring against the Q outputs', 0.42 with div_ip to div_in against div_qp to div_qn, and 0.26 with each I output's coupling to the Q output of its own polarity against the other. A P against N difference costs nothing to first order. The block had 0.62 fF more I to Q coupling of one polarity than of the other. | The block redrawn (`doc/rx_core_layout.md`, section The divider's own symmetry): full-width gate tracks with equal neighbours and vss between the I and Q pairs, NMOS and PMOS drains in one channel, equal lengths to the buffer capacitors, the buffer capacitors 1.2 um further apart and lo_p twisted with lo_n. The three sums are within 0.03 fF, and the same command gives -0.156 at tt and -0.174 at ff_cold. Tried first: twisted output pairs, -0.418 and -0.516, because each twist couples the twisted I and Q outputs and made the I outputs 0.6 fF heavier. Outputs 0.4 um from vss gave -0.160 and -0.189 but a swing of 0.383 V at ss_hot and 4.96 GHz. With an empty track on either side of each output the swing is 0.417 V. |
+| After the symmetric redraw, the planted faults `load_clock_phase` and `q_buffer_phase` no longer built in CI (clean-clone run of commit 43c1ef5): the drawing script stopped on a twisted clock pair with a net on one side only, and on a shared output track whose spans overlapped. | Each patch swapped nets on the capacitors that the new channels route as twisted or shared tracks, and the script refuses such a track rather than draw a short. | The patches were made again as slips the script draws: the load capacitors' clock phases swapped with the clock tracks over them left straight, and the Q buffer capacitors' gate plates swapped. On the patched copies the divider swing at ss_hot and 4.96 GHz falls to 0.04 V and the typical chain gives Q lagging I by 90.1 degrees (`signoff sim` of `divider` and `chain` after `make extraction` in each copy). |
 
 ## Gain at ss_hot on the drawn core
 
@@ -129,7 +130,7 @@ runs of the commits named, with the LNA and bias network on schematic. The budge
 | The switch gates' DC held the RF pair's drain low at ss, which cost gain at ss_hot and compressed the mixer early. | The buffer load (3.5 um NMOS diode) set the switch-gate DC high. | The buffer load is 5.5 um. On the schematic with stand-ins for the extracted wiring, ss_hot gained 1.6 dB and the mixer compressed about 1 dB later at tt and ss_hot, and the RF drain keeps 0.178 V at ss_cold (`doc/records/chain_probes.txt`). 7 um gave 0.3 dB more but left 0.16 V. |
 | With the swing restored, the input compression point from the model stood at -24.1 dBm at tt and -24.7 dBm at ss_hot, short of the -23 dBm aimed at. | The mixers' RF pairs compress first, so the LNA's gain sets the compression point. | The LNA damping resistor was lowered from 274 to about 150 ohm (77.68 to 42 um), 2.8 dB less LNA gain at tt, after the swing and the slow crossing had been measured on the redrawn core. The crossing then gave 20.24 dB at 45 um and 19.92 dB at 42 um, and the model's compression point at ss_hot -22.86 and -22.57 dBm (`doc/records/crossings.txt` holds the final crossings). |
 | After the redraw, one of the 8 fixed-seed draws at ff_cold gave an I/Q phase error of -3.93 degrees on the extracted core, sigma 2.34 degrees (commit 0429e46); other seeds gave 1.0 and 1.66. | Runs on the schematic at ff_cold, with the mismatch of one group switched off at a time, gave a sigma of 1.51 degrees with every device drawn, 0.44 without the divider's mismatch, 0.74 without the latch tails' and 0.66 without the sense tails' alone. The sense tails set how fast each latch tracks, and their mismatch moves the master against the slave. | The sense tails are 22/0.4 um, the hold tails' current with 2.2 times their area. On the schematic the sigma fell to 1.00 degree, and on the extracted core to 1.06 at ff_cold (worst draw -1.81), 0.64 at ff_hot and 0.54 at ss_cold (commit d416f89). Tried first on the schematic: both tails at 28/0.28 um with their mirrors (1.24 degrees), both at 40/0.4 um (1.10, but half drive at ff_hot stopped dividing), the sense tails at 28/0.28 um (0.76, but 45 % more current and a power-up of 51 ns at ff_hot against 18.5 ns), at 24/0.28 um (0.94, power-up 45 ns) and at 20/0.28 um (1.18). |
-| Half drive at ff_hot and 4.96 GHz stopped dividing (ratio 2.787) with the 22/0.4 um sense tails, after the redraw had divided at half drive at every corner. | The larger sense tails load the clock lines, and at ff_hot the latches then run free of a 0.1 V clock. | Not fixed. The project row stands in `signoff/pending`, because the binding I/Q phase row needs the tails. |
+| Half drive at ff_hot and 4.96 GHz stopped dividing (ratio 2.787) with the 22/0.4 um sense tails, after the redraw had divided at half drive at every corner. | The larger sense tails load the clock lines, and at ff_hot the latches then run free of a 0.1 V clock. | Met again after the divider block was drawn to the divider's own symmetry (section Drawn core): the clean-clone CI run of commit 43c1ef5 gives 2.00025 at ff_hot and 4.96 GHz and 2.0000 to 2.0001 elsewhere. The crossings fs_hot at both supplies still miss (ratio up to 3.12, `doc/records/crossings.txt`), where the row is not judged. |
 | In `make crossings` on the redrawn extracted core, the power-up and re-enable runs at ss, 1.08 V and bcs passives, at 85 C and -20 C, gave no value, because the divider had not settled to I leading Q when the runs stopped 60 ns after `en` (`doc/records/crossings.txt`). | In copies of those runs lengthened to 135 ns after `en`, power-up settled in 92.1 and 87.4 ns and a re-enable in 76.2 and 71.9 ns. At 85 C the divider gives I leading Q from about 30 ns, divides by four from about 60 to 88 ns while the bias settles, and then divides by two again. The load and tail bias lines of the redrawn divider were not probed, so which of them lets the latches fall to four is not traced. | Not fixed. The figures meet the 100 ns limit by 7.9 ns, and the CI corners take at most 30.2 ns. The start-up bench keeps its 60 ns after `en`, so a start as slow as this fails its run rather than passing. |
 | The same power-up, traced further. At ss_hot_bcs the divider divided by four from about 58 to 88 ns after the start of the run, and at ss_cold_bcs from about 62 to 80 ns. | In a copy of the ss_hot_bcs power-up deck that saves the bias lines, the bias network's timed kick, which is shortest at bcs passives, left the NMOS gate line at 0.22 V 5 ns after `en` against 0.379 V settled, and the 20 uA reference then charged it for about 100 ns. The PMOS line followed at 0.64 V against 0.47 V, so the divider's feed `ib_div` was 3.6 uA when the preset released at 30 ns and 7.4 uA at 50 ns. The divider's own kick had held its tail line at 0.66 V until the release, and it then sagged to 0.57 V against 0.685 V settled. The load-gate replica draws two copies of the tail current, so it left its headroom limit and raised `load_bias` from 0.07 to 0.21 V against 0.043 V settled, and the loads' resistance rose as the tail current fell. The latch swing fell from 0.45 to 0.27 V by 55 ns, and at 58 ns the latches fell to division by four with 0.67 V of swing, until the tail line reached 0.64 V and `load_bias` fell back to 0.12 V at 88 ns. With `load_bias` forced to its settled 0.045 V (scratch, ideal source) the latches did not divide by four but decayed to balance from 50 to 70 ns. With the NMOS gate line forced to its settled level from `en` (scratch) power-up settled in 29.4 ns. The lagging tail current is the cause, and the replica's answer to it turns it into division by four. At ff_hot_wcs the same kick overshot the NMOS line to 0.445 V against 0.305 V, `ib_div` peaked at 87 uA, and the divider waited balanced until 68 ns. | An amplifier in `circuits/bias.sp` drives the NMOS gate line for about 25 ns after `en` at bcs passives and 33 ns at wcs. A 3 kohm rsil now closes the reference diode, so the line's charging current shows as a voltage between the reference drain and the line, and a PMOS pair compares the two. It drives the line until the reference carries `iref` at every corner and pulls it back from an overshoot. It replaces the NMOS line's timed kick. The PMOS line's kick keeps its timer, which a PMOS now charges in place of the 20 kohm rsil, so it runs longer where the devices are slow. At ss_hot_bcs the feed reaches 18 uA 11 ns after `en`, `load_bias` stays below 0.06 V after the preset's release, and power-up settles in 29.6 ns from the start of the run (14.6 ns after `en`) and a re-enable in 15.0 ns. At ss_cold_bcs the figures are 28.4 and 14.1 ns, and at ff_hot_wcs 20.2 and 5.1 ns, where the PMOS line's kick still lifts `ib_div` to 56 uA (87 uA before) but the divider no longer waits balanced. All 28 start-up runs of the crossings settle within 22 ns of `en` (`signoff sim doc/records/crossings.toml startup --corner CROSSINGS --samples 0 --at state=0,7`, extracted), and all 40 at the five corners within 31.5 ns of the start of the run (`signoff sim signoff/whippet_rx.toml startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`). No run shows a window of division by four. The amplifier is off in the steady state, and the `divider` rows at 4.8 and 4.96 GHz, at full and half drive, and the nominal schematic chain at tt and ff_cold, read as before. The bias network gains 14 devices, and every mismatch draw after them moves, so the fixed-seed draws of the chain give new values. |
 | Over 32 draws at tt the I/Q phase error has a sigma of 0.875 degrees and a worst draw of -2.73 degrees (`doc/records/chain_mismatch_tt.txt`), against 0.66 and -1.74 before the redraw. | Not traced. The redrawn core's phase error with no mismatch is -0.37 degree at tt, and the lighter latch load leaves the divider more sensitive. | Not fixed. The 8 draws that CI runs stay within 1.25 degrees at tt. |
