@@ -43,6 +43,10 @@ GROUPS = [
             "chain", 2),
         Row("supply_current", "Supply current, reference current included, tt", "mA", "at most 16",
             "chain", 2),
+        Row("iq_phase_3sigma", "I/Q phase error, mean - 3 sigma and mean + 3 sigma over 32 draws (project row)",
+            "deg", "-3 to 3", "chain", 2),
+        Row("iq_gain_3sigma", "I/Q gain imbalance, mean - 3 sigma and mean + 3 sigma over 32 draws "
+            "(project row)", "dB", "-0.5 to 0.5", "chain", 2),
     ]),
     ("LNA", [
         Row("s11", "S11, worst from 2.40 to 2.48 GHz, mixers as load", "dB", "at most -10", "lna_ac", 1),
@@ -110,6 +114,10 @@ CASCADE_LINES = [
 
 def place(where):
     """A values.csv location in the datasheet's words"""
+    # A statistic row's location reads "CORNER, 3sigma of N samples"
+    match = re.fullmatch(r"(\w+), 3sigma of (\d+) samples", where.strip())
+    if match:
+        return f"{match[1]}, {match[2]} draws"
     words = []
     for word in where.split():
         if word.startswith("f_lo="):

@@ -284,7 +284,7 @@ unless a recorded run is named.
        from about 63 to 44 fF, and the buffers were drawn against the divider in the middle of the core, so that
        each buffer gate carries 14.0 to 16.4 fF and each ``lo_*`` net 29.0 to 29.5 fF of wiring. The LNA's damping went from 274 to
        about 150 ohm only after the extracted swing and the slow crossing were measured.
-     - The project row ``divider_swing`` at every corner: at least 0.415 V, at ss_hot. The budget sweep
+     - The project row ``divider_swing`` at every corner: at least 0.417 V, at ss_hot. The budget sweep
        ``doc/records/swing_budget.txt`` (``make swing-budget``), and the slow crossing at 19.81 dB in
        ``doc/records/crossings.txt``.
    * - N3
@@ -315,7 +315,7 @@ unless a recorded run is named.
      - risks the low-gain gain row
      - The low gain is specified by its window, 0 to 8 dB, centred over the corners and crossings. The
        low-gain path does not pass through M1, so its gain does not follow the high gain's spread.
-     - ``low_gain_conversion_gain`` at every corner: 4.26 to 5.63 dB. Over the 14 crossings with ``gain_low``
+     - ``low_gain_conversion_gain`` at every corner: 4.25 to 5.63 dB. Over the 14 crossings with ``gain_low``
        high it spans 1.67 dB (ss, 1.08 V, 85 C, bcs passives) to 7.18 dB (ff, 1.32 V, 85 C, wcs passives),
        inside the window at both ends (``make crossings-low-gain``, ``doc/records/crossings_low_gain.txt``).
 
@@ -324,8 +324,9 @@ Review of the LO robustness and hard macro plan
 
 The plan for the I/Q spread, a faster extraction for simulation and the hard macro was read against the
 specification, the locked limits, the circuits, the kit's mismatch models and signoff's rules, and each finding
-was checked against the kit's model files and the project's records. The extraction for simulation is built and
-covers M1, M2 and part of M5. The 32-draw rows of M4 and the hard macro of M3 are not built yet.
+was checked against the kit's model files and the project's records. The extraction for simulation covers M1
+and M2, and the 32-draw rows of M4 are built, with the phase row still missed. M3 belongs to the hard macro, which
+comes next.
 
 .. list-table::
    :header-rows: 1
@@ -364,17 +365,20 @@ covers M1, M2 and part of M5. The 32-draw rows of M4 and the hard macro of M3 ar
      - One flat top cell in place of the leaves would break the benches that wire the blocks apart, and a C-only
        extraction is not the stricter reading of S11, noise figure and K.
      - blocks ``cmfb_stability`` and ``model_agreement`` if done so
-     - Belongs to the hard macro, which is not drawn yet. The plan keeps ``lna``, ``bias`` and ``rx_core`` as
-       leaves and gives the top cell a configuration of its own.
-     - Not built yet.
+     - Belongs to the hard macro, which comes next and is not drawn yet. The plan keeps ``lna``, ``bias`` and
+       ``rx_core`` as leaves and gives the top cell a configuration of its own.
+     - Not built yet. ``signoff/pending`` lists the macro's cells, rows and fault.
    * - M4
      - A 3-sigma row on 8 draws cannot enforce a 3-sigma limit, since the sample sigma of 8 draws lies between
        0.61 and 1.36 times the true one (90 %).
      - risks the I/Q rows
-     - Project rows over 32 draws at ff_cold, and a 32-draw record at every corner.
-     - Not built yet. Over 32 draws on the merged netlist the phase error at ff_cold has a mean of -0.589 and a
-       sigma of 1.098 degrees, so mean minus 3 sigma is -3.88 degrees, outside the 3 degree limit
-       (``doc/records/extraction_acceptance.txt``).
+     - Project rows ``iq_phase_3sigma`` and ``iq_gain_3sigma`` over 32 draws at ff_cold, the locked rows' 8 draws
+       and 24 more, and ``make chain-mismatch`` over 32 draws at every corner.
+     - The clean-clone CI run named in the README: ``iq_gain_3sigma`` met (mean ± 3 sigma -0.41 to 0.35 dB),
+       ``iq_phase_3sigma`` missed (-3.26 to 3.99 degrees) and pending, and ``doc/records/chain_mismatch.txt``.
+       The spread's sources are in ``doc/records/phase_sensitivity.txt`` and ``doc/records/phase_attribution.txt``.
+       The drawing's systematic part went from -0.437 to -0.174 degree at ff_cold with the divider block
+       drawn to its own symmetry.
    * - M5
      - The CI budget started from the faster of two runs and left out what the hard macro adds.
      - risks the 200 CPU minute and 30 minute limits
@@ -382,4 +386,5 @@ covers M1, M2 and part of M5. The 32-draw rows of M4 and the hard macro of M3 ar
      - The README's CPU table: the low-gain model and compression runs took the whole ``.ci/run`` to 246.4 CPU
        minutes and 34 minutes on the per-finger netlist (commit d6a7b5d), over both limits, and the merged
        extraction brought the same circuits and rows to 76.2 CPU minutes and 10 minutes 52 s (commit 96b1a63).
-       The 32-draw rows are entered there with their estimate before they are built.
+       With the 32-draw rows and the bias network's start-up drive the run took 111.2 and 105.4 CPU minutes and
+       16 and 15 minutes (commits 43c1ef5 and 5d82248), which leaves about 90 CPU minutes for the hard macro.

@@ -29,7 +29,7 @@ The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from it
 and the bias network on schematic. Magic's netlist gives every finger its own device, and `make extraction`
 merges the fingers of each schematic instance back into one device repeated by `m`, which both configurations
 simulate (`doc/design_notes.md`, section Extraction for simulation). Every figure below comes from the clean-clone run of `.ci/run` on commit
-96b1a63 (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
+5d82248 (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
 draws at each corner, and the table gives the worst draw. The start-up rows give the worst of the eight start
 states. The LNA rows are on the schematic, as the specification asks. The model rows come from the
 real-number model, whose parameters the `model` bench takes from block runs at the same corner in both gain
@@ -37,28 +37,30 @@ modes.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Quadrature IF, Q leading I (deg) | 60 to 120 | 89.62 | 89.71 | 89.71 | 89.56 | 89.60 | `chain` |
-| Conversion gain, pin to I output (dB) | at least 18 | 23.05 | 21.95 | 22.03 | 20.44 | 21.97 | `chain` |
-| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | -1.26 | -1.11 | 1.35 | -1.74 | -1.72 | `chain` |
-| I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | -0.19 | -0.24 | -0.18 | -0.24 | -0.16 | `chain` |
+| Quadrature IF, Q leading I (deg) | 60 to 120 | 89.84 | 89.89 | 89.90 | 89.83 | 89.83 | `chain` |
+| Conversion gain, pin to I output (dB) | at least 18 | 23.05 | 21.97 | 22.02 | 20.44 | 21.95 | `chain` |
+| I/Q phase error, worst of 8 draws (deg) | -3 to 3 | 1.34 | -1.12 | -1.13 | 1.76 | 1.45 | `chain` |
+| I/Q gain imbalance, worst of 8 draws (dB) | -0.5 to 0.5 | -0.12 | 0.14 | 0.10 | -0.15 | -0.16 | `chain` |
+| I/Q phase error, mean ± 3 sigma over 32 draws (deg, project row, ff_cold) | -3 to 3 | | | | -3.26 to 3.99, missed | | `chain` |
+| I/Q gain imbalance, mean ± 3 sigma over 32 draws (dB, project row, ff_cold) | -0.5 to 0.5 | | | | -0.41 to 0.35 | | `chain` |
 | Divide ratio, 4.8 to 4.96 GHz | 1.99 to 2.01 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | `divider` |
-| LO I lead over Q, 4.8 to 4.96 GHz, farthest from 90 (deg) | 60 to 120 | 89.98 | 89.72 | 89.92 | 89.83 | 90.23 | `divider` |
-| Latch swing, 4.8 and 4.96 GHz, least (V, project row) | at least 0.38 | 0.729 | 0.415 | 0.573 | 0.906 | 0.732 | `divider` |
-| Divide ratio at half drive (project row) | 1.99 to 2.01 | 2.0000 | 2.0000 | 2.0001 | 2.0000 | 2.7873 | `divider` |
+| LO I lead over Q, 4.8 to 4.96 GHz, farthest from 90 (deg) | 60 to 120 | 89.98 | 89.92 | 90.08 | 90.07 | 89.89 | `divider` |
+| Latch swing, 4.8 and 4.96 GHz, least (V, project row) | at least 0.38 | 0.729 | 0.417 | 0.572 | 0.907 | 0.733 | `divider` |
+| Divide ratio at half drive (project row) | 1.99 to 2.01 | 2.0001 | 2.0000 | 2.0001 | 2.0001 | 2.0003 | `divider` |
 | S11, 2.40 to 2.48 GHz (dB) | at most -10 | -23.7 | -17.9 | -18.4 | -15.6 | -15.6 | `lna_ac` |
 | LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.26 | 2.89 | 2.15 | 1.91 | 2.53 | `lna_ac` |
 | LNA stability factor K, least | above 1 | 44.8 | 37.5 | 52.6 | 55.3 | 36.6 | `lna_ac` |
 | Supply current (mA) | at most 16 at tt | 11.58 | | | | | `chain` |
-| CMFB step overshoot (%) | at most 10 | 0.35 | 0.61 | 0.42 | 0.22 | 0.31 | `cmfb_step` |
-| Divider settling, worst state (ns) | at most 100 | 21.8 | 30.8 | 30.0 | 23.0 | 19.8 | `startup` |
-| Common-mode error after start-up (mV) | at most 50 | 2.67 | 8.62 | 7.60 | 1.03 | 0.73 | `startup` |
-| Model against transistors, conversion gain error, larger of the two gain modes (dB) | at most 1 | 0.049 | 0.085 | 0.076 | 0.048 | 0.007 | `model` |
-| Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 2.0000 | 1.9998 | 2.0000 | 2.0000 | 1.9999 | `divider` |
-| Input 1 dB compression, from the model (stretch, dBm) | at least -25 | -21.60 | -22.66 | -21.33 | -19.45 | -20.52 | `model` |
-| Low-gain conversion gain (dB, project row) | 0 to 8 | 5.63 | 4.56 | 5.31 | 4.26 | 4.74 | `chain` |
-| Low-gain Q leading I (deg, project row) | 60 to 120 | 89.78 | 89.77 | 89.76 | 89.74 | 89.84 | `chain` |
+| CMFB step overshoot (%) | at most 10 | 0.37 | 0.62 | 0.42 | 0.25 | 0.34 | `cmfb_step` |
+| Divider settling, worst state (ns) | at most 100 | 21.4 | 30.8 | 29.4 | 26.1 | 19.8 | `startup` |
+| Common-mode error after start-up (mV) | at most 50 | 1.56 | 4.62 | 3.01 | 0.97 | 1.11 | `startup` |
+| Model against transistors, conversion gain error, larger of the two gain modes (dB) | at most 1 | 0.050 | 0.085 | 0.076 | 0.048 | 0.007 | `model` |
+| Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 2.0000 | 1.9998 | 2.0000 | 2.0000 | 2.0000 | `divider` |
+| Input 1 dB compression, from the model (stretch, dBm) | at least -25 | -21.56 | -22.66 | -21.51 | -19.49 | -20.53 | `model` |
+| Low-gain conversion gain (dB, project row) | 0 to 8 | 5.63 | 4.58 | 5.31 | 4.25 | 4.72 | `chain` |
+| Low-gain Q leading I (deg, project row) | 60 to 120 | 89.99 | 89.95 | 89.94 | 89.99 | 90.06 | `chain` |
 | Low-gain S11, 2.40 to 2.48 GHz (dB, project row) | at most -10 | -15.2 | -11.7 | -14.4 | -22.2 | -16.0 | `lna_ac` |
-| Low-gain input 1 dB compression, from the model (dBm, project row) | at least -10 | -5.49 | -7.44 | -6.34 | -3.59 | -4.06 | `model` |
+| Low-gain input 1 dB compression, from the model (dBm, project row) | at least -10 | -5.67 | -7.44 | -6.07 | -3.87 | -4.88 | `model` |
 | Low-gain gain drop from -50 to -10 dBm available (dB, project row) | -1 to 1 | 0.43 | | | | | `compression` |
 | LNA gain settled after a change of `gain_low` (ns, project row) | at most 2000 | 690 | 860 | 820 | 540 | 560 | `gain_mode` |
 
@@ -69,8 +71,14 @@ labelled by reading the run decks.
 Every binding row is met at every corner, and so are both stretch rows. The project's swing row
 (`divider_swing`) holds the smaller of the I and Q differential latch peaks at 0.38 V or more, the load budget
 that `make swing-budget` set on the schematic (`doc/records/swing_budget.txt`). The project's own half-drive row
-(`divide_half_drive`, 0.1 V on each side) misses at ff_hot and 4.96 GHz and stands in `signoff/pending`, because
-the larger sense tails that the I/Q phase row needs at ff_cold load the clock lines there.
+(`divide_half_drive`, 0.1 V on each side) is met at every corner since the divider block was drawn to the
+divider's own I/Q symmetry.
+
+The project's 3-sigma rows judge the I/Q balance as a product, over 32 fixed-seed draws at ff_cold.
+`iq_gain_3sigma` is met. `iq_phase_3sigma` is not: its mean plus 3 sigma reads 3.99 degrees against 3, and it
+stands in `signoff/pending`. The records `phase_sensitivity.txt` and `phase_attribution.txt` put most of the
+spread in the divider's sense tails, the mixers' driven RF devices and the latch loads, and
+`doc/design_notes.md`, section I/Q phase spread, holds the attempts so far.
 
 The LO path was redrawn to restore the divider's swing. The buffers sit against the latch outputs in the middle
 of the core, with an 8 um coupling capacitor in place of 14 um, and the worst swing rose from 0.238 to 0.415 V
@@ -80,7 +88,7 @@ divider, holds the steps.
 
 A low-gain mode, selected by `gain_low`, takes the largest inputs. M1 is off and its cascode's gate at vss, a
 switch takes Cex out of the input match, and a capacitive path from M1's gate to `lna_out` is matched to 50 ohm
-through the input coil. Its conversion gain is 4.26 to 5.63 dB at the five corners and 1.67 to 7.18 dB over the
+through the input coil. Its conversion gain is 4.25 to 5.63 dB at the five corners and 1.67 to 7.18 dB over the
 14 crossings (`make crossings-low-gain`, `doc/records/crossings_low_gain.txt`), inside its 0 to 8 dB window. The
 model puts its input 1 dB compression point at -7.44 dBm at worst (ss_hot), and the `compression` bench runs the
 transistor chain at tt at -50 and -10 dBm available and finds the gain 0.43 dB lower at -10 dBm, where the
@@ -96,7 +104,7 @@ The two-tone record `make linearity` (`doc/records/linearity.txt`, extracted cor
 The datasheet, with the electrical characteristics, the ports and their levels and every plot, is
 [whippet-rx datasheet](doc/datasheet.md), remade by `make datasheet` and `make datasheet-tables`.
 
-`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 96b1a63.
+`doc/plots.py` drew the three plots below from the run folders of the clean-clone run of commit 5d82248.
 
 ![Whole chain at tt](doc/chain_tt.png)
 
@@ -104,16 +112,16 @@ The datasheet, with the electrical characteristics, the ports and their levels a
 
 ![Input match at the five corners](doc/s11_corners.png)
 
-The drawn core is 165.7 by 241.2 um. `signoff run signoff/rx_core.toml` passes DRC and LVS on it and gives
-`rx_core.area_um2` = 39735 and `rx_core.wiring_fF` = 1539 in the same clean-clone run. Its picture is below, and
+The drawn core is 165.7 by 244.0 um. `signoff run signoff/rx_core.toml` passes DRC and LVS on it and gives
+`rx_core.area_um2` = 40199 and `rx_core.wiring_fF` = 1542 in the same clean-clone run. Its picture is below, and
 `doc/rx_core_layout.md` describes the floorplan, the matching and the wiring. The LO nets carry this wiring in
 that run's extracted netlist, with coupling counted on both nets:
 
 | Nets | Wiring (fF) |
 |---|---|
-| Latch outputs `div_ip`, `div_in`, `div_qp`, `div_qn` | 25.0, 27.8, 24.5, 28.2 |
-| Buffer gates, ip, in, qp, qn | 16.3, 14.0, 16.4, 14.0 |
-| Buffered phases `lo_ip`, `lo_in`, `lo_qp`, `lo_qn` | 29.2, 29.5, 29.0, 29.4 |
+| Latch outputs `div_ip`, `div_in`, `div_qp`, `div_qn` | 24.8, 24.6, 24.5, 24.9 |
+| Buffer gates, ip, in, qp, qn | 16.0, 13.7, 16.0, 13.7 |
+| Buffered phases `lo_ip`, `lo_in`, `lo_qp`, `lo_qn` | 29.2, 29.5, 29.1, 29.4 |
 | LO inputs `lo_p`, `lo_n` | 19.0, 18.9 |
 
 ![Drawn core](doc/rx_core_layout.png)
@@ -213,7 +221,7 @@ at tt and ss_hot and the divider at ss_hot.
 
 ## CPU time
 
-Read on this machine (8 cores, one ngspice thread a run) from the clean-clone run of `.ci/run` on commit 96b1a63
+Read on this machine (8 cores, one ngspice thread a run) from the clean-clone run of `.ci/run` on commit 5d82248
 with an empty HOME, under `/usr/bin/time -v`. The time of one run is the span between its deck being written and
 its log being closed, with up to eight runs sharing the 8 cores, and the `model` bench running up to nine of its
 own beside them. The transient benches run on the merged extraction of the drawn core with the trapezoidal rule
@@ -222,21 +230,24 @@ entered in this table, with estimates, before the row was built.
 
 | Run | Simulated time, step | Runs in CI | Time of one run | Sum |
 |---|---|---|---|---|
-| `chain`, no mismatch | 60 ns, 10 ps | 5 | 35 to 39 s | 3.0 min |
-| `chain`, mismatch draws | 60 ns, 10 ps | 40 | 24 to 34 s | 17.9 min |
-| `chain` with `gain_low` high (`low_gain_conversion_gain`, `low_gain_function`) | 60 ns, 10 ps | 5 | 32 to 43 s | 3.2 min |
-| `divider` | 12 ns, 10 ps | 45 | 6 to 20 s | 8.5 min |
-| `startup`, power-up (state 0) | 75 ns, 10 ps | 5 | 27 to 117 s | 5.2 min |
-| `startup`, re-enable (state 7) | 75 ns, 10 ps | 5 | 27 to 107 s | 5.1 min |
-| `startup`, states 1 to 6 | 10 ns, 10 ps | 30 | 5 to 10 s | 3.0 min |
-| `cmfb_step` | 40 ns, 12 ps | 5 | 14 to 18 s | 1.3 min |
-| `lna_ac`, both gain modes | AC, noise and S-parameters | 10 | 5 to 27 s | 1.7 min |
-| `gain_mode` (`gain_mode_settling`), LNA and bias alone | 2.45 us, 40 ps at reltol 1e-3 | 5 | 37 to 43 s | 3.3 min |
-| `model`, both gain modes | AC and noise runs, six LNA transients, two chains, the model | 5 corners | 2.6 to 3.5 min of wall time a corner | |
-| `compression` (`low_gain_compression`) | two chains of 60 ns at 10 ps with `gain_low` high | 1 | 32 s of wall time | |
+| `chain`, no mismatch | 60 ns, 10 ps | 5 | 60 to 62 s | 5.1 min |
+| `chain`, mismatch draws, 8 at each corner and 24 more at ff_cold (`iq_phase_3sigma`, `iq_gain_3sigma`) | 60 ns, 10 ps | 64 | 28 to 45 s | 36.6 min |
+| `chain` with `gain_low` high (`low_gain_conversion_gain`, `low_gain_function`) | 60 ns, 10 ps | 5 | 26 to 32 s | 2.4 min |
+| `divider` | 12 ns, 10 ps | 45 | 8 to 30 s | 10.1 min |
+| `startup`, power-up (state 0) | 75 ns, 10 ps | 5 | 36 to 143 s | 6.6 min |
+| `startup`, re-enable (state 7) | 75 ns, 10 ps | 5 | 39 to 129 s | 6.4 min |
+| `startup`, states 1 to 6 | 10 ns, 10 ps | 30 | 6 to 19 s | 4.3 min |
+| `cmfb_step` | 40 ns, 12 ps | 5 | 23 to 29 s | 2.1 min |
+| `lna_ac`, both gain modes | AC, noise and S-parameters | 10 | 6 to 11 s | 1.3 min |
+| `gain_mode` (`gain_mode_settling`), LNA and bias alone | 2.45 us, 40 ps at reltol 1e-3 | 5 | 44 to 45 s | 3.7 min |
+| `model`, both gain modes | AC and noise runs, six LNA transients, two chains, the model | 5 corners | 2.9 to 4.0 min of wall time a corner | |
+| `compression` (`low_gain_compression`) | two chains of 60 ns at 10 ps with `gain_low` high | 1 | 28 s of wall time | |
 | `signoff/rx_core.toml` | DRC, LVS, extraction, `core` at 10 runs, one fault | | | about 1 min of its own wall time |
-| Four planted faults, each on its shortest bench | | 4 | | 77 s of wall time |
-| `iq_phase_3sigma` and `iq_gain_3sigma`, estimate | 24 more `chain` draws at ff_cold | 24 | about 30 s, as the draws above | about 12 min |
+| Four planted faults, each on its shortest bench | | 4 | | 97 s of wall time |
+
+The bias network's start-up drive added 14 devices to every transient, and the symmetric divider drawing changed
+no device count. They were built before this table held them: the clean-clone runs below give their cost, with
+the 24 draws of the 3-sigma rows, as 29 CPU minutes over the run of 96b1a63.
 
 | Whole `.ci/run` on a clean clone, empty HOME | CPU time | Wall time on 8 cores |
 |---|---|---|
@@ -246,10 +257,12 @@ entered in this table, with estimates, before the row was built.
 | Commit aeabd96, the same circuits with LNA comments and fault patches remade | 172.1 min (10278 s user, 46 s system) | 24 min 21 s, every figure equal to the run of 7ad8c3d |
 | Commit d6a7b5d, with the low-gain model and the compression bench, on Magic's netlist | 246.4 min (14783 s user, 61 s system) | 34 min 12 s, over both limits |
 | Commit 96b1a63, the same circuits on the merged extraction | 76.2 min (4537 s user, 38 s system) | 10 min 52 s |
+| Commit 43c1ef5, with the 3-sigma rows, the bias network's start-up drive and the symmetric divider drawing | 111.2 min (6622 s user, 47 s system) | 16 min 5 s, two fault builds failed |
+| Commit 5d82248, the same circuits with the two fault patches remade | 105.4 min (6276 s user, 48 s system) | 14 min 58 s |
 
 The limits are 30 minutes on 8 cores and 200 CPU minutes. Two runs of the same circuits have differed by a fifth
 in time on the same machine, so plan against the slower. The low-gain model and compression runs took the whole
 run over both limits on Magic's netlist, where `rx_core` simulated 511 MOS devices, one a finger. Merging the
 fingers of each schematic instance back into one device brought `rx_core` to 139 devices and the whole run to
-76 CPU minutes, which leaves room for the 32-draw rows and the hard macro's runs
-(`doc/records/extraction_acceptance.txt`).
+76 CPU minutes (`doc/records/extraction_acceptance.txt`). The 3-sigma rows and the start-up drive took it to
+about 105 to 111 CPU minutes, which leaves about 90 for the hard macro's runs.

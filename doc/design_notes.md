@@ -325,6 +325,12 @@ no RF and give a tenth of it.
 | A larger LO drive, as a probe (the attribution above). | Sigma rises with the drive. | A larger clock alone is no lever. |
 | The load lines' clock capacitors XC3 and XC4 at 8 um in place of 16 um, so that the load gates take a smaller clock, after the amplifier trial below. | On the schematic at ff_cold, draws 1 to 16, the sigma fell from 0.77 to 0.59 degrees (`signoff sim signoff/whippet_rx.toml chain --schematic --corner ff_cold --samples 16`, commit 5c9af30 and a copy with the change). On the drawn core, draws 1 to 32 at ff_cold, it fell only from 1.21 to 1.15 degrees, each draw within 0.33 degree of its value before (the same command with `--samples 32`, extracted, after `make extraction` in each copy), and the latch swing at ss_hot and 4.96 GHz fell from 0.417 to 0.395 V against the 0.38 V limit, while on the schematic it rose. Half drive at ff_hot still missed (2.793). | The drawn core gains 5 % of sigma and loses most of the swing margin. Why the schematic and the drawing differ here was not traced. |
 
+`make chain-mismatch` on commit 5d82248 (`doc/records/chain_mismatch.txt`, extracted core, 32 draws at each
+corner) puts the phase error's mean ± 3 sigma inside 3 degrees at tt (-2.69 to 3.00), ss_hot, ss_cold and ff_hot,
+and outside it at ff_cold (-3.26 to 3.99, sigma 1.21, mean 0.37). The gain imbalance holds at every corner
+(-0.41 to 0.35 dB at ff_cold). The bias network's start-up drive moved every later fixed-seed draw, so these are
+other draws than those of `doc/records/extraction_acceptance.txt`.
+
 The lever left is the tails' operating point. The tails sit at the overdrive of the 0.5/0.2 um mirror diode,
 so a larger diode overdrive with tails of lower W/L and the same current would lower the current error a
 millivolt gives, at less gate area than four times. That and the RF devices' share are still to be tried.
