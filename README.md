@@ -163,7 +163,7 @@ extracted core.
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `layout/` | The KLayout script that draws `rx_core` and the one that renders its picture, described in `doc/rx_core_layout.md` |
 | `signoff/` | The two sign-off configurations, the locked limits and the pending list |
-| `doc/` | The datasheet, the model's description, the design review, the design notes, the recorded runs outside CI with the configurations that made them (`doc/records/`), and the plots and datasheet tables with their generators `doc/plots.py` and `doc/datasheet_tables.py` (`pip install -r doc/requirements.txt`, then `make datasheet` after a whole run) |
+| `doc/` | The datasheet, the model's description, the design review, the design notes, the recorded runs outside CI with the configurations and record scripts that made them (`doc/records/`, and scripts such as `doc/mismatch_record.py`, `doc/phase_sensitivity.py` and `doc/phase_attribution.py`), and the plots and datasheet tables with their generators `doc/plots.py` and `doc/datasheet_tables.py` (`pip install -r doc/requirements.txt`, then `make datasheet` after a whole run) |
 
 ## Running it
 
