@@ -12,7 +12,8 @@ the number of such devices in rx_core that are drawn independently. The mobility
 Roles that are one of a symmetric pair (master and slave, I and Q) are perturbed on one side only.
 
 The perturbation is an ngspice `alter` of the OSDI instance before the transient, in a copy of the run folder,
-so the netlist is the one signoff wrote. A run that gives no phase stops the table, and the script exits 1.
+so the netlist is the one signoff wrote. A run whose ngspice fails or logs an error, as an alter on a missing
+device does, or that gives no phase, stops the table, and the script exits 1.
 
     python3 doc/phase_sensitivity.py --corner ff_cold --out build/phase_sensitivity -j 3
 """
@@ -25,6 +26,9 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+# ngspice's failure lines, shared with the attribution record
+from phase_attribution import NGSPICE_FAILURE
 
 THRESHOLD_STEP = 0.005
 LENGTH_STEP = 2e-9
@@ -64,20 +68,22 @@ def phase_of(folder, project):
 
 
 def perturbed_run(base, folder, alter, init, project):
-    """Copy of the nominal run with one alter line before the transient."""
+    """Copy of the nominal run with one alter line before the transient, or None if it failed."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    for name in ("cells.spice",):
-        shutil.copy(base / name, folder / name)
+    shutil.copy(base / "cells.spice", folder / "cells.spice")
     deck = (base / "run.sp").read_text().replace(str(base), str(folder))
     deck, count = re.subn(r"\ntran ", "\n" + alter + "\ntran ", deck, count=1)
     if count != 1:
         raise RuntimeError(f"no transient line in {base / 'run.sp'}")
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                       env=dict(os.environ, SPICE_USERINIT_DIR=str(init)))
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, SPICE_USERINIT_DIR=str(init)))
+    # An alter on a device that does not exist logs an error and runs on unchanged, with exit 0
+    if result.returncode != 0 or NGSPICE_FAILURE.search((folder / "run.log").read_text(errors="replace")):
+        return None
     return phase_of(folder, project)
 
 
