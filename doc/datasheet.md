@@ -166,13 +166,13 @@ The 8-draw rows show that the fixed draws pass. A product needs the spread, and 
 `make chain-mismatch` (`doc/records/chain_mismatch.txt`, extracted core, commit 5d82248) takes 32 fixed-seed
 draws at each corner. The project's 3-sigma rows judge the same draws at ff_cold in CI.
 
-| Corner | Phase mean (deg) | Phase sigma (deg) | Phase mean ± 3 sigma (deg) | Gain mean (dB) | Gain sigma (dB) | Gain mean ± 3 sigma (dB) | Supply current (mA) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.16 | 0.95 | -2.69 to 3.00 | -0.03 | 0.105 | -0.34 to 0.29 | 11.58 |
-| ss_hot | 0.01 | 0.58 | -1.74 to 1.75 | -0.01 | 0.075 | -0.24 to 0.21 | 9.79 |
-| ss_cold | 0.14 | 0.81 | -2.28 to 2.56 | -0.03 | 0.103 | -0.34 to 0.28 | 9.83 |
-| ff_cold | 0.37 | 1.21 | -3.26 to 3.99 | -0.03 | 0.127 | -0.41 to 0.35 | 13.22 |
-| ff_hot | 0.15 | 0.93 | -2.64 to 2.93 | -0.01 | 0.106 | -0.33 to 0.31 | 12.93 |
+| Corner | Phase mean (deg) | Phase sigma (deg) | Phase worst (deg) | Phase mean ± 3 sigma (deg) | Gain mean (dB) | Gain sigma (dB) | Gain worst (dB) | Gain mean ± 3 sigma (dB) | Supply current (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.16 | 0.95 | 2.08 | -2.69 to 3.00 | -0.03 | 0.105 | -0.226 | -0.34 to 0.29 | 11.58 |
+| ss_hot | 0.01 | 0.58 | -1.39 | -1.74 to 1.75 | -0.01 | 0.075 | 0.159 | -0.24 to 0.21 | 9.79 |
+| ss_cold | 0.14 | 0.81 | 1.75 | -2.28 to 2.56 | -0.03 | 0.103 | -0.203 | -0.34 to 0.28 | 9.83 |
+| ff_cold | 0.37 | 1.21 | 2.60 | -3.26 to 3.99 | -0.03 | 0.127 | -0.291 | -0.41 to 0.35 | 13.22 |
+| ff_hot | 0.15 | 0.93 | 1.79 | -2.64 to 2.93 | -0.01 | 0.106 | -0.228 | -0.33 to 0.31 | 12.93 |
 
 The gain imbalance holds its 0.5 dB at 3 sigma at every corner. The phase error holds its 3 degrees at 3 sigma
 at four corners, and at tt only just. At ff_cold about 2 % of parts would miss it, from a normal spread with that mean and sigma. If your radio calibrates
