@@ -59,11 +59,12 @@ GROUPS = [
         Row("i_leads_q", "LO I leading Q, 4.8 to 4.96 GHz", "deg", "60 to 120", "divider", 2),
         Row("core_divide_by_two", "Divide ratio of rx_core alone, 4.8 and 4.96 GHz", "", "1.99 to 2.01",
             "core", 4),
-        Row("divide_half_drive", "Divide ratio at half drive, 100 mV on each side (project row)", "",
-            "1.99 to 2.01", "divider", 4),
+        Row("divide_half_drive", "Divide ratio at half drive, from a forced latch state (project row)",
+            "", "1.99 to 2.01", "divider", 4),
         Row("divider_swing", "Latch swing, smaller of I and Q differential peaks, 4.8 and 4.96 GHz "
             "(project row)", "V", "at least 0.38", "divider", 3),
-        Row("division_range", "Divide ratio, 3.6 to 6.0 GHz (stretch)", "", "1.99 to 2.01", "divider", 4),
+        Row("division_range", "Division 3.6 to 6.0 GHz, from a forced latch state (stretch)", "", "1.99 to 2.01",
+            "divider", 4),
     ]),
     ("Start-up and common mode", [
         Row("cmfb_stability", "Output common-mode step overshoot", "%", "at most 10", "cmfb_step", 2),

@@ -46,7 +46,7 @@ modes.
 | Divide ratio, 4.8 to 4.96 GHz | 1.99 to 2.01 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | `divider` |
 | LO I lead over Q, 4.8 to 4.96 GHz, farthest from 90 (deg) | 60 to 120 | 89.98 | 89.92 | 90.08 | 90.07 | 89.89 | `divider` |
 | Latch swing, 4.8 and 4.96 GHz, least (V, project row) | at least 0.38 | 0.729 | 0.417 | 0.572 | 0.907 | 0.733 | `divider` |
-| Divide ratio at half drive (project row) | 1.99 to 2.01 | 2.0001 | 2.0000 | 2.0001 | 2.0001 | 2.0003 | `divider` |
+| Divide ratio at half drive, from a forced latch state (project row) | 1.99 to 2.01 | 2.0001 | 2.0000 | 2.0001 | 2.0001 | 2.0003 | `divider` |
 | S11, 2.40 to 2.48 GHz (dB) | at most -10 | -23.7 | -17.9 | -18.4 | -15.6 | -15.6 | `lna_ac` |
 | LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.26 | 2.89 | 2.15 | 1.91 | 2.53 | `lna_ac` |
 | LNA stability factor K, least | above 1 | 44.8 | 37.5 | 52.6 | 55.3 | 36.6 | `lna_ac` |
@@ -55,7 +55,7 @@ modes.
 | Divider settling, worst state (ns) | at most 100 | 21.4 | 30.8 | 29.4 | 26.1 | 19.8 | `startup` |
 | Common-mode error after start-up (mV) | at most 50 | 1.56 | 4.62 | 3.01 | 0.97 | 1.11 | `startup` |
 | Model against transistors, conversion gain error, larger of the two gain modes (dB) | at most 1 | 0.050 | 0.085 | 0.076 | 0.048 | 0.007 | `model` |
-| Division 3.6 to 6.0 GHz (stretch) | 1.99 to 2.01 | 2.0000 | 1.9998 | 2.0000 | 2.0000 | 2.0000 | `divider` |
+| Division 3.6 to 6.0 GHz, from a forced latch state (stretch) | 1.99 to 2.01 | 2.0000 | 1.9998 | 2.0000 | 2.0000 | 2.0000 | `divider` |
 | Input 1 dB compression, from the model (stretch, dBm) | at least -25 | -21.56 | -22.66 | -21.51 | -19.49 | -20.53 | `model` |
 | Low-gain conversion gain (dB, project row) | 0 to 8 | 5.63 | 4.58 | 5.31 | 4.25 | 4.72 | `chain` |
 | Low-gain Q leading I (deg, project row) | 60 to 120 | 89.99 | 89.95 | 89.94 | 89.99 | 90.06 | `chain` |
@@ -68,11 +68,13 @@ signoff's summary lines call these rows met or missed "on the schematic", yet ea
 the merged C-only extraction of `rx_core` (its header reads "extracted by the project"), so the figures here are
 labelled by reading the run decks.
 
-Every binding row is met at every corner, and so are both stretch rows. The project's swing row
-(`divider_swing`) holds the smaller of the I and Q differential latch peaks at 0.38 V or more, the load budget
-that `make swing-budget` set on the schematic (`doc/records/swing_budget.txt`). The project's own half-drive row
-(`divide_half_drive`, 0.1 V on each side) is met at every corner since the divider block was drawn to the
-divider's own I/Q symmetry.
+Every binding row is met at every corner, and so is the compression stretch row. The division stretch
+row is met from the bench's forced latch state, but at ss_cold and 3.6 GHz the divider fails to divide when it
+is started by `en` or from its balanced state. The project's swing row (`divider_swing`) holds the smaller of
+the I and Q differential latch peaks at 0.38 V or more, the load budget that `make swing-budget` set on the schematic (`doc/records/swing_budget.txt`). The project's own half-drive row
+(`divide_half_drive`, 0.1 V on each side) is met at every corner from the bench's forced latch state. Started
+from its balanced state, as when the LO arrives after `en`, the divider fails to divide at half drive at ff_hot
+and 4.96 GHz, so drive the LO at the full 200 mV.
 
 The project's 3-sigma rows judge the I/Q balance as a product, over 32 fixed-seed draws at ff_cold.
 `iq_gain_3sigma` is met. `iq_phase_3sigma` is not: its mean plus 3 sigma reads 3.99 degrees against 3, and it
