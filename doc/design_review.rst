@@ -307,8 +307,10 @@ unless a recorded run is named.
        the redraw's acceptance runs hold half drive at ss_hot and 4.8 GHz and the 3.6 GHz point at ss_hot.
      - ``doc/records/redraw_acceptance.txt``: half drive at ss_hot and 4.8 GHz divides on the schematic and the
        extracted core, and 3.6 GHz at ss_hot divides at full drive on both. At half drive the 3.6 GHz point fails on the
-       schematic (ratio 1.191) and divides on the extracted core. ``divide_half_drive``: met at every corner but ff_hot at 4.96 GHz (ratio 2.787), and listed in ``signoff/pending``.
-       ``division_range`` from 3.6 to 6.0 GHz is met at every corner.
+       schematic (ratio 1.191) and divides on the extracted core. ``divide_half_drive`` and ``division_range``
+       are met at every corner from the bench's forced latch state in the clean-clone CI run named in the README.
+       Started from its balanced state, the divider fails at half drive at ff_hot and 4.96 GHz, and at full drive
+       at ss_cold and 3.6 GHz.
    * - N5
      - A fixed gain step below the high gain inherits the high gain's spread of about 7 dB over corners and
        crossings, and falls below 0 dB at the slow crossing.

@@ -68,13 +68,14 @@ signoff's summary lines call these rows met or missed "on the schematic", yet ea
 the merged C-only extraction of `rx_core` (its header reads "extracted by the project"), so the figures here are
 labelled by reading the run decks.
 
-Every binding row is met at every corner, and so is the compression stretch row. The division stretch
-row is met from the bench's forced latch state, but at ss_cold and 3.6 GHz the divider fails to divide when it
-is started by `en` or from its balanced state. The project's swing row (`divider_swing`) holds the smaller of
-the I and Q differential latch peaks at 0.38 V or more, the load budget that `make swing-budget` set on the schematic (`doc/records/swing_budget.txt`). The project's own half-drive row
-(`divide_half_drive`, 0.1 V on each side) is met at every corner from the bench's forced latch state. Started
-from its balanced state, as when the LO arrives after `en`, the divider fails to divide at half drive at ff_hot
-and 4.96 GHz, so drive the LO at the full 200 mV.
+Every binding row is met at every corner, and so is the compression stretch row. The division stretch row is
+met from the bench's forced latch state, but at ss_cold and 3.6 GHz the divider fails to divide when it is
+started by `en` or from its balanced state. The project's swing row (`divider_swing`) holds the smaller of the
+I and Q differential latch peaks at 0.38 V or more, the load budget that `make swing-budget` set on the
+schematic (`doc/records/swing_budget.txt`). The project's own half-drive row (`divide_half_drive`, 0.1 V on
+each side) is met at every corner from the bench's forced latch state. Started from its balanced state,
+as when the LO arrives after `en`, the divider fails to divide at half drive at ff_hot and 4.96 GHz, so drive
+the LO at the full 200 mV.
 
 The project's 3-sigma rows judge the I/Q balance as a product, over 32 fixed-seed draws at ff_cold.
 `iq_gain_3sigma` is met. `iq_phase_3sigma` is not: its mean plus 3 sigma reads 3.99 degrees against 3, and it

@@ -186,8 +186,8 @@ The recorded run `make crossings` (`doc/records/crossings.txt`) takes 14 crossin
 and process ranges that lie outside the five corners, on the extracted core. The chain gives at least 18.78 dB
 there, at ss, 1.08 V, -20 C with bcs passives, and 19.03 dB at the same crossing at 85 C. Every divider, LNA,
 CMFB and start-up figure there meets its row, the latch swing is at least 0.411 V, and every power-up and
-re-enable settles within 23 ns of `en`. Half drive misses at fs, 85 C, at both supplies (ratio up to 3.12), as
-it does at ff_hot.
+re-enable settles within 23 ns of `en`. From the forced latch state, half drive misses at fs, 85 C, at both
+supplies (ratio up to 3.12).
 
 ## Low-gain mode
 
@@ -346,10 +346,10 @@ compression points can be trusted to about that.
 
 The divider's sensitivity curve gives the least LO amplitude, on each side behind 50 ohm, that divides by two
 from a forced latch state with I leading Q at every larger amplitude of the grid (50, 70, 100, 140 and
-200 mV). It comes from the extracted core, drawn before the divider block was redrawn to its own symmetry. There, at ff_hot, the divider
-needed 0.1 V at 4.8 GHz and more above it. The redrawn core divides at 0.1 V at ff_hot and 4.96 GHz from a
-forced latch state in the clean-clone run named above, and fails to divide there from its balanced state. The grey band
-is the specified LO range.
+200 mV). It comes from the extracted core, drawn before the divider block was redrawn to its own symmetry.
+There, at ff_hot, the divider needed 0.1 V at 4.8 GHz and more above it. The redrawn core divides at 0.1 V at
+ff_hot and 4.96 GHz from a forced latch state in the clean-clone run named above, and fails to divide there
+from its balanced state. The grey band is the specified LO range.
 
 ![Divider input sensitivity](divider_sensitivity.png)
 
