@@ -264,6 +264,7 @@ the 24 draws of the 3-sigma rows, as 29 CPU minutes over the run of 96b1a63.
 | Commit 5d82248, the same circuits with the two fault patches remade | 105.4 min (6276 s user, 48 s system) | 14 min 58 s |
 | Commit d49ada3, the same circuits with documents and a record script changed | 86.3 min (5139 s user, 40 s system) | 12 min 15 s, every row's figure equal to the run of 5d82248 |
 | Commit d20c328, the same circuits with documents changed, timed by the shell's `time` | 51.9 min (3097 s user, 15 s system) | 7 min 27 s, every datasheet figure equal to the run of 5d82248 |
+| Commit 654cfe2, the same circuits with documents changed | 52.5 min (3139 s user, 13 s system) | 7 min 26 s, every row's figure equal to the run of d20c328 |
 
 The limits are 30 minutes on 8 cores and 200 CPU minutes. Two runs of the same circuits have differed by a fifth
 in time on the same machine, so plan against the slower. The low-gain model and compression runs took the whole
