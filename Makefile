@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 3
 
-.PHONY: extraction model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings crossings-low-gain swing-budget linearity phase-attribution phase-sensitivity pytest test layout layout-png datasheet datasheet-tables
+.PHONY: extraction model-compression lna-enable model chain divider startup lna_ac cmfb_step chain-probes chain-mismatch sensitivity crossings crossings-low-gain swing-budget linearity phase-attribution phase-sensitivity pytest test layout latchup layout-png datasheet datasheet-tables
 
 # Python environment
 VENV := build/venv
@@ -112,6 +112,11 @@ extraction: $(VENV_READY) layout
 	signoff extract layout/extract.toml rx_core
 	$(PYTHON) -m whippet_rx.extraction build/extracted/rx_core.spice --drawing build/gds/rx_core.gds \
 	  --schematic $(RX_CORE_SCHEMATIC) --out build/merged/rx_core.spice
+
+# Every part of N+ Activ outside NWell within 20 um of a substrate tie, the kit's rule LU.b.
+# The kit's deck, which signoff's DRC runs, flags only shapes that no grown tie touches.
+latchup: layout
+	klayout -zz -rd gds=build/gds/rx_core.gds -r layout/latchup.py
 
 layout-png: layout
 	$(KLAYOUT_RUN) layout/render_png.py; status=$$?; rm -rf $$tmp; exit $$status
@@ -235,7 +240,7 @@ pytest: $(VENV_READY)
 # What CI runs
 # The two configurations run side by side, the short rx_core one with its lines marked.
 # Either failing fails the test.
-test: $(VENV_READY) pytest extraction
+test: $(VENV_READY) pytest latchup extraction
 	status=0; rm -f build/rx_core.status; \
 	( signoff run signoff/rx_core.toml; echo $$? > build/rx_core.status ) 2>&1 | sed -u 's/^/rx_core: /' & \
 	signoff run $(CONFIG) || status=1; \

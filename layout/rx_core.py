@@ -201,11 +201,12 @@ def capacitor(name, w, l, top_plate, bottom_plate):
     return item
 
 
-def ptap(name="ptap"):
+def ptap(name="ptap", height=0.78):
+    """A substrate tie, 0.78 um wide, with its pin at the top."""
     item = Item(name)
-    item.add_cell(pcell("ptap1", w="0.78u", l="0.78u"))
-    item.add_box("Via1", via_box(0.39, 0.39))
-    item.pins.append(("vss", 0.39, 0.39, "up"))
+    item.add_cell(pcell("ptap1", w="0.78u", l="%gu" % height))
+    item.add_box("Via1", via_box(0.39, height - 0.39))
+    item.pins.append(("vss", 0.39, height - 0.39, "up"))
     return item
 
 
@@ -363,12 +364,14 @@ def mixer_items(name, lo_p, lo_n, out_p, out_n):
         mos(p + "MMO", "pmos", MIRROR_W, MIRROR_L, MIRROR_NG, load_gate, mirror, "vdd"),
         ntap(),
     ]
+    # Ties as tall as the input pair's 24 um finger. With 0.78 um ties the finger's far
+    # end lay 23.8 um from the nearest tie, over the 20 um of the kit's latch-up rule LU.b.
     res_row = [
-        ptap(),
+        ptap(height=INPUT_W / INPUT_NG),
         mos(p + "MINS", "nmos", INPUT_W, INPUT_L, INPUT_NG, mirror, cm_sense, tail),
         mos(p + "MINR", "nmos", INPUT_W, INPUT_L, INPUT_NG, load_gate, vcm, tail),
         mos(p + "MTAIL", "nmos", TAIL_W, TAIL_L, TAIL_NG, tail, rf_bias, "vss"),
-        ptap(),
+        ptap(height=INPUT_W / INPUT_NG),
         resistor(p + "RSP", SENSE_R_L, SENSE_R_SEGMENTS, out_p, cm_sense),
         resistor(p + "RSN", SENSE_R_L, SENSE_R_SEGMENTS, cm_sense, out_n),
         resistor(p + "RREF", RREF_L, RREF_SEGMENTS, rf_bias, gate_ref),

@@ -164,7 +164,7 @@ extracted core.
 | `whippet_rx/` | Measurements that the benches call as post scripts (sine fits, stability factor, divider crossings, settling and overshoot, gain-mode settling, two-tone products and intercepts), the model bench `model_bench` with the extraction of the model's parameters `model_params`, the low-gain compression bench `compression_bench`, and the finger merge of the extracted core `extraction` |
 | `model/` | The real-number model `whippet_rx_model` and its power-sweep testbench `whippet_rx_tb`, for Icarus, described in `doc/model.md` |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `layout/` | The KLayout script that draws `rx_core` and the one that renders its picture, described in `doc/rx_core_layout.md` |
+| `layout/` | The KLayout script that draws `rx_core`, the one that renders its picture and the latch-up tie check `latchup.py`, described in `doc/rx_core_layout.md` |
 | `signoff/` | The two sign-off configurations, the locked limits and the pending list |
 | `doc/` | The datasheet, the model's description, the design review, the design notes, the recorded runs outside CI with the configurations and record scripts that made them (`doc/records/`, and scripts such as `doc/mismatch_record.py`, `doc/phase_sensitivity.py` and `doc/phase_attribution.py`), and the plots and datasheet tables with their generators `doc/plots.py` and `doc/datasheet_tables.py` (`pip install -r doc/requirements.txt`, then `make datasheet` after a whole run) |
 
@@ -182,8 +182,9 @@ on the extracted core and prints its figures:
 make chain
 ```
 
-The test command, which CI runs, tests the measurements and the model with pytest, draws, extracts and merges the
-core, and then runs
+The test command, which CI runs, tests the measurements and the model with pytest, draws the core, checks that
+every part of its N+ Activ lies within 20 um of a substrate tie (`make latchup`, the kit's rule LU.b read for each
+part), extracts and merges the core, and then runs
 `signoff run` on both configurations: `signoff/whippet_rx.toml` (every row of the whole receiver, with the drawn
 core extracted) and `signoff/rx_core.toml` (DRC, LVS, extraction and the divider of the drawn core alone):
 
@@ -247,6 +248,7 @@ entered in this table, with estimates, before the row was built.
 | `compression` (`low_gain_compression`) | two chains of 60 ns at 10 ps with `gain_low` high | 1 | 28 s of wall time | |
 | `signoff/rx_core.toml` | DRC, LVS, extraction, `core` at 10 runs, one fault | | | about 1 min of its own wall time |
 | Four planted faults, each on its shortest bench | | 4 | | 97 s of wall time |
+| `make latchup` and its planted short tie in pytest, no simulation | | 2 drawings | | about 15 s of wall time |
 
 The bias network's start-up drive added 14 devices to every transient, and the symmetric divider drawing changed
 no device count. They were built before this table held them: the clean-clone runs below give their cost, with

@@ -101,6 +101,7 @@ In a tt divider run from the forced state, the master's PMOS load on the low out
 | DRC found M1.d on the 0.15 um devices and M3.d on short tracks. | Via pads and single-pin tracks under the area rules. | 0.3 by 0.32 um Metal1 pads and tracks of at least 0.8 um. |
 | The extracted core divides by about 4 at ss_hot and ss_cold (`signoff run signoff/rx_core.toml`, first floorplan: ratio 4.13 to 4.37), while the schematic divides by 2 there (`signoff sim signoff/rx_core.toml core --corner ss_hot --schematic`: 1.9999 at 4.8 and 4.96 GHz). | Wiring on the latch outputs, 40 to 63 fF a net against the 10 fF once estimated, and on the clock-coupled tail and load lines, about 30 and 25 fF with 7 fF between load_p and load_n. | Not fixed. Buffer input capacitors under the latches and 0.7 um track pitch brought the outputs to 26 to 34 fF and the ss_hot ratio at 4.96 GHz to 3.56 (`signoff sim signoff/rx_core.toml core --corner ss_hot`, extracted). Fixed by the hand-wired divider block, with both latches in one row, the clock capacitors and bias resistors beside their lines and the buffer input capacitors under the outputs. The outputs carry 23 to 29 fF, the tails 14 to 16 fF and the loads 11 fF, and the core divides by 2 at all five corners (`signoff run signoff/rx_core.toml -j 3`, extracted: 1.99993 to 1.99997 at 4.8 and 4.96 GHz). |
 | DRC found LU.a in the PMOS rows after the buffer amplifiers were split into twelve devices (`signoff run signoff/rx_core.toml --only drc,lvs,pex`). | The 48 amplifier devices and the divider's PMOS made rows about 90 um long with well taps only at their ends, beyond the 20 um latch-up distance. | A well tap after every eight amplifier devices and one in the middle of the divider's PMOS. |
+| The far ends of the CMFB input fingers lay 23.8 um from a substrate tie, over the 20 um of the kit's latch-up rule LU.b, at four places in the CMFB row (`make latchup` on the drawing of commit 17ccb93). | Each CMFB input device is one 24 um finger, and the ties beside it were 0.78 um squares at the row's bottom edge. The kit's deck, which signoff's DRC runs, passes an N+ Activ shape that a grown tie touches anywhere, so it did not flag them. | The two ties beside each CMFB amplifier are drawn 24 um tall, and `make test` runs `make latchup`, which reads the rule for each part. The farthest N+ Activ now lies 16.56 um from a tie, in the divider block's NMOS row. |
 | DRC found M3.b at the bottom edge of the divider block. | The Metal3 pads under the exit risers were 0.4 um wide at a 0.6 um pitch. | Pads 0.3 um wide and 0.6 um tall, which keep the Metal3 area rule. |
 | The latch outputs carried 7.6 fF of coupling between div_ip and div_in in the row layout and 11.8 fF in the first divider block (`signoff extract signoff/rx_core.toml rx_core`). | Opposite outputs ran on neighbouring tracks in every channel, and the coupling counts twice between nets of opposite phase. | An empty track between opposite outputs and risers 1.4 um apart brought it to 3.9 fF. |
 | The extracted chain had an I/Q phase error of -6.0 degrees at tt with no mismatch, against -0.25 on the schematic (`signoff sim signoff/whippet_rx.toml chain --corner tt --samples 0`, extracted). | The 48 buffer amplifier devices sat interleaved in one 90 um row, so the four buffers' output and gate tracks ran side by side over the whole row, with about 10 fF between each I output and a Q output and 11 fF between I and Q buffer gates. | Each buffer's twelve devices are grouped, the in group mirrors the ip group and Q mirrors I. lo_ip to lo_qn carried 33 to 42 fF with no I to Q coupling, and the same command gave -1.45 degrees and 22.67 dB at tt. The rest is in the rows below. |

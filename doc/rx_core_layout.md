@@ -141,6 +141,18 @@ The schematic values and `b=0` are unchanged, and LVS merges the segments.
 | mixer XRRF | 200 um | 8 of 25 um |
 | mixer XRSP, XRSN | 115 um | 4 of 28.75 um |
 
+## Substrate ties
+
+Each NMOS row has substrate ties (ptap1) at its ends, and the mixer rows have one between their halves too.
+The kit's latch-up rule LU.b asks that every part of N+ Activ outside NWell lie within 20 um of a substrate
+tie. The kit's deck, which signoff's DRC runs, flags only an N+ Activ shape that no grown tie touches,
+so a long finger with a tie beside one end passes there. `make latchup` runs `layout/latchup.py`, which reads
+the rule for each part and prints the farthest distance, and `make test` runs it before the sign-off.
+
+Each CMFB input device is one 24 um finger, so the two ties beside each CMFB amplifier are drawn 24 um tall.
+With 0.78 um ties the fingers' far ends lay 23.8 um from a tie. On the drawing as it stands the farthest N+
+Activ lies 16.56 um from a tie, in the divider block's NMOS row (`make latchup`).
+
 ## Changing a size
 
 Each block's drawing function (`divider_block`, `divider_items`, `buffer_items`, `mixer_items`) starts with
