@@ -29,7 +29,7 @@ The drawn core `rx_core` (divider, LO buffers, both mixers) is simulated from it
 and the bias network on schematic. Magic's netlist gives every finger its own device, and `make extraction`
 merges the fingers of each schematic instance back into one device repeated by `m`, which both configurations
 simulate (`doc/design_notes.md`, section Extraction for simulation). Every figure below comes from the clean-clone run of `.ci/run` on commit
-5d82248 (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
+8303bfc (`signoff run signoff/whippet_rx.toml`), on that extracted core. The I/Q rows take 8 fixed-seed mismatch
 draws at each corner, and the table gives the worst draw. The start-up rows give the worst of the eight start
 states. The LNA rows are on the schematic, as the specification asks. The model rows come from the
 real-number model, whose parameters the `model` bench takes from block runs at the same corner in both gain
@@ -46,12 +46,12 @@ modes.
 | Divide ratio, 4.8 to 4.96 GHz | 1.99 to 2.01 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | `divider` |
 | LO I lead over Q, 4.8 to 4.96 GHz, farthest from 90 (deg) | 60 to 120 | 89.98 | 89.92 | 90.08 | 90.07 | 89.89 | `divider` |
 | Latch swing, 4.8 and 4.96 GHz, least (V, project row) | at least 0.38 | 0.729 | 0.417 | 0.572 | 0.907 | 0.733 | `divider` |
-| Divide ratio at half drive, from a forced latch state (project row) | 1.99 to 2.01 | 2.0001 | 2.0000 | 2.0001 | 2.0001 | 2.0003 | `divider` |
+| Divide ratio at half drive, from a forced latch state (project row) | 1.99 to 2.01 | 2.0001 | 2.0000 | 2.0001 | 2.0001 | 2.0002 | `divider` |
 | S11, 2.40 to 2.48 GHz (dB) | at most -10 | -23.7 | -17.9 | -18.4 | -15.6 | -15.6 | `lna_ac` |
 | LNA noise figure at 2.44 GHz (dB) | at most 4.5 | 2.26 | 2.89 | 2.15 | 1.91 | 2.53 | `lna_ac` |
 | LNA stability factor K, least | above 1 | 44.8 | 37.5 | 52.6 | 55.3 | 36.6 | `lna_ac` |
 | Supply current (mA) | at most 16 at tt | 11.58 | | | | | `chain` |
-| CMFB step overshoot (%) | at most 10 | 0.37 | 0.62 | 0.42 | 0.25 | 0.34 | `cmfb_step` |
+| CMFB step overshoot (%) | at most 10 | 0.37 | 0.62 | 0.42 | 0.33 | 0.35 | `cmfb_step` |
 | Divider settling, worst state (ns) | at most 100 | 21.4 | 30.8 | 29.4 | 26.1 | 19.8 | `startup` |
 | Common-mode error after start-up (mV) | at most 50 | 1.56 | 4.62 | 3.01 | 0.97 | 1.11 | `startup` |
 | Model against transistors, conversion gain error, larger of the two gain modes (dB) | at most 1 | 0.050 | 0.085 | 0.076 | 0.048 | 0.007 | `model` |
@@ -267,10 +267,14 @@ the 24 draws of the 3-sigma rows, as 29 CPU minutes over the run of 96b1a63.
 | Commit d49ada3, the same circuits with documents and a record script changed | 86.3 min (5139 s user, 40 s system) | 12 min 15 s, every row's figure equal to the run of 5d82248 |
 | Commit d20c328, the same circuits with documents changed, timed by the shell's `time` | 51.9 min (3097 s user, 15 s system) | 7 min 27 s, every datasheet figure equal to the run of 5d82248 |
 | Commit 654cfe2, the same circuits with documents changed | 52.5 min (3139 s user, 13 s system) | 7 min 26 s, every row's figure equal to the run of d20c328 |
+| Commit 8303bfc, with the CMFB rows' taller substrate ties | 189.3 min (11284 s user, 73 s system) | 26 min 44 s, with the chain at tt taking 86 s of its own |
 
 The limits are 30 minutes on 8 cores and 200 CPU minutes. Two runs of the same circuits have differed by a fifth
-in time on the same machine, so plan against the slower. The low-gain model and compression runs took the whole
-run over both limits on Magic's netlist, where `rx_core` simulated 511 MOS devices, one a finger. Merging the
-fingers of each schematic instance back into one device brought `rx_core` to 139 devices and the whole run to
-76 CPU minutes (`doc/records/extraction_acceptance.txt`). The 3-sigma rows and the start-up drive took it to
-about 105 to 111 CPU minutes, which leaves about 90 for the hard macro's runs.
+in time on the same machine, and the run of 8303bfc took 3.6 times the CPU time of the run of 654cfe2, so plan
+against the slower. On the machine of that run, the chain at tt run alone two at a time took 59.1 s on commit
+17ccb93 and 57.3 s on 8303bfc, so the taller ties did not slow it. The low-gain model and compression runs took
+the whole run over both limits on Magic's netlist, where `rx_core` simulated 511 MOS devices, one a finger.
+Merging the fingers of each schematic instance back into one device brought `rx_core` to 139 devices and the
+whole run to 76 CPU minutes (`doc/records/extraction_acceptance.txt`). The 3-sigma rows and the start-up drive
+took it to about 105 to 111 CPU minutes, which left about 90 for the hard macro's runs. At the speed of the run
+of 8303bfc only about 11 are left.
