@@ -73,9 +73,9 @@ far = out_of_reach(LIMIT)
 # Farthest distance, by halving
 low, high = 0.0, LIMIT
 if not far.is_empty():
-    high = 2 * LIMIT
+    low, high = LIMIT, 2 * LIMIT
     while not out_of_reach(high).is_empty():
-        high *= 2
+        low, high = high, 2 * high
 while high - low > STEP:
     middle = (low + high) / 2
     if out_of_reach(middle).is_empty():

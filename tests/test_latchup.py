@@ -1,48 +1,43 @@
 # Latch-up tie check
 #
-# Draws the core from a copy of layout/ with the planted short tie and checks that
-# layout/latchup.py finds the far ends of the CMFB input fingers. The drawing as it
-# stands is checked by make latchup.
+# Draws the core with make layout in a copy of layout/ and the Makefile, with the
+# planted short tie, and checks that layout/latchup.py finds the far ends of the
+# CMFB input fingers. The drawing as it stands is checked by make latchup.
 
-import os
 import re
 import shutil
 import subprocess
-import tempfile
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "short_cmfb_tie.patch"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+CHECK = ROOT / "layout" / "latchup.py"
 
 
-def klayout(*arguments, cwd):
-    # The kit's PCell library writes fixed file names in the temporary folder,
-    # so each run gets a folder of its own.
-    with tempfile.TemporaryDirectory() as scratch:
-        environment = dict(os.environ, TMPDIR=scratch,
-                           KLAYOUT_PATH=os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
-        return subprocess.run(["klayout", "-zz", *arguments], cwd=cwd, env=environment,
-                              capture_output=True, text=True, timeout=300)
+def check(gds, cwd):
+    return subprocess.run(["klayout", "-zz", "-rd", "gds=" + gds, "-r", str(CHECK)], cwd=cwd,
+                          capture_output=True, text=True, timeout=300)
 
 
 @pytest.fixture(scope="module")
 def planted(tmp_path_factory):
     copy = tmp_path_factory.mktemp("planted")
     shutil.copytree(ROOT / "layout", copy / "layout")
+    shutil.copy(ROOT / "Makefile", copy)
     print("latchup test: applying %s to a copy in %s" % (PATCH.name, copy))
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(PATCH)], cwd=copy, check=True)
     print("latchup test: drawing the planted core")
-    drawn = klayout("-r", "layout/rx_core.py", cwd=copy)
+    drawn = subprocess.run(["make", "--no-print-directory", "layout"], cwd=copy,
+                           capture_output=True, text=True, timeout=300)
     assert drawn.returncode == 0, drawn.stdout + drawn.stderr
     return copy
 
 
 def test_planted_short_tie_is_found(planted):
     print("latchup test: checking the planted core")
-    checked = klayout("-rd", "gds=build/gds/rx_core.gds", "-r", str(ROOT / "layout" / "latchup.py"), cwd=planted)
+    checked = check("build/gds/rx_core.gds", cwd=planted)
     print(checked.stdout)
     assert checked.returncode == 1, checked.stdout + checked.stderr
     # One far end for each input device of each mixer
@@ -54,6 +49,6 @@ def test_planted_short_tie_is_found(planted):
 
 
 def test_missing_drawing_fails(tmp_path):
-    checked = klayout("-rd", "gds=nothing.gds", "-r", str(ROOT / "layout" / "latchup.py"), cwd=tmp_path)
+    checked = check("nothing.gds", cwd=tmp_path)
     assert checked.returncode == 2
     assert "no drawing" in checked.stdout
