@@ -389,4 +389,30 @@ comes next.
        minutes and 34 minutes on the per-finger netlist (commit d6a7b5d), over both limits, and the merged
        extraction brought the same circuits and rows to 76.2 CPU minutes and 10 minutes 52 s (commit 96b1a63).
        With the 32-draw rows and the bias network's start-up drive the run took 111.2 and 105.4 CPU minutes and
-       16 and 15 minutes (commits 43c1ef5 and 5d82248), which leaves about 90 CPU minutes for the hard macro.
+       16 and 15 minutes (commits 43c1ef5 and 5d82248), which left about 90 CPU minutes for the hard macro. The
+       run of 8303bfc took 189.3 CPU minutes and 26 minutes 44 s with the same simulations, which leaves about
+       11 at that speed.
+
+Latch-up ties of the drawn core
+-------------------------------
+
+A run of the kit's rule LU.b on each part of the drawing of commit 17ccb93 found N+ Activ over 20 um from a
+substrate tie, where signoff's DRC had passed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The far ends of the 24 um CMFB input fingers lay 23.8 um from a tie at four places. The kit's deck, which
+       signoff's DRC runs, passes an N+ Activ shape that a grown tie touches anywhere.
+     - breaks the kit's latch-up rule
+     - The two ties beside each CMFB amplifier drawn 24 um tall, and ``layout/latchup.py``, which reads the
+       rule for each part.
+     - ``make latchup`` in ``make test``: the farthest N+ Activ lies 16.56 um from a tie. The planted
+       ``tests/faults/short_cmfb_tie.patch`` in ``tests/test_latchup.py`` gives the four places back.
