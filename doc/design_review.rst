@@ -390,8 +390,8 @@ comes next.
        extraction brought the same circuits and rows to 76.2 CPU minutes and 10 minutes 52 s (commit 96b1a63).
        With the 32-draw rows and the bias network's start-up drive the run took 111.2 and 105.4 CPU minutes and
        16 and 15 minutes (commits 43c1ef5 and 5d82248), which left about 90 CPU minutes for the hard macro. The
-       run of 8303bfc took 189.3 CPU minutes and 26 minutes 44 s with the same simulations, which leaves about
-       11 at that speed.
+       runs of 8303bfc and 4123698 took 189.3 and 202.7 CPU minutes and 26 minutes 44 s and 28 minutes 46 s
+       with the same simulations, so at their speed none is left and the second went over the CPU limit.
 
 Latch-up ties of the drawn core
 -------------------------------

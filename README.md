@@ -268,6 +268,7 @@ the 24 draws of the 3-sigma rows, as 29 CPU minutes over the run of 96b1a63.
 | Commit d20c328, the same circuits with documents changed, timed by the shell's `time` | 51.9 min (3097 s user, 15 s system) | 7 min 27 s, every datasheet figure equal to the run of 5d82248 |
 | Commit 654cfe2, the same circuits with documents changed | 52.5 min (3139 s user, 13 s system) | 7 min 26 s, every row's figure equal to the run of d20c328 |
 | Commit 8303bfc, with the CMFB rows' taller substrate ties | 189.3 min (11284 s user, 73 s system) | 26 min 44 s, with the chain at tt taking 86 s of its own |
+| Commit 4123698, the same circuits with the latch-up test and documents changed | 202.7 min (12086 s user, 77 s system), over the limit | 28 min 46 s, every datasheet and results-table figure equal to the run of 8303bfc |
 
 The limits are 30 minutes on 8 cores and 200 CPU minutes. Two runs of the same circuits have differed by a fifth
 in time on the same machine, and the run of 8303bfc took 3.6 times the CPU time of the run of 654cfe2, so plan
@@ -276,5 +277,6 @@ against the slower. On the machine of that run, the chain at tt run alone two at
 the whole run over both limits on Magic's netlist, where `rx_core` simulated 511 MOS devices, one a finger.
 Merging the fingers of each schematic instance back into one device brought `rx_core` to 139 devices and the
 whole run to 76 CPU minutes (`doc/records/extraction_acceptance.txt`). The 3-sigma rows and the start-up drive
-took it to about 105 to 111 CPU minutes, which left about 90 for the hard macro's runs. At the speed of the run
-of 8303bfc only about 11 are left.
+took it to about 105 to 111 CPU minutes, which left about 90 for the hard macro's runs. At the speed of the runs
+of 8303bfc and 4123698 none is left: the run of 4123698 took 202.7 CPU minutes, over the 200 of the limit, with
+the same simulations as the run of 8303bfc.
